@@ -1,0 +1,58 @@
+# pewband: build the netlists from the xschem leaf cells, run the benches and the tests.
+# Every bench is a [[bench]] of signoff/pewband.toml, run here through `signoff sim` at one corner;
+# signoff supplies the corner's model sections and the cells' netlists.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+SCHD       := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG     := signoff/pewband.toml
+CORNER     ?= tt
+CELLS      := pfd cp lpf ring div2 divc wcmp bias outdrv
+NETLISTS   := $(patsubst %,build/%.spice,$(CELLS))
+# xschem wants a .xschem folder in HOME; CI runs with an empty one
+XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+
+.PHONY: all netlist kit test signoff loop clean bench-% help
+all: netlist kit
+
+help:
+	@echo "make netlist         netlist every leaf cell of cells/ into build/"
+	@echo "make loop            the transistor loop at tt (bench loop_tr), printing the lock figures"
+	@echo "make test            the measurement scripts' tests, then signoff run, then signoff/pending"
+	@echo "make bench-NAME      one bench of $(CONFIG) at CORNER (default tt), e.g. make bench-ring"
+
+netlist: $(NETLISTS)
+
+# One leaf cell: cells/NAME.sch (with cells/NAME.sym) to build/NAME.spice, as a .subckt in the symbol's port order.
+build/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/xschem $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s build/xschem/$*.spice || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+	@! grep -qiE '^\*\* *(error|warning)|unconnected|not found' build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
+	cp build/xschem/$*.spice $@
+
+# The ADC's load: the kit's clkbuf_4, copied out of the kit's library at build time (not committed).
+kit: build/kit/clkbuf_4.spice
+build/kit/clkbuf_4.spice: $(SCHD)
+	@mkdir -p build/kit
+	sed -n '/^\.subckt sky130_fd_sc_hd__clkbuf_4 /,/^\.ends/p' $< >$@
+	@grep -q '^\.ends' $@ || { echo "clkbuf_4 not found in $<"; exit 1; }
+
+bench-%: netlist kit
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# The main job: the transistor loop at tt, printing the lock figures.
+loop: bench-loop_tr
+
+# What .ci/run calls: the measurement scripts' own tests, then the whole sign-off run, then the pending list.
+test: netlist kit
+	tclsh tests/run.tcl
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
