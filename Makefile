@@ -27,12 +27,13 @@ netlist: $(NETLISTS)
 
 # One leaf cell: cells/NAME.sch (with cells/NAME.sym) to build/NAME.spice, as a .subckt in the symbol's port order.
 build/%.spice: cells/%.sch cells/%.sym
-	@mkdir -p build/xschem $(XHOME)/.xschem
+	@mkdir -p build/xschem/$* $(XHOME)/.xschem
+	@rm -f build/xschem/$*/$*.spice
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
-	@test -s build/xschem/$*.spice || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
-	@! grep -qiE '^\*\* *(error|warning)|unconnected|not found' build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
-	cp build/xschem/$*.spice $@
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem/$* $< >build/xschem/$*/log 2>&1
+	@test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*/log; exit 1; }
+	@! grep -qiE 'error|warning|unconnected|not found|cannot' build/xschem/$*/log || { cat build/xschem/$*/log; exit 1; }
+	cp build/xschem/$*/$*.spice $@
 
 # The ADC's load: the kit's clkbuf_4, copied out of the kit's library at build time (not committed).
 kit: build/kit/clkbuf_4.spice
@@ -41,7 +42,8 @@ build/kit/clkbuf_4.spice: $(SCHD)
 	sed -n '/^\.subckt sky130_fd_sc_hd__clkbuf_4 /,/^\.ends/p' $< >$@
 	@grep -q '^\.ends' $@ || { echo "clkbuf_4 not found in $<"; exit 1; }
 
-bench-%: netlist kit
+# While the cells are being built, a bench netlists whichever cells exist; CI's `make test` needs all nine.
+bench-%: $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch)) kit
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # The main job: the transistor loop at tt, printing the lock figures.
