@@ -109,13 +109,17 @@ proc measure::times {edges dir} {
 # or edges swapped in order, must fail rather than give a negative or doubled pulse.
 proc measure::check_edges {edges} {
     set tprev -inf
-    set dprev ""
     foreach e $edges {
         lassign $e tt d
         if {$d ni {rise fall}} { error "edge direction must be rise or fall, not $d" }
+        if {![string is double -strict $tt]} { error "edge time is not a number: $tt" }
         if {$tt < $tprev} { error "edges out of time order at $tt s" }
-        if {$d eq $dprev} { error "two $d edges in a row at $tt s" }
         set tprev $tt
+    }
+    set dprev ""
+    foreach e $edges {
+        lassign $e tt d
+        if {$d eq $dprev} { error "two $d edges in a row at $tt s" }
         set dprev $d
     }
 }

@@ -85,6 +85,8 @@ proc spice::result {log name} {
 
 # Print a figure for signoff: the only lines of a bench with " = " in them.
 proc spice::figure {name value {fmt %.4g}} {
-    if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "figure $name is not a number: $value"
+    }
     puts [format "%s = $fmt" $name $value]
 }
