@@ -1,0 +1,90 @@
+# bias: beta-multiplier reference, start-up, power-down and the threshold ladder
+
+Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.spice` as
+`.subckt bias PD IREF VL VM VH VTA VTB VDD VSS`. Bench `benches/bias.tcl`, run by `make bench-bias [CORNER=ss|ff]`.
+
+## Topology
+
+- **Core.** A beta multiplier (constant-gm reference) in its NMOS form: MN1 (one unit, nfet 8/1) is the diode on
+  NG; MN2 (eight equal units) shares NG with R1 (res_high_po) in its source; the PMOS mirror MP1:MP2 = 1:1 closes the
+  loop. With K = 8 the resistor takes dVgs = 85 mV at tt. At 10 uA, W/L = 8 puts MN1 and MN2 in moderate inversion,
+  close to weak inversion. There I is about n.kT/q.ln(K)/R1: the mobility drops out, and the corners
+  the project signs off pair hot with high R and cold with low R, so the two nearly cancel (see the table).
+- **Output.** MP3, a third equal PMOS, copies the core current into MI, the team's IREF diode (nfet 4/2, m = 1).
+  MP3's Vsd (1.04 V) is close to MP1's (1.13 V), so the copy matches within 0.2%. Consumers load IREF
+  only with gates.
+- **Start-up.** MS (nfet 1/1) has its gate on PG, its source on NG and its drain on LTOP, the switched top of
+  the ladder. While the core is off, PG sits near VDD and MS pulls NG up. This injects current until MN2 pulls PG
+  down. Once the core runs, PG is 0.03 to 0.09 V below NG, and with body effect MS is off by more than its
+  threshold (1.5e-17 A at tt, 4.6e-14 A at ss). The start-up therefore draws no current: no always-on branch, no
+  detector and no capacitor. Because the gate reads the core's own state, MS also restarts the core after any
+  supply dip.
+  The first version, whose start-up took its gate from a ladder tap, failed (see below).
+- **Power-down.** An inverter makes PDB. With PD = 1, MD1 holds NG at VSS, MD3 holds PG at VDD (MP1 to MP3 off),
+  MD2 pulls IREF to VSS and ML opens the ladder, whose taps fall to VSS through the resistors. With LTOP at VSS,
+  MS has no supply. PD = 0 releases all of these, and the ladder's return starts the core through MS.
+- **Ladder.** res_high_po, W = 1.41, one resistor a segment, 45 kOhm in all (40 uA at 1.8 V), from LTOP to VSS:
+  RL6 0.28 (VDD to VH), RL5 0.05, RL4 0.10, RL3 0.10, RL2 0.05 and RL1 0.42 (VL to VSS). At W = 1.41 the kit's model
+  gives R = 278 + 230.7 L ohm, so a share s of VDD needs L = (s x 45k - 278)/230.7 um. RL6 also gives up the
+  ~170 ohm of switch ML. To move VL, change RL1 and RL2 and keep their sum; to move VH, change RL6 and RL5.
+
+## Sizes and reasons
+
+| device | size | reason |
+|---|---|---|
+| MN1 | nfet W 8 L 1, x1 | core diode; moderate inversion near weak at 10 uA (Vgs 0.67 V at tt) |
+| MN2 | nfet W 8 L 1, mult 8 | K = 8: 85 mV across R1, so 2 mV of Vt mismatch moves IREF about 2.5%; common centroid with MN1 |
+| R1 | res_high_po 1.41 x 35.67 | 8.5 kOhm sets 10.0 uA at tt; IREF ~ 1/R1 |
+| MP1 MP2 MP3 | pfet W 16 L 2 | 1:1:1; L = 2 for matching. Vsg is 1.2 V (kit pfet \|Vt\| ~ 1 V), so W = 16 leaves MN2 0.5 V of Vds at every corner |
+| MI | nfet W 4 L 2 | the IREF diode fixed by the team's interface |
+| MS | nfet W 1 L 1 | start-up; see above |
+| MIP, MIN | pfet 1/0.15, nfet 0.5/0.15 | PD inverter, no static current |
+| MD1, MD2 | nfet 1/0.5 | NG and IREF to VSS in PD; L = 0.5 keeps their leakage small when off |
+| MD3 | pfet 1/0.5 | PG to VDD in PD |
+| ML | pfet 20/0.15 | ladder switch: 7 mV drop at 40 uA, taken out of RL6 |
+| RL6..RL1 | res_high_po 1.41 x 52.71, 8.55, 18.30, 18.30, 8.55, 80.73 | the ratios 0.28, 0.05, 0.10, 0.10, 0.05, 0.42 of 45 kOhm |
+
+## Measured (bench bias, netlist build/bias.spice from cells/bias.sch, schematic)
+
+`make bench-bias`, `make bench-bias CORNER=ss` (1.71 V, 125 C, res high), `make bench-bias CORNER=ff` (1.89 V, -40 C,
+res low):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| iref_ua | 10.01 | 10.39 | 10.33 |
+| vl_v (share of VDD) | 0.7556 (0.4198) | 0.7188 (0.4204) | 0.7925 (0.4193) |
+| vta_v | 0.8456 (0.4698) | 0.8039 (0.4701) | 0.8873 (0.4695) |
+| vm_v | 1.025 (0.5694) | 0.9746 (0.5699) | 1.076 (0.5693) |
+| vtb_v | 1.205 (0.6694) | 1.145 (0.6696) | 1.265 (0.6693) |
+| vh_v | 1.295 (0.7194) | 1.23 (0.7193) | 1.36 (0.7196) |
+| ladder_ua | 40.04 | 31.79 | 50.29 |
+| power_uw | 126.2 | 107.7 | 153.7 |
+| startup_leak_na | 1.5e-8 | 4.6e-5 | 5.3e-12 |
+| startup_fast_ns | 220.6 | 159.8 | 282.4 |
+| startup_slow_us | 78.86 | 77.26 | 92.36 |
+| startup_pd_ns | 224.8 | 162.2 | 287.3 |
+| pd_na | 2.4 | 39.8 | 0.60 |
+
+IREF moves by +3.8% at ss and +3.2% at ff from its tt value: the corners' temperature and resistor shifts
+cancel as the core's near-weak-inversion law predicts. The power splits into 54 uW at tt for the core and the
+IREF branch (3 x 10 uA; bias budget 100 uW) and 72 uW for the ladder (the ladder and wcmp share 400 uW).
+In PD the leakage is mostly ML's (32 of 40 nA at ss, 125 C).
+Start-up time is measured from the start of the ramp. For a 100 us ramp, IREF comes within 5% of its final value
+once VDD reaches about 1.4 V. The slowest start, 0.29 us at ff, lies well inside the sequencer's 2 us BIAS wait.
+
+Not measured by the bench: supply sensitivity of IREF, about 9.5%/V at tt (1.71 to 1.89 V: +-0.9%),
+from a scratch DC sweep of the core. Mismatch is not simulated; the estimate is about 2.5% of IREF for 2 mV
+between MN1 and MN2.
+
+## Design failures met
+
+1. **Start-up gated from the VL tap was too weak.** The first start-up device had its gate on VL (0.76 V), its
+   drain on PG and its source on NG. After a 1 ns ramp, NG crept from 0.18 to 0.29 V in 3 us and IREF was still
+   17 pA. Cause: the injector turns itself off once NG reaches VL - Vt (~0.2 V with body effect). At that point
+   the core carries only nA, and nA charges its node capacitances too slowly for its positive feedback to
+   take over within microseconds. Fix: gate MS from PG, which is high exactly while the core is off and below NG once it runs,
+   and take its drain from the switched ladder top. The core now starts in 0.16 to 0.29 us, and MS carries under
+   1e-13 A when the core runs.
+2. **PMOS drain and source swapped by the pin offsets in the common brief.** The kit's pfet_01v8.sym has S at
+   (x+20, y-30) and D at (x+20, y+30), the reverse of nfet_01v8.sym. Placing labels by the nfet offsets
+   netlisted MP1 as `XMP1 VDD PG NG VDD`. Fix: place the pfet's S at the top. Check: read the .subckt lines.
