@@ -1,6 +1,6 @@
 # Bench bias: the beta-multiplier reference, its start-up and power-down, and the threshold ladder (cell bias).
 # Run by signoff: make bench-bias [CORNER=ss|ff]. Prints, as `name = number`:
-#   iref_ua          current in the IREF diode, read through a copy of it (nfet_01v8 4/2, gate on IREF, drain
+#   iref_ua          current in the IREF diode, read through a copy of it (nfet_01v8 4 x 1/2, gate on IREF, drain
 #                    held at V(IREF) by a VCVS through a 0 V source), so the copy sits at the diode's own bias
 #   vl_v vta_v vm_v vtb_v vh_v   the ladder taps
 #   ladder_ua        current in the ladder (its power-down switch ML)
@@ -25,7 +25,7 @@ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0
 * copy of the IREF diode: same device, gate on IREF, drain held at V(IREF): its current is the diode's
 ECOPY cd 0 iref 0 1
 VIREF cd cdm 0
-XCOPY cdm iref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 $fet mult=1 m=1
+XCOPY cdm iref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 $fet mult=4 m=4
 "
 }
 

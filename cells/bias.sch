@@ -75,7 +75,7 @@ C {lab_pin.sym} 600 230 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l23 lab=VSS}
 T {R1 res_high_po 1.41 x 35.67: 8.5 kOhm sets 10.0 uA} 710 160 0 0 0.15 0.15 {}
 T {at tt (IREF ~ 1/R1: scale L to move it)} 710 172 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MI L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MI L=2 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 620 370 0 1 {name=l24 lab=IREF}
 C {lab_pin.sym} 580 400 0 0 {name=l25 lab=IREF}
 C {lab_pin.sym} 620 430 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l27 lab=VSS}
-T {MI 4/2: the team's IREF diode (fixed interface):} 710 360 0 0 0.15 0.15 {}
-T {10 uA; consumers mirror it with L = 2, W = 1 per 2.5 uA} 710 372 0 0 0.15 0.15 {}
+T {MI 4 x (1/2): the IREF diode, built of the same W = 1 L = 2 unit that the consumers} 710 360 0 0 0.15 0.15 {}
+T {mirror (one unit = 2.5 uA), so the narrow-width effect cancels: a 4/2 diode gave 2.11 uA a unit (wcmp bench, tt)} 710 372 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MS L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

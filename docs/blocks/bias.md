@@ -10,7 +10,9 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
   loop. With K = 8 the resistor takes dVgs = 85 mV at tt. At 10 uA, W/L = 8 puts MN1 and MN2 in moderate inversion,
   close to weak inversion. There I is about n.kT/q.ln(K)/R1: the mobility drops out, and the corners
   the project signs off pair hot with high R and cold with low R, so the two nearly cancel (see the table).
-- **Output.** MP3, a third equal PMOS, copies the core current into MI, the team's IREF diode (nfet 4/2, m = 1).
+- **Output.** MP3, a third equal PMOS, copies the core current into MI, the team's IREF diode (nfet W 1 L 2, mult 4: the consumers' own
+  unit, so that a W = 1 L = 2 copy carries 2.5 uA; a single 4/2 diode gave 2.11 uA a unit by the narrow-width effect,
+  found by the wcmp bench at tt).
   MP3's Vsd (1.04 V) is close to MP1's (1.13 V), so the copy matches within 0.2%. Consumers load IREF
   only with gates.
 - **Start-up.** MS (nfet 1/1) has its gate on PG, its source on NG and its drain on LTOP, the switched top of
@@ -36,7 +38,7 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
 | MN2 | nfet W 8 L 1, mult 8 | K = 8: 85 mV across R1, so 2 mV of Vt mismatch moves IREF about 2.5%; common centroid with MN1 |
 | R1 | res_high_po 1.41 x 35.67 | 8.5 kOhm sets 10.0 uA at tt; IREF ~ 1/R1 |
 | MP1 MP2 MP3 | pfet W 16 L 2 | 1:1:1; L = 2 for matching. Vsg is 1.2 V (kit pfet \|Vt\| ~ 1 V), so W = 16 leaves MN2 0.5 V of Vds at every corner |
-| MI | nfet W 4 L 2 | the IREF diode fixed by the team's interface |
+| MI | nfet W 1 L 2, mult 4 | the IREF diode, four of the consumers' 2.5 uA unit (narrow-width effect cancels) |
 | MS | nfet W 1 L 1 | start-up; see above |
 | MIP, MIN | pfet 1/0.15, nfet 0.5/0.15 | PD inverter, no static current |
 | MD1, MD2 | nfet 1/0.5 | NG and IREF to VSS in PD; L = 0.5 keeps their leakage small when off |
