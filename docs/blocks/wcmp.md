@@ -111,3 +111,9 @@ Each output carries 10 fF (estimate).
   125 C ~71 mV.
 - The delay is set by the release edges (a net ~1 uA into node B at 20 mV past the release point). More tail
   current would speed it, at the cost of power and moderate inversion (a larger, less PTAT-like h).
+
+## After the IREF diode change
+bias's IREF diode became four W = 1 L = 2 units (each consumer unit now carries 2.5 uA, where the single 4/2
+diode gave 2.11 uA). `make bench-wcmp` at tt, run again on the new build/bias.spice: hi_hyst_mv 57.13,
+lo_hyst_mv 56.68, hi_offset_mv -0.31, lo_offset_mv -0.23, delay_ns 28.06 (CMP_LO falling), kick_fc -8.19,
+power_uw 57.46. The ss and ff figures above are from before the change and were not run again.
