@@ -14,7 +14,7 @@ NETLISTS   := $(patsubst %,build/%.spice,$(CELLS))
 # xschem wants a .xschem folder in HOME; CI runs with an empty one
 XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist kit test signoff loop clean bench-% help
+.PHONY: all netlist kit test signoff loop clean bench-% help plots
 all: netlist kit
 
 help:
@@ -22,6 +22,7 @@ help:
 	@echo "make loop            the transistor loop at tt (bench loop_tr), printing the lock figures"
 	@echo "make test            the measurement scripts' tests, then signoff run, then signoff/pending"
 	@echo "make bench-NAME      one bench of $(CONFIG) at CORNER (default tt), e.g. make bench-ring"
+	@echo "make plots           the committed PNG plots of docs/plots, from fresh bench runs at tt"
 
 netlist: $(NETLISTS)
 
@@ -45,6 +46,12 @@ build/kit/clkbuf_4.spice: $(SCHD)
 # While the cells are being built, a bench netlists whichever cells exist; CI's `make test` needs all nine.
 bench-%: $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch)) kit
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# The committed plots, each from a fresh bench run at tt (gnuplot).
+plots: docs/plots/ring_tuning_tt.png
+docs/plots/ring_tuning_tt.png: cells/ring.sch cells/bias.sch benches/ring.tcl benches/ring_plot.tcl
+	$(MAKE) bench-ring CORNER=tt
+	tclsh benches/ring_plot.tcl build/signoff/pewband.sim.ring/spec/ring/tt/tuning.dat
 
 # The main job: the transistor loop at tt, printing the lock figures.
 loop: bench-loop_tr
