@@ -1,0 +1,166 @@
+# dividers: div2 (TSPC divide-by-2) and divc (divide by 6 + NSEL)
+
+Cells `cells/div2.sch` and `cells/divc.sch` (symbols `.sym`), netlisted by `make build/div2.spice` and
+`make build/divc.spice` as `.subckt div2 CK CK2 RSTB VDD VSS` and
+`.subckt divc CK2 NSEL2 NSEL1 NSEL0 RSTB FB VDD VSS`. Bench `benches/dividers.tcl`, run by
+`make bench-dividers [CORNER=ss|ff]`. div2 has 13 devices, divc 210; all nfet_01v8 / pfet_01v8 at L = 0.15.
+There is no lvt device, no passive device and no kit standard cell.
+
+## div2: topology
+
+- **A TSPC flip-flop (Yuan-Svensson) with its stage-3 output Q fed back as its D.** Stage 1 is a p-latch: while CK
+  is low, X = not Q. Stage 2 is a precharged n-stage: Y = 1 while CK is low, and Y = not X while CK is high.
+  Stage 3 gives Q = not Y while CK is high and holds Q while CK is low. So Q toggles on each rising CK, and
+  CK2 = not Q comes out through one inverter.
+- **The three dynamic nodes are each refreshed every cycle.** The bench checks the cell down to 200 MHz, below
+  the ring's slowest band. A scratch run of the bench's div2 point at 30 MHz also passed, at ss (125 C, the
+  leakiest corner) with 25 ps steps.
+- **Reset is asynchronous.** While RSTB is low, MP11 holds Q high and MN10 opens stage 3's pull-down, so
+  CK2 = 0 statically, whether CK runs or not. After RSTB rises, the first rising CK makes CK2 rise. CK2 stays
+  low until div2 has left reset, so divc, which shares RSTB, always sees its release before its first CK2 edge.
+  Release has no recovery race.
+- The load on CK is 4 um of gate (MP2, MP4, MN6, MN8), about 4.3 fF at tt, measured as the charge of one rising
+  edge (scratch deck, div2 with divc on CK2).
+
+| device | W | reason |
+|---|---|---|
+| MP1, MP2 (stage 1 pull-up, Q and CK) | 1 | the series pair raises X within half a CK period; 1 um keeps the loads on Q and CK small |
+| MN3 (stage 1 pull-down, Q) | 0.5 | weak on purpose: when Q rises in the high phase, it must not pull X down before Y has fallen |
+| MP4 (stage 2 precharge, CK) | 1 | precharges Y within the low half period |
+| MN5, MN6 (stage 2 evaluate, X and CK) | 1 | discharge Y, and with it MP7's gate, early in the high phase |
+| MP7 (stage 3 pull-up, Y) | 1.5 | raises Q (stage-1 gates and the output inverter, ~5 fF) within the high phase |
+| MN8 (stage 3, CK) | 1 | clocked device next to Q: MN9 holds B3 low while Y is high, so Q sees no charge sharing |
+| MN9 (stage 3, Y) | 1.5 | the middle of a three-high stack; wider than MN8 to keep Q's fall fast |
+| MN10 (reset foot, RSTB) | 2 | opens the pull-down while RSTB is low; the widest of the stack, at the rail |
+| MP11 (reset pull-up, RSTB) | 0.42 | holds Q high in reset; at minimum width it loads Q least |
+| MN13 / MP12 (output inverter) | 1 / 2 | drive divc's clock input (its 1.5/3 inverter) and the wire, with edges of ~10 ps |
+
+## divc: topology
+
+- **Counter.** It is a synchronous 5-bit Johnson counter J4..J0: shift left, with J0 taking not J4. Its states
+  are S0 = 00000, S1 = 00001, ..., S5 = 11111, ..., S9 = 10000. A terminal flag T (flop FT stores TB = not T)
+  is 1 in S9.
+- **Loading.** The rising CK2 after S9 loads S(4 - NSEL), which is the thermometer code with J3..J0 = 1 on the
+  4 - NSEL lowest bits. R = 6 + NSEL states then follow before S9 comes again. NSEL is read only at that edge,
+  so a change of NSEL mid-count never makes a short or wrong cycle. The static decode is L0 = NSEL <= 3,
+  L1 <= 2, L2 <= 1, L3 = (NSEL = 0), L4 = 0. Codes 5..7 load S0, so they give R = 10.
+- **One gate a bit.** Each next-state bit is one AOI22 from flop outputs: Dk = not(T.Xk + TB.Yk). The flops
+  store J0B, J1, J2B, J3 and J4B in turn, so no inverter sits in the shift path, and the Johnson inversion falls
+  into D0's AOI. D4 = nand(TB, J3), because L4 = 0. The load select T comes straight from a flop through one
+  inverter.
+- **Terminal decode.** T and FB are the registered decode of S8 (J3 = 1 and J2 = 0): DTB = nand(J3, J2B) and
+  DFB = not DTB. FB is flop FF, a copy of T that carries only the FB wire. Its rising edge comes one
+  clock-to-Q after a rising CK2, a fixed delay. FB is high for one CK2 cycle in R.
+- **Reset is asynchronous.** RSTB low forces every flop's Q to 0: T = 1, FB = 0 and J4..J0 = 10101, which is
+  not S8. The first rising CK2 after release loads NSEL, and rising CK2 number R raises FB (checked by
+  ratio_errors).
+- **No lock-up.** A logic model of the counter was run from all 128 states of the seven flops (a scratch
+  Python model, not kept). From each of them, S8 came within 10 edges, the counter reloaded, and the period was R
+  by 25 edges at most.
+- **Flip-flop (each of the seven).** It is a static master-slave with transmission gates. The master
+  (TG1 open while CK2 is low) drives MB = nand(M, RSTB), with a clocked-inverter keeper while CK2 is high. The
+  slave (TG2 open while CK2 is high) drives S, and Q = not S, with a clocked nand(Q, RSTB) keeper while CK2 is
+  low. No node is dynamic. The clock buffer makes CN = not CK2 (MNCK1/MPCK1) and CP from CN (MNCK2/MPCK2).
+  The flops rely on sharp CK2 edges, which come from div2's output inverter: the skew between CN and CP opens
+  both latches briefly, and the shift path is a single AOI.
+- Device names: MN/MP + flop (FJ0..FJ4, FT, FF) + position; G0..G4 are the next-state gates, GT and GF the
+  decode, L1, L2, L3, IL3, N10 and NB2 the NSEL decode, and IT the T inverter.
+
+| devices | W (NMOS / PMOS) | reason |
+|---|---|---|
+| MNCK1 / MPCK1 (CK2 to CN) | 1.5 / 3 | the only load on CK2 in divc (4.5 um); drives CN (7 flops, 15 um, and the CP inverter, 6 um), FO ~4.6 |
+| MNCK2 / MPCK2 (CN to CP) | 2 / 4 | drives CP (15 um); its delay is the CP/CN skew, so it is kept short |
+| flop TG1 (master gate) | 0.42 / 0.42 | drives node M only: minimum |
+| flop NAND (M, RSTB to MB) | 0.84 / 0.84 | two-high NMOS stack with the reset device |
+| flop master keeper | 0.42 / 0.42 | clocked, so it never fights TG1: minimum |
+| flop TG2 (slave gate) | 0.84 / 0.84 | writes S and the gate of the Q inverter quickly |
+| flop Q inverter | 1 / 2 (FT: 2 / 4, FF: 1.5 / 3) | FJ: one AOI and a keeper. FT: T's inverter, four AOIs and G4 (~18 um). FF: the FB wire and the PFD input |
+| flop slave keeper (clocked nand) | 0.42 / 0.42 | clocked, so it never fights TG2; reset sets S = 1 |
+| MNIT / MPIT (TB to T) | 2 / 4 | drives the T inputs of four AOIs (~10 um) within ~40 ps |
+| AOI22 G0..G3 | 0.84 / 1.68 | two-high stacks both ways: twice the unit pair |
+| NAND G4, GT | 0.84 / 0.84 | two-high NMOS stack |
+| GF (DTB to DFB) | 0.42 / 0.84 | minimum pair |
+| NSEL decode (NB2, N10, L1, L2, L3, IL3) | 0.42 to 0.84 | static inputs, off every timing path: minimum |
+
+## Bench dividers
+
+Every deck starts with [spice::preamble] (the corner's models and the cells ring, div2, divc from signoff) and uses
+trap, with a step of at most min(T/50, 25 ps) for the fastest clock period T. Edges are measure::edges at VDD/2 on wrdata tables.
+1. **ring_fast_mhz.** The ring cell in band 0 (all BAND = 0) with VCTRL = 0 V, its fast rail, is started by
+   .ic on its nodes a, b, c. CKA drives div2 (with divc behind it), and each tap carries an inverter of 1/2 um
+   (outdrv's input, estimated). The run is 30 ns at 5 ps a step; the figure is measure::period over the last
+   20 cycles.
+2. **div2_fmax_mhz.** A full-swing sine stands for the ring node: near-sinusoidal at the ring's top rate, and
+   slow-edged in its slow bands. It goes through two inverters sized like the ring's tap buffer (0.5/1, then
+   1.5/3 um), with the outdrv estimate on CK. div2 drives divc. RSTB rises in CK's low
+   phase. A point passes when CK runs at its period, and 20 or more CK2 cycles after the first six are each
+   2 CK periods long (within T/4). The search is a bisection between 0.2 and 12 GHz in 10 steps (12 MHz), one
+   deck a step. It fails outright if the 0.2 GHz point fails.
+3. **divc_fmax_mhz.** The same, with CK2 driven through two inverters of 1/2 um (div2's output inverter) and
+   NSEL = 4. A point passes when 4 FB cycles after the first are each 10 CK2 periods long. margin_min is
+   measure::worst of div2_fmax / ring_fast and divc_fmax / (ring_fast / 2).
+4. **ratio_errors.** CK2 runs at 500 MHz (the 1 GHz output). For each NSEL 0..4 from reset, the first FB rise
+   must come with CK2 rise R after the release, and the next three cycles must each be R long.
+5. **switch_errors.** CK2 runs at 500 MHz, and NSEL steps through 4, 0, 3, 1, 4, 2, 0, 4 at fixed times
+   mid-count. Each FB cycle must be 6 + the code present at its loading edge. Either code is accepted when a
+   step lies within half a cycle of that edge. This figure is not in the brief's list.
+6. **power_mw_1g.** CK = 1 GHz, NSEL = 4. The average supply power of div2 and divc over 40 ns (two FB
+   cycles), after 20 ns of settling. The drive inverters and the FB load sit on their own supply.
+
+## Measured
+
+Run: `make bench-dividers`, then `make bench-dividers CORNER=ss` (1.71 V, 125 C) and `CORNER=ff` (1.89 V, -40 C).
+Netlists: build/ring.spice (the ring cell of 2026-12-20 16:41), build/div2.spice, build/divc.spice.
+All are schematics, with no wire load on the dividers.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ring_fast_mhz (band 0, VCTRL = 0) | 1547.1 | 1252.7 | 1943.8 |
+| div2_fmax_mhz | 5581 | 5086 | 6146 |
+| divc_fmax_mhz | 3058 | 2320 | 3957 |
+| div2_margin | 3.608 | 4.06 | 3.162 |
+| divc_margin | 3.953 | 3.705 | 4.071 |
+| margin_min (row divider_margin, >= 1.2) | 3.608 | 3.705 | 3.162 |
+| ratio_errors | 0 | 0 | 0 |
+| switch_errors | 0 | 0 | 0 |
+| power_mw_1g (budget ~1.0) | 0.154 | 0.143 | 0.167 |
+
+Each corner takes about 2 minutes: 32 ngspice decks, the longest the 160-cycle NSEL-switching run.
+
+div2_fmax is set by the drive of the tap-buffer replica, not by div2. At 6.3 GHz at ff (scratch probe of the
+bench's point), the node between the replica's inverters swings only 0 to 1.32 V and CK falls only to 0.45 V.
+Stage 2 then cannot precharge, and div2 divides by 4. A scratch run of the same search, with the drive inverters at 2/4 and 4/8 um,
+gave 7080 MHz at tt and 8359 MHz at ff. divc's longest path by construction runs from clock-to-Q of FT
+through the T inverter and one AOI22 to the next flop's setup. Which path fails first at divc_fmax was not
+probed.
+
+## Design failures met
+
+1. **divc as a binary down-counter was too slow.** The first divc was a 4-bit binary down-counter, loaded with
+   8 + NSEL and counting down to 3, with a registered terminal flag. In the dividers bench with a scratch
+   stand-in ring (2.54 GHz at tt), its fmax was 1.85 GHz at tt, a divc_margin of 1.45. Cause: the borrow path of
+   bit 2 ran NOR2, inverter, XNOR-AOI22 and mux-AOI22 behind a clock-to-Q of ~180 ps. Each counter output also
+   fanned out to six gates. At 2.2 GHz, D2 was still falling at the next edge (probe of C, D and CK2 sampled
+   before each edge). A larger clock buffer (CN 1.5/3, CP 2/4) gained only 2%. Fix: a Johnson counter, with one
+   AOI22 a bit, flops of alternate polarity, and a load code that is a thermometer of NSEL. fmax rose to
+   3.06 GHz at tt, with the same stand-in ring.
+2. **A pulse train stopped ngspice.** The NSEL-switching run (160 CK2 cycles, pulse source) stopped with
+   "timestep too small" at 307 ns, on a corner of the pulse (153 periods in). Moving the pulse's delay moved the
+   stop to the next corner; gear integration ran through. Cause: a breakpoint of the pulse source fell within
+   rounding of the step grid. Fix: the clock source is a sine, which has no breakpoints, squared by the drive
+   inverters. Every number written into a deck is rounded to 6 digits.
+3. **A run ending on the step grid stopped ngspice.** divc decks stopped with "timestep too small" exactly at
+   tstop when tstop was a whole number of maximum steps (1.096e-8 s at 3.2 ps). tstop = 1.1e-8 s, tstop + 0.1 ps,
+   or a maximum step of 3.19 ps all ran. Fix: every run ends half a step after the last time it needs.
+4. **Counting input edges inside each output cycle gave false failures.** At 100 MHz a step was 200 ps, longer
+   than div2's CK-to-CK2 delay, so a CK2 edge and its CK edge fell at the same interpolated time. The count of
+   CK edges in each CK2 cycle then came out wrong although the waveforms divided right. Fix: each output cycle
+   is measured as its length in input periods, rounded, and must lie within T/4 of a whole number.
+5. **Long time steps at a low rate gave a wrong count.** At 30 MHz, with 50 steps a cycle (667 ps), divc gave one
+   FB cycle of 9 at ss and at ff. The state went from 11111 to 10110, and the probe showed that the edges were
+   resolved by one or two points. With 10 ps steps, the same deck (ss) counted 10 every cycle. Cause: the integrator
+   stepped over gate delays; the circuit was not at fault. Fix: the time step is min(T/50, 25 ps). With it, both
+   dividers pass at 200 MHz (the low end of the search) at ss and ff, and divc passes at 50 MHz.
+6. **Device names collided.** ngspice stopped on "device already exists". nor2 Z2's PMOS "B" (MPZ2B) and the
+   inverter of net Z2B had the same name. Fix: the gates were renamed NZ and IZ. Every instance name in
+   divc.sch is unique, case-blind; this was checked when the schematic was written.
