@@ -14,7 +14,7 @@ NETLISTS   := $(patsubst %,build/%.spice,$(CELLS))
 # xschem wants a .xschem folder in HOME; CI runs with an empty one
 XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlist kit test signoff loop clean bench-% help plots
+.PHONY: all netlist kit test signoff loop loop-behav clean bench-% help plots
 all: netlist kit
 
 help:
@@ -22,6 +22,7 @@ help:
 	@echo "make loop            the transistor loop at tt (bench loop_tr), printing the lock figures"
 	@echo "make test            the measurement scripts' tests, then signoff run, then signoff/pending"
 	@echo "make bench-NAME      one bench of $(CONFIG) at CORNER (default tt), e.g. make bench-ring"
+	@echo "make loop-behav      the loop on behavioural stand-ins at tt; STEP=\"pfd cp\" takes those cells as transistors"
 	@echo "make plots           the committed PNG plots of docs/plots, from fresh bench runs at tt"
 
 netlist: $(NETLISTS)
@@ -55,6 +56,10 @@ docs/plots/ring_tuning_tt.png: cells/ring.sch cells/bias.sch benches/ring.tcl be
 
 # The main job: the transistor loop at tt, printing the lock figures.
 loop: bench-loop_tr
+
+# The behavioural loop (benches/behav/), and the steps that swap cells in one at a time: STEP="pfd cp".
+loop-behav: kit $(patsubst %,build/%.spice,$(STEP))
+	tclsh benches/loop_behav.tcl $(STEP)
 
 # What .ci/run calls: the measurement scripts' own tests, then the whole sign-off run, then the pending list.
 test: netlist kit

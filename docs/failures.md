@@ -1,0 +1,83 @@
+# pewband design failures
+
+Each failure met while building the first cut: what failed, its cause, the fix. The run that showed it is
+named; "scratch" means a sizing deck outside the committed benches. Longer notes are in docs/blocks/NAME.md.
+
+## Across blocks
+
+| what failed | cause | fix |
+|---|---|---|
+| PMOS devices netlisted with drain and source swapped (bias, first netlist: `XMP1 VDD PG NG VDD`) | the team's schematic recipe gave the nfet_01v8 pin offsets for pfet_01v8 too; the kit's pfet symbol has S at the top | pfet labels placed by the kit symbol's own pins; every cell's netlist read device by device |
+| cp's ICP 18% high (code 11 gave 32.2 uA, bench cp, tt) and wcmp's tail 15% low | the IREF diode was one nfet W 4 L 2 while consumers copy it with W 1 L 2 units: the narrow-width effect made a unit carry 2.11 uA, not 2.5 | bias's IREF diode is four W 1 L 2 units; cp's and wcmp's mirrors use the same unit (bench cp: 27.33 uA at code 11; bench bias: iref_ua 10.01) |
+| loop_tr's narrowest pin pulse 21 to 35% at every corner (pulse_loop missed; bench loop_tr with OUT_EN high from time 0) | outdrv's duty corrector starts from its operating point and takes 0.3 to 0.6 us to settle; the bench opened the gate at power-up, which the sequencer never does (OUT_EN stays low from reset until lock, with a 2 us BIAS wait first) | loop_tr opens OUT_EN once at 0.8 us, standing in for the sequencer (the codes stay constant sources); docs/logic.md now states that OUT_EN may open no sooner than 1 us after PD falls |
+| loop_tr at ss stopped at 0.991 us, timestep too small (2.5e-23 s), at a REF falling-edge corner, with PULSE and with PWL | a step out of a source breakpoint that ngspice can't take near 1 us | REF is a smooth tanh-of-sine square with 50 ps edges and no breakpoints |
+| dividers bench: a pulse-source clock train and a tstop on the step grid stopped ngspice (timestep too small) | breakpoints within rounding of the step grid | sine clock sources squared by inverters; every run ends half a step after the last time it needs |
+
+## bias
+| what failed | cause | fix |
+|---|---|---|
+| no start from a 1 ns ramp: IREF 17 pA after 3 us (scratch, tt) | start-up device gated from VL turned itself off at NG ~ VL - Vt, where the core carries only nA | start-up gated from PG (high only while the core is off), drain on the switched ladder top: starts in 0.16 to 0.29 us (bench bias) |
+
+## cp
+| what failed | cause | fix |
+|---|---|---|
+| dummy node at 1.77 V (scratch) | a gate net named GND, which ngspice takes for node 0 | nets GSNO, GSND, GSPO, GSPD; no net called GND |
+| -0.44 fC a lock cycle, 100 mV dip at each UP edge (scratch, tt) | break before make: the dummy switch opened before the output switch closed | strong on-edge, weak off-edge drivers for each switch pair |
+| 1.6 nA leakage into VCTRL with CP_EN low (bench cp, ss) | switches still followed UP and DN; 31 off units leaked at 125 C | CP_EN also steers both switches to the dummy: 0.014 nA |
+| 10% mismatch at code 31, 1.35 V (scratch, ss) | P side out of headroom | P switch W 3, P units W 6, N units W 2 |
+
+## lpf
+| what failed | cause | fix |
+|---|---|---|
+| force error -31 to -146 mV at VTB, settling 108 ns (scratch, tt) | five-transistor OTA with a 1 mA tail: the ~1 V pfet threshold pushed the input pair into triode | symmetric OTA with a 0.22 mA tail and x5 output mirrors |
+| 150 to 190 mV kick on the selected ladder tap at turn-on (bench lpf, tt) | the input pair's channel charge is drawn from the tap | 0.52 pF on the buffer's input: 36 mV, VSEL-step settling 44 ns |
+
+## wcmp
+| what failed | cause | fix |
+|---|---|---|
+| PMOS input pair for VL left 0.08 V for its tail at ff | the kit pfet's 0.9 to 1.0 V of Vsg | NMOS pairs for both thresholds, the VL tail from a wide diode |
+| hysteresis 90 and 104 mV at tt | hysteresis current ratio 0.75 too large; slope factor higher at VL's low source voltage | ratios 0.55 (HI) and 0.50 (LO), centred from the ss and ff runs |
+| +2 mV systematic offset | second stage switched ~60 mV off balance | second stage resized |
+| hysteresis spread 3.0 mV sigma (scratch mismatch, 20 seeds) | the PMOS mirror 20/0.5 | 40/1: 1.7 mV |
+| outputs undefined with the bias powered down (CMP_HI at 1, 28 uA) | no bias, no defined state | an IREF watch forces both outputs to 0 (0.9 nA) |
+| bench read lo_offset +5.4 mV | VL sampled at the trip instant, while trap's ringing moved the tap | taps read 1 us before the edge |
+
+## ring
+| what failed | cause | fix |
+|---|---|---|
+| 5% tuning range in band 0 (scratch, tt) | the NMOS resistor's R x C_C (~0.2 ns) far longer than the edges | wide MR (36/0.3), L 0.3 inverters, C_C sized after |
+| local Kvco 42% (ff, band 0) and 46% (ss, band 3) of its peak in the window (scratch) | a wide span with Kvco going as f^2; at ss the tuning onset lies inside the window | MR at L 0.3 (lower Vt), C_C 27 fF: >= 61.9% at every corner (bench ring) |
+| band 0 7% slower with W 2.5 bank switches (scratch, tt) | off switches' junction capacitance on the node | switches W 1.5 |
+| fmin 565 MHz at ff with 15 units: 600 MHz barely inside the range (scratch) | too few units | a 16th unit: fmin 541 MHz at ff (bench ring) |
+| bench stopped with "truncated waveform" on the VCTRL = 0 run | a stop time overwritten by another run | its own variables |
+
+## dividers
+| what failed | cause | fix |
+|---|---|---|
+| divc as a binary down-counter: 1.85 GHz, margin 1.45 (scratch ring) | a four-gate borrow path behind ~180 ps clock-to-Q, six-way fan-out | Johnson counter, one AOI22 a bit, thermometer load of NSEL: 3.06 GHz at tt |
+| false count failures at low rates (bench dividers) | a time step longer than the gate delays; edges counted inside each output cycle | step min(T/50, 25 ps); each output cycle measured as its length in input periods |
+| "device already exists" | two devices with one name | names unique, case-blind |
+
+## pfd
+| what failed | cause | fix |
+|---|---|---|
+| minimum pulse 316 ps (bench pfd, tt) | an added delay line on top of a reset loop already over 200 ps | no delay line; the reset loop trimmed to 212 ps |
+| fmax read as 344 MHz (bench pfd, tt) | the operating point leaves the reset loop half way, so the first edge only clears it | one wake-up edge before the counted cycles |
+| UP/UPB crossings 18 ps apart (bench pfd, tt) | G's pull-down raced the pass gate | MN12 0.85, MP10 1.5: 3.6 ps |
+
+## outdrv
+| what failed | cause | fix |
+|---|---|---|
+| duty gain ~300 %/V, no toggling outside VC 0.8 to 1.0 V (scratch) | both starved devices near threshold at the ends | fixed parallel devices: ~30 %/V |
+| pin at 54.8% with the loop settled (scratch) | a narrow mux before the averaging resistor rectified the wave | wider, balanced switches |
+| +-3% duty swing at each gate opening (scratch) | the averaging resistor's pin end floated while gated and dumped charge | mux at the full-swing end |
+| gated and enabled VC 80 to 230 mV apart (scratch) | K's mean and crossing duty differ under load | a light copy of K averaged while gated |
+| the real ring's CKA duty 38 to 46%, outside the corrector's reach at 600 MHz (bench outdrv) | the stand-in phases were 46 to 54% | adjust stage re-centred: covers 36 to 52% |
+| nf > 1 refused in a scratch deck | without ngbehavior=hsa the kit's bins reject nf > 1 | nf = 1 with mult in outdrv (signoff's runs set hsa, so the ring's nf > 1 is simulated there) |
+
+## loop (behavioural steps)
+| what failed | cause | fix |
+|---|---|---|
+| stand-in ring's phase node at 1e11 V | the operating point solved the integrator's steady state | no integrating current at the operating point |
+| ngspice refused the stand-in div2's dac_bridge | vector ports only | `[dq] [aq]` |
+| ring sweep saw 10 edges in band 15 | a 40 ns run too short for ~330 MHz | 60 ns |
