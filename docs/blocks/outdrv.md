@@ -143,3 +143,12 @@ A smaller pin stage (20/7.2 um) saved 23 uW and gave 94 ps at ss: kept the large
 - The pin's 0.4 to 0.8 % offset above 50 % is systematic (see Measured); a divider trim could centre it.
 - Schematic only: no wire capacitance inside outdrv yet.
 
+
+## Found in the loop (bench loop_tr)
+
+With the two resynchroniser flip-flops solved "open" by the operating point, the pin passed a 286 ps pulse in
+the loop's first ns with OUT_EN low (loop_tr at tt, before its gate preset): the flip-flops have no reset, so
+until the ring has clocked OUT_EN = 0 through (two ring cycles) the gate's state is whatever power-up left. The
+sequencer's reset covers it; a reset of F1 and F2 (a new port) is the fix if the pin must also be quiet during
+the supply ramp. loop_tr now starts the flip-flops closed, and opens OUT_EN at 0.8 us, after this cell's duty
+corrector has settled (0.3 to 0.6 us from the operating point).

@@ -116,4 +116,6 @@ Each output carries 10 fF (estimate).
 bias's IREF diode became four W = 1 L = 2 units (each consumer unit now carries 2.5 uA, where the single 4/2
 diode gave 2.11 uA). `make bench-wcmp` at tt, run again on the new build/bias.spice: hi_hyst_mv 57.13,
 lo_hyst_mv 56.68, hi_offset_mv -0.31, lo_offset_mv -0.23, delay_ns 28.06 (CMP_LO falling), kick_fc -8.19,
-power_uw 57.46. The ss and ff figures above are from before the change and were not run again.
+power_uw 57.46. Run again at ss and ff (`make bench-wcmp CORNER=ss`, `CORNER=ff`): hi_hyst_mv 71.55 / 49.09,
+lo_hyst_mv 70.15 / 49.02, hi_offset_mv -0.48 / -0.31, lo_offset_mv -0.06 / -0.21, delay_ns 33.26 / 23.08 (CMP_LO
+falling), kick_fc -7.59 / -8.91, power_uw 56.73 / 62.58. The ss and ff table above is from before the change.
