@@ -97,8 +97,9 @@ whole, then signoff/pending):
 
     make test
 
-`.ci/run` installs what it needs, builds every netlist from source and calls `make test`. One full run took
-CI_TIME on 8 cores. `make bench-NAME [CORNER=ss]` runs one bench; `make loop-behav` runs the loop on the
+`.ci/run` installs what it needs, builds every netlist from source and calls `make test`. One full run (.ci/run
+from a fresh clone with an empty HOME, on commit 1051ec2) took 21 minutes on 8 cores and ended SIGNOFF OPEN;
+its figures for ring, dividers and loop_tr equal the table's. `make bench-NAME [CORNER=ss]` runs one bench; `make loop-behav` runs the loop on the
 behavioural stand-ins of benches/behav/ (STEP="pfd cp" takes those cells as transistors); `make plots` remakes
 docs/plots/.
 
