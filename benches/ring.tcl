@@ -83,9 +83,18 @@ proc period_of {path tstop vdd nper {ts 0}} {
     return [list $per $w [lindex $rises end-$nper] [lindex $rises end]]
 }
 
+# The drawn ring's own configuration lists the ring alone, so its runs take the bias from build/.
+proc bias_lines {} {
+    set f [open [spice::need SIGNOFF_NETLIST]]
+    set text [read $f]
+    close $f
+    if {[regexp -nocase -line {^\s*\.subckt\s+bias\s} $text]} { return "" }
+    return ".include [spice::project_file build/bias.spice]\n"
+}
+
 proc bias_op {vdd} {
     set deck "* ring bench: the bias ladder's thresholds, PD = 0
-[spice::preamble]
+[spice::preamble][bias_lines]
 VDD vdd 0 $vdd
 VPD pd 0 0
 XB pd iref vl vm vh vta vtb vdd 0 bias
@@ -346,7 +355,34 @@ proc main {} {
     spice::figure cpu_min [expr {[spice::cpu_seconds] / 60.0}]
 }
 
-if {[catch {main} e]} {
+# Top speed only: band 0 at VL, the row of the drawn ring's own configuration.
+proc top {} {
+    set vdd [spice::vdd]
+    set vl [dict get [bias_op $vdd] vl]
+    set ts 4e-12
+    set tstop [expr {$::TSTART + 30e-9}]
+    set deck "* ring bench: band 0 at VL
+[spice::preamble]
+[ring_lines $vdd]
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+[code_lines 0 $vdd]alter @vc\[pwl\] = \[ 0 $vl 1 $vl \]
+tran $ts $tstop 0 $ts
+wrdata [wave_file top] v(cka)
+echo PEWBAND_DONE
+.endc
+.end
+"
+    spice::run ring_top $deck
+    lassign [period_of [wave_file top] $tstop $vdd $::NPER $ts] per
+    spice::figure fmax_mhz [expr {1e-6 / $per}]
+    spice::figure vl_v $vl
+    spice::figure cpu_min [expr {[spice::cpu_seconds] / 60.0}]
+}
+
+if {[catch {if {$argv eq "top"} top else main} e]} {
     puts stderr $e
     exit 1
 }
