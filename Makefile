@@ -15,18 +15,20 @@ NETLISTS   := $(patsubst %,build/%.spice,$(CELLS))
 XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
 .PHONY: all netlist kit model test signoff loop loop-full clean bench-% help plots rtl-lint model-tables
-all: netlist kit model
+all: netlist kit model layout
 
 help:
 	@echo "make netlist         netlist every leaf cell of cells/ into build/"
 	@echo "make loop            the transistor loop bench loop_tr at tt: fit, model, run A and run B, printing the figures"
 	@echo "make loop-full       the whole transistor settling run at CORNER (hours, not in CI), into build/loop_full/CORNER"
-	@echo "make test            the measurement scripts' tests, then signoff run, then signoff/pending"
+	@echo "make test            the measurement scripts' tests, signoff run on signoff/ring.toml and signoff/pewband.toml, then signoff/pending"
 	@echo "make bench-NAME      one bench of $(CONFIG) at CORNER (default tt), e.g. make bench-ring"
 	@echo "make plots           the committed PNG plots of doc/plots, from fresh bench runs at tt"
 	@echo "make model-tables    tests/cases/model_tt.txt, _ss, _ff from bench model_fit at each corner"
 	@echo "make rtl-lint        the control logic through iverilog, yosys and verilator; any warning fails"
 	@echo "make model           the loop model's ring (model/ring.va) compiled by openvaf into build/model/ring.osdi"
+	@echo "make layout          the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds"
+	@echo "make layout-plot     doc/plots/ring_layout.png from the layout, through KLayout's Python module"
 
 netlist: $(NETLISTS)
 
@@ -54,7 +56,7 @@ build/model/ring.osdi: model/ring.va
 	openvaf $< -o $@
 
 # While the cells are being built, a bench netlists whichever cells exist; CI's `make test` needs all nine.
-bench-%: $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch)) kit model
+bench-%: $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch)) kit model layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # The committed plots, each from a fresh bench run at tt (gnuplot).
@@ -82,11 +84,12 @@ loop-full: netlist kit model
 	tclsh benches/loop_tr.tcl full $(CORNER)
 
 # What .ci/run calls: the measurement scripts' own tests, then the whole sign-off run, then the pending list.
-test: netlist kit model rtl-lint
+test: netlist kit model layout rtl-lint
 	tclsh tests/run.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/model.tcl
 	tclsh tests/loop_tr.tcl
+	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
@@ -106,6 +109,23 @@ rtl-lint: rtl/files.f $(RTL_FILES)
 	@verilator --lint-only -Wall --top-module pewband_ctrl -f rtl/files.f >build/rtl/verilator.log 2>&1; \
 	  status=$$?; cat build/rtl/verilator.log; test $$status -eq 0 && ! grep -q '%Warning\|%Error' build/rtl/verilator.log
 	@echo "rtl-lint: clean"
+
+# The drawn ring: Magic runs layout/ring.tcl on the kit's device generators and writes build/layout/ring.gds,
+# which signoff/ring.toml names. The log is checked for the script's closing line, because Magic exits 0 when
+# a script stops on an error. layout-plot draws the committed picture with KLayout's Python module (PYTHON_EXE).
+.PHONY: layout layout-plot
+layout: build/layout/ring.gds
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ring.tcl >build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep -q '^ring.tcl: wrote build/layout/ring.gds' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	@grep '^ring.tcl: cell' build/layout/magic.log
+
+layout-plot: doc/plots/ring_layout.png
+doc/plots/ring_layout.png: build/layout/ring.gds layout/plot_layout.py
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

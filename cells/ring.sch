@@ -9,7 +9,7 @@ T {Each node drives C_C through an NMOS resistor gated by VCTRL (raising VCTRL c
 T {and a thermometer bank of 16 equal MIM units, each through an NMOS switch gated by BAND[k]: band b has BAND[k] = 1 for k < b, band 0 is the fastest.} -40 -536 0 0 0.15 0.15 {}
 T {17 bands (BAND15..BAND0 switch units); BAND18..BAND16 are ports that connect to nothing, so codes above 16 equal band 16.} -40 -524 0 0 0.15 0.15 {}
 T {Every node goes through an equal two-inverter tap buffer to CKA, CKB, CKC (full swing, in phase with the node).} -40 -512 0 0 0.15 0.15 {}
-T {Wire loads: plain C elements CW, CB, CRW, CWU with the estimate beside them, until the ring is drawn.} -40 -500 0 0 0.15 0.15 {}
+T {Wire loads are not drawn here: the benches simulate the extracted layout (layout/ring.tcl).} -40 -500 0 0 0.15 0.15 {}
 T {Sizes from the ring bench (make bench-ring, CORNER=tt/ss/ff): range, overlap and local Kvco at the bias ladder's VL and VH (0.42, 0.72 VDD).} -40 -488 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -440 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -300 -420 0 0 {name=p2 lab=BAND18}
@@ -69,15 +69,6 @@ C {lab_pin.sym} 320 0 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=CCA model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=CCA}
 C {lab_pin.sym} 420 30 0 1 {name=l14 lab=VSS}
-C {capa.sym} 500 0 0 0 {name=CRWA value=1f m=1}
-C {lab_pin.sym} 500 -30 0 1 {name=l15 lab=CCA}
-C {lab_pin.sym} 500 30 0 1 {name=l16 lab=VSS}
-C {capa.sym} 580 0 0 0 {name=CWA value=6f m=1}
-C {lab_pin.sym} 580 -30 0 1 {name=l17 lab=A}
-C {lab_pin.sym} 580 30 0 1 {name=l18 lab=VSS}
-C {capa.sym} 660 0 0 0 {name=CBA value=12f m=1}
-C {lab_pin.sym} 660 -30 0 1 {name=l19 lab=A}
-C {lab_pin.sym} 660 30 0 1 {name=l20 lab=VSS}
 T {MRA nfet 30/0.3 nf=6: the NMOS resistor (gate VCTRL). It couples C_C and its own} 280 60 0 0 0.15 0.15 {}
 T {channel to node A while the node is below VCTRL - Vt. L = 0.3: lower Vt than at 0.15 (0.59 V} 280 72 0 0 0.15 0.15 {}
 T {against 0.66 V at ss, 125 C), so the tuning has begun by VL at ss; W = 30 keeps R low} 280 84 0 0 0.15 0.15 {}
@@ -87,11 +78,6 @@ T {c1 on VSS (draw it as the met3 bottom plate). With MR it tunes} 400 -108 0 0 
 T {band 0 across VL..VH (tt), Kvco -389 MHz/V} 400 -96 0 0 0.15 0.15 {}
 T {at 1 GHz (tt); band 0's span is ~0.3 of its period,} 400 -84 0 0 0.15 0.15 {}
 T {so its local Kvco keeps >= 60% of its peak (f^2 compression).} 400 -72 0 0 0.15 0.15 {}
-T {CRW: MR to C_C, ~5 um: 1 fF} 480 140 0 0 0.15 0.15 {}
-T {CW: node wire, inverter to next gates,} 480 152 0 0 0.15 0.15 {}
-T {tap and MR, ~40 um met1/met2 at 0.15 fF/um: 6 fF} 480 164 0 0 0.15 0.15 {}
-T {CB: bank bus along 16 switch drains,} 480 176 0 0 0.15 0.15 {}
-T {~80 um met2 at 0.15 fF/um: 12 fF} 480 188 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=MSA[15:0] L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,16 +89,12 @@ C {lab_pin.sym} 840 0 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 0 0 0 {name=CUA[15:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 1 {name=l25 lab=UA15,UA14,UA13,UA12,UA11,UA10,UA9,UA8,UA7,UA6,UA5,UA4,UA3,UA2,UA1,UA0}
 C {lab_pin.sym} 940 30 0 1 {name=l26 lab=VSS}
-C {capa.sym} 1020 0 0 0 {name=CWUA[15:0] value=1f m=1}
-C {lab_pin.sym} 1020 -30 0 1 {name=l27 lab=UA15,UA14,UA13,UA12,UA11,UA10,UA9,UA8,UA7,UA6,UA5,UA4,UA3,UA2,UA1,UA0}
-C {lab_pin.sym} 1020 30 0 1 {name=l28 lab=VSS}
 T {MSA[15:0] nfet 1.5/0.15: bank switches on the node side, gate BAND[k].} 800 60 0 0 0.15 0.15 {}
 T {Minimum L for Ron (~1.5 kOhm x 26 fF = 40 ps against >= 150 ps edges); W = 1.5:} 800 72 0 0 0.15 0.15 {}
 T {each off switch adds ~1.2 fF to the node (W = 2.5 cost 7% of band-0 speed).} 800 84 0 0 0.15 0.15 {}
 T {CUA[15:0] mim 3.5 x 3.5 (~26 fF), c1 on VSS:} 920 -120 0 0 0.15 0.15 {}
 T {one band step; the largest steps (top of the bank)} 920 -108 0 0 0.15 0.15 {}
 T {stay near half a band's span: overlap >= 48% at every corner.} 920 -96 0 0 0.15 0.15 {}
-T {CWU: switch to unit, ~3 um and vias: 1 fF} 920 -84 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -100 0 0 {name=MT1PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,15 +159,6 @@ C {lab_pin.sym} 2020 0 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 0 0 0 {name=CCB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l57 lab=CCB}
 C {lab_pin.sym} 2120 30 0 1 {name=l58 lab=VSS}
-C {capa.sym} 2200 0 0 0 {name=CRWB value=1f m=1}
-C {lab_pin.sym} 2200 -30 0 1 {name=l59 lab=CCB}
-C {lab_pin.sym} 2200 30 0 1 {name=l60 lab=VSS}
-C {capa.sym} 2280 0 0 0 {name=CWB value=6f m=1}
-C {lab_pin.sym} 2280 -30 0 1 {name=l61 lab=B}
-C {lab_pin.sym} 2280 30 0 1 {name=l62 lab=VSS}
-C {capa.sym} 2360 0 0 0 {name=CBB value=12f m=1}
-C {lab_pin.sym} 2360 -30 0 1 {name=l63 lab=B}
-C {lab_pin.sym} 2360 30 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=MSB[15:0] L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -197,9 +170,6 @@ C {lab_pin.sym} 2540 0 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 0 0 0 {name=CUB[15:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2640 -30 0 1 {name=l69 lab=UB15,UB14,UB13,UB12,UB11,UB10,UB9,UB8,UB7,UB6,UB5,UB4,UB3,UB2,UB1,UB0}
 C {lab_pin.sym} 2640 30 0 1 {name=l70 lab=VSS}
-C {capa.sym} 2720 0 0 0 {name=CWUB[15:0] value=1f m=1}
-C {lab_pin.sym} 2720 -30 0 1 {name=l71 lab=UB15,UB14,UB13,UB12,UB11,UB10,UB9,UB8,UB7,UB6,UB5,UB4,UB3,UB2,UB1,UB0}
-C {lab_pin.sym} 2720 30 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -100 0 0 {name=MT1PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,15 +231,6 @@ C {lab_pin.sym} 3720 0 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3820 0 0 0 {name=CCC model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=l101 lab=CCC}
 C {lab_pin.sym} 3820 30 0 1 {name=l102 lab=VSS}
-C {capa.sym} 3900 0 0 0 {name=CRWC value=1f m=1}
-C {lab_pin.sym} 3900 -30 0 1 {name=l103 lab=CCC}
-C {lab_pin.sym} 3900 30 0 1 {name=l104 lab=VSS}
-C {capa.sym} 3980 0 0 0 {name=CWC value=6f m=1}
-C {lab_pin.sym} 3980 -30 0 1 {name=l105 lab=C}
-C {lab_pin.sym} 3980 30 0 1 {name=l106 lab=VSS}
-C {capa.sym} 4060 0 0 0 {name=CBC value=12f m=1}
-C {lab_pin.sym} 4060 -30 0 1 {name=l107 lab=C}
-C {lab_pin.sym} 4060 30 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 0 0 0 {name=MSC[15:0] L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,9 +242,6 @@ C {lab_pin.sym} 4240 0 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 0 0 0 {name=CUC[15:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4340 -30 0 1 {name=l113 lab=UC15,UC14,UC13,UC12,UC11,UC10,UC9,UC8,UC7,UC6,UC5,UC4,UC3,UC2,UC1,UC0}
 C {lab_pin.sym} 4340 30 0 1 {name=l114 lab=VSS}
-C {capa.sym} 4420 0 0 0 {name=CWUC[15:0] value=1f m=1}
-C {lab_pin.sym} 4420 -30 0 1 {name=l115 lab=UC15,UC14,UC13,UC12,UC11,UC10,UC9,UC8,UC7,UC6,UC5,UC4,UC3,UC2,UC1,UC0}
-C {lab_pin.sym} 4420 30 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4560 -100 0 0 {name=MT1PC L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -51,6 +51,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | band 0 7% slower with W 2.5 bank switches (scratch, tt) | off switches' junction capacitance on the node | switches W 1.5 |
 | fmin 565 MHz at ff with 15 units: 600 MHz barely inside the range (scratch) | too few units | a 16th unit: fmin 541 MHz at ff (bench ring) |
 | bench stopped with "truncated waveform" on the VCTRL = 0 run | a stop time overwritten by another run | its own variables |
+| band 0 at VL only 1209 MHz at ss with the wire-load estimates (bench ring, first cut): an extracted ring at 0.8x of bare would miss 1 GHz (review T1) | inverters at L 0.3 were loaded mainly by the next stage's gates, so width bought no speed | inverters at L 0.2 and half the width (MP 11, MN 5.5), MR 30 um, C_C 3 x 3, units 3.5 x 3.5: 1446 MHz at ss with the same estimates, fmin 549 MHz at ff, overlap >= 48.9%, local Kvco >= 60.8% (bench ring, commit 0c55bbe; a scratch sweep of widths, L 0.15 to 0.3 and unit sizes chose it) |
 
 ## dividers
 | what failed | cause | fix |
