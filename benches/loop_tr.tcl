@@ -11,7 +11,7 @@ namespace eval loop_tr {
     variable fref 50e6
     variable ndiv 10
     variable target 1e9
-    variable trim_k 406
+    variable trim_k 358
     variable hold_cycles 55
     variable hold_window 1e-6
     variable settle_ps 100.0

@@ -37,7 +37,7 @@ C {opin.sym} -300 0 0 0 {name=p23 lab=CKC}
 C {iopin.sym} -300 20 0 0 {name=p24 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p25 lab=VSS}
 T {---- stage A: input C, node A, tap CKA ----} -20 -300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA L=0.2 W=11 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA L=0.2 W=10.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=A}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=C}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNA L=0.2 W=5.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNA L=0.2 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,7 +131,7 @@ T {MT1 1/0.5, L 0.15: tap input, ~3 fF on the node, equal on all} 1140 160 0 0 0
 T {three nodes; minimum L: outside the ring's loop. MT2 3/1.5:} 1140 172 0 0 0.15 0.15 {}
 T {sized for ~25 fF (CKA: div2, outdrv and wire).} 1140 184 0 0 0.15 0.15 {}
 T {---- stage B: input A, node B, tap CKB ----} 1680 -300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MPB L=0.2 W=11 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MPB L=0.2 W=10.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1720 -70 0 1 {name=l45 lab=B}
 C {lab_pin.sym} 1720 -130 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1680 -100 0 0 {name=l47 lab=A}
 C {lab_pin.sym} 1720 -100 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MNB L=0.2 W=5.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MNB L=0.2 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 3040 130 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 3000 100 0 0 {name=l87 lab=TB}
 C {lab_pin.sym} 3040 100 0 1 {name=l88 lab=VSS}
 T {---- stage C: input B, node C, tap CKC ----} 3380 -300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -100 0 0 {name=MPC L=0.2 W=11 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -100 0 0 {name=MPC L=0.2 W=10.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 3420 -70 0 1 {name=l89 lab=C}
 C {lab_pin.sym} 3420 -130 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 3380 -100 0 0 {name=l91 lab=B}
 C {lab_pin.sym} 3420 -100 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNC L=0.2 W=5.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MNC L=0.2 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -1,8 +1,8 @@
 # pewband ring layout
 
 # Set the devices of cells/ring.sch (width is the total over the fingers)
-set pull_up      {model pfet_01v8 width 11  length 0.2  fingers 2}
-set pull_down    {model nfet_01v8 width 5.5 length 0.2  fingers 1}
+set pull_up      {model pfet_01v8 width 10.4 length 0.2 fingers 2}
+set pull_down    {model nfet_01v8 width 5.2 length 0.2  fingers 1}
 set tuning       {model nfet_01v8 width 30  length 0.3  fingers 6}
 set switch       {model nfet_01v8 width 1.5 length 0.15 fingers 1}
 set tap_in_up    {model pfet_01v8 width 1   length 0.15 fingers 1}

@@ -64,7 +64,7 @@ module regs (
             start_band    <= 5'd8;
             force_band    <= 5'd0;
             force_icp     <= 5'd11;
-            trim_k        <= 12'h196;
+            trim_k        <= 12'h166;
             ndiv_refused  <= 1'b0;
             restart       <= 1'b0;
         end else begin

@@ -5,7 +5,7 @@ module logic_tb;
 
   localparam real PERIOD = 20.0;
   localparam real FREF = 50e6;
-  localparam real NOMINAL_GAIN = 27.5e-6 * 400e6 / 20.0;
+  localparam real NOMINAL_GAIN = 24.3e-6 * 400e6 / 20.0;
   localparam real LOCK_LIMIT_NS = 80000.0;
 
   localparam logic [3:0] ADDR_CTRL = 4'h0;

@@ -74,7 +74,7 @@ before the dividers were reset.
 
 Other addresses read 0 and ignore writes. A write to NDIV whose byte lies outside 6 to 10 is refused: the
 register keeps its value and NDIV_REFUSED sets, until the next accepted NDIV write. FORCE_BAND takes values
-above 16 as 16, as START_BAND does. K resets to 406 (0x196), the value for the nominal loop gain (see Trim).
+above 16 as 16, as START_BAND does. K resets to 358 (0x166), the value for the nominal loop gain (see Trim).
 
 A write that changes NDIV, CTRL.FORCE_BAND or CTRL.FORCE_ICP, or that changes FORCE_BAND while
 CTRL.FORCE_BAND is set, restarts the loop once it has left BIAS. The logic closes OUT_EN, waits four clk_ref
@@ -157,8 +157,9 @@ The pump code that gives the nominal loop gain at the lock frequency is
     ICP = round( K . (cmean / M)^2 / dcount ),   cmean = (count(VTA) + count(VTB)) / 2
 
 The square corrects the secant between the taps to the slope at the lock frequency, since the local Kvco goes
-as f squared. With the nominal loop gain of 11 codes at -400 MHz/V and N = 20, and dV = 0.2 x 1.8 V,
-K = 11 x 20 MHz/V x M x dV / fref = 406.
+as f squared. With the nominal loop gain of 9.71 codes (24.3 uA) at -400 MHz/V and N = 20, and dV = 0.2 x 1.8 V,
+K = 9.71 x 20 MHz/V x M x dV / fref = 358. The nominal gain is 0.88 of the first cut's (K = 406), because on
+the extracted ring the greatest bandwidth at ss reached 4.07 MHz with 406.
 
 The logic evaluates it in integers as round(K (a + b)^2 / (2^18 dcount)), with a and b the two counts, by
 shift-and-add multiplication and a six-bit restoring division, about 30 cycles after the second count. The
