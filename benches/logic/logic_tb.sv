@@ -780,7 +780,7 @@ module logic_tb;
     drift_from = $realtime;
     model.drift_start_ns = drift_from;
     model.drift_ns = 20000.0;
-    model.drift_span = 0.15;
+    model.drift_span = 0.35;
     model.drifting = 1;
     while (band_index(band) == b && $realtime < drift_from + 40000.0) #20;
     if (band_index(band) != b + 1) fail($sformatf("band %0d after the trip, from %0d", band_index(band), b));

@@ -52,6 +52,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | fmin 565 MHz at ff with 15 units: 600 MHz barely inside the range (scratch) | too few units | a 16th unit: fmin 541 MHz at ff (bench ring) |
 | bench stopped with "truncated waveform" on the VCTRL = 0 run | a stop time overwritten by another run | its own variables |
 | band 0 at VL only 1209 MHz at ss with the wire-load estimates (bench ring, first cut): an extracted ring at 0.8x of bare would miss 1 GHz (review T1) | inverters at L 0.3 were loaded mainly by the next stage's gates, so width bought no speed | inverters at L 0.2 and half the width (MP 11, MN 5.5), MR 30 um, C_C 3 x 3, units 3.5 x 3.5: 1446 MHz at ss with the same estimates, fmin 549 MHz at ff, overlap >= 48.9%, local Kvco >= 60.8% (bench ring, commit 0c55bbe; a scratch sweep of widths, L 0.15 to 0.3 and unit sizes chose it) |
+| extraction moved the ring against the schematic with its wire-load estimates (bench ring, sizes of commit 0c55bbe, extracted at de4cd3f): band 0 at VL 1446 to 1362 MHz at ss (0.94x) and 2264 to 2160 MHz at ff (0.95x), but the last band at VH 548.5 to 562.3 MHz at ff (1.03x, faster), so fmin missed review R3's 560 MHz | the drawn nodes carry 25.5 to 28.9 fF against the 18 fF estimated, which slows band 0. Why the last band sped up was not traced: the drawn switches carry the schematic's junction areas, and a unit's node 2.8 to 3 fF against 1 fF estimated | inverters 5% narrower (MP 10.4, MN 5.2): fmin 534.2 MHz at ff, band 0 at VL 1316 MHz at ss (bench ring ff and ring.toml's bench at ss, commit c66ddbb, extracted) |
 
 ## dividers
 | what failed | cause | fix |
@@ -111,6 +112,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | REF_LOST with the reference running, in TRIM and in RELOCK's pull-in (cold_tt_n20_b8) | a toggle of REF sampled on FB can't tell two reference edges in an FB period from none, and with FB slower than REF/1.5 it never clears | a 2-bit Gray count of REF, sampled on both FB edges by two detectors |
 | lock at 43.4 us, beyond 40 us (cold_tt_n12_b0), and a trip after LOCKED on the ss map (cold_ss_n14_b8) | the search's frequency lock can't tell a lock point just inside VL or VH from one just outside, and the relock's overshoot then trips | the trim's two counts show where the lock point lies, and the trim steps the band once towards it when it lies beyond VTA or VTB by more than an eighth of the tap spacing |
 | the real-valued loop model ran slowly in Icarus | a function call in every 2 ns step, each costing about a microsecond in Icarus | the step is written out in line, with exact discrete steps of C2, R and C1 |
+| trip_after_lock missed on the extracted ring's tables (bench logic, model tables from bench model_fit at commit c66ddbb): no band step after a 15% speed-up | the redesigned ring's bands span about 30% of their frequency, so 15% moved the lock point inside the window and no comparator tripped; the logic did what it should | the case's drift is 35% over 20 us, enough to leave the band from any lock point (bench logic: failures 0) |
 
 ## Loop model (ngspice with d_cosim)
 | what failed | cause | fix |

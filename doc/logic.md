@@ -304,7 +304,7 @@ takes about three times the CPU time.
 | ndiv_change_locked | NDIV 10 to 6 while locked | OUT_EN falls at least 4 cycles before nsel changes, then lock at N = 12 with band and gain checked |
 | ndiv_invalid | NDIV 5, 11, 15 and 0 written while locked at N = 12 | NDIV still reads 6, NDIV_REFUSED set and lock kept, and an accepted write clears the flag |
 | force_band_locked | locked at N = 12, then FORCE_BAND = 0 with CTRL.FORCE_BAND set, then the locked band forced | OUT_EN falls at least 4 cycles before the band changes and the pin stays closed for 20 us in band 0, then lock in the band forced last |
-| trip_after_lock | ring speeds up by 15% over 20 us after lock | OUT_EN closes before the band steps up by one, then a trim and relock |
+| trip_after_lock | ring speeds up by 35% over 20 us after lock | OUT_EN closes before the band steps up by one, then a trim and relock |
 | late_release_slowest, _double, _fourfold | both comparators release after the slowest delay measured at any corner, twice and four times that, in a search from band 16 | every band step follows a fresh trip in its direction, then lock |
 | fb_after_ref_15ps, fb_before_ref_15ps | FB = REF delayed or advanced by 15 ps, band and code forced | locked rises |
 
