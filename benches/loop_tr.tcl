@@ -12,7 +12,7 @@ namespace eval loop_tr {
     variable ndiv 10
     variable target 1e9
     variable trim_k 358
-    variable hold_cycles 55
+    variable hold_cycles 200
     variable hold_window 1e-6
     variable settle_ps 100.0
     variable step_least 1e-9
@@ -292,6 +292,12 @@ proc loop_tr::loop_deck {params vvp case ring} {
     append d ".tran $step [expr {$until eq "" ? [dict get $case tstop] : $until}] 0 $step\n"
     set vectors {v(ref) v(fb) v(vctrl) v(vint)}
     if {$ring eq "transistor"} { lappend vectors v(clkout) v(out_en) i(vvdd) }
+
+    # Integrate the behavioural ring's runs by gear. With trap at trtol 7 the pump's charge a cycle came out at
+    # twice its value (-2.0 against -1.0 fC at tt), a numerical static offset of ~45 ps in run A, and trtol 1,
+    # XSPICE's own setting, costs four times the time points. A transistor ring keeps trap, which does not
+    # damp its swing.
+    if {$ring ne "transistor"} { append d ".options method=gear\n" }
 
     # Set trtol back to 7. XSPICE lowers it to 1 for the whole circuit, which costs four times the time points.
     append d ".control\nset xtrtol=7\n"
@@ -628,18 +634,30 @@ proc loop_tr::choose_step {case model} {
 proc loop_tr::match_step {params vvp case model target} {
     set times [dict get $model times]
     set init [dict get $model step init]
+    if {abs($target - $init) < 1e-12} { return $model }
+
+    # Correct the move by the secant of the last two runs, since the step does not follow REF's move one for one
+    # (at ff a 3263 ps move gave 3562 ps more step)
+    set moves [list 0.0]
+    set steps [list $init]
     set shift [expr {$target - $init}]
-    if {abs($shift) < 1e-12} { return $model }
-    set ref_step [ref_shift [dict get $times close] [dict get $times release] $shift]
-    progress [format "model run: REF moves %.0f ps from %.3f us, for run A's step of %.0f ps" [expr {$shift * 1e12}] \
-        [expr {[lindex $ref_step 0] * 1e6}] [expr {$target * 1e12}]]
-    set model [model_run $params $vvp [dict merge $case [list ref_step $ref_step]]]
-    set miss [expr {[dict get $model step init] - $target}]
-    if {abs($miss) > 20e-12} {
-        error [format "model run: the step at the close is %.0f ps, %.0f ps from run A's" \
-            [expr {[dict get $model step init] * 1e12}] [expr {$miss * 1e12}]]
+    for {set round 1} {$round <= 4} {incr round} {
+        set ref_step [ref_shift [dict get $times close] [dict get $times release] $shift]
+        progress [format "model run: REF moves %.0f ps from %.3f us, for run A's step of %.0f ps" [expr {$shift * 1e12}] \
+            [expr {[lindex $ref_step 0] * 1e6}] [expr {$target * 1e12}]]
+        set model [model_run $params $vvp [dict merge $case [list ref_step $ref_step]]]
+        set got [dict get $model step init]
+        if {abs($got - $target) <= 20e-12} { return $model }
+        lappend moves $shift
+        lappend steps $got
+        set slope [expr {([lindex $steps end] - [lindex $steps end-1]) / ([lindex $moves end] - [lindex $moves end-1])}]
+        if {!($slope > 0.2 && $slope < 5.0)} {
+            error [format "model run: the step at the close moved %.2f times REF's move" $slope]
+        }
+        set shift [expr {$shift + ($target - $got) / $slope}]
     }
-    return $model
+    error [format "model run: the step at the close is %.0f ps, %.0f ps from run A's after four moves" \
+        [expr {$got * 1e12}] [expr {($got - $target) * 1e12}]]
 }
 
 # Run loop_deck from power-on release to lock and the hold, and measure its step

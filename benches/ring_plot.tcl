@@ -20,7 +20,7 @@ proc main {argv} {
         error "$dat: no ring bench header"
     }
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set out [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root docs plots ring_tuning_$corner.png]}]
+    set out [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root doc plots ring_tuning_$corner.png]}]
     file mkdir [file dirname $out]
 
     # One gnuplot data block a band (two blank lines between bands).
@@ -46,7 +46,7 @@ proc main {argv} {
     set f [open $gp w]
     puts $f "set terminal pngcairo size 640,440 font 'Sans,9'
 set output '$out'
-set title 'ring bench, corner $corner: f(VCTRL) of the $nb bands (band 0 on top), schematic with wire loads'
+set title 'ring bench, corner $corner: f(VCTRL) of the $nb bands (band 0 on top), extracted layout'
 set xlabel 'VCTRL (V)'
 set ylabel 'f (MHz)'
 set key off

@@ -151,9 +151,13 @@ Review of the first transistor cut
      - the wire-load estimates cost only 0.88 of bare speed; after an ordinary extraction band 0 at VL at
        ss falls to 0.96 to 1.09 GHz, so range_high and the end guard fail
      - high
-     - the ring made faster before it is drawn, then redrawn and re-fitted from the extracted ring
-     - ring bench on the extracted ring at every corner
-     - open (drawn ring)
+     - inverters at L 0.2 and half width, a lighter tuning NMOS and C_C and smaller units, then the ring
+       drawn (layout/ring.tcl), its inverters narrowed by 5% after extraction, and the trim constant K set
+       from the extracted ring's gain
+     - ring bench: band 0 at VL at ss 1446 MHz with the first cut's estimates (commit 0c55bbe); on the
+       extracted ring 1315 MHz at ss and fmin 534 MHz at ff (commit c66ddbb); ring_range_high in
+       signoff/ring.toml
+     - shown
    * - T2
      - outdrv's resynchroniser had no reset, and loop_tr forced its state with .ic; from the operating point
        the pin passed 360 ps at ss and 580 ps at ff

@@ -29,6 +29,7 @@ pump 4 up 9e-6 1e-5 1e-5 dn 1.1e-5 1.05e-5 9e-6
 pump 11 up 2.6e-5 2.75e-5 2.75e-5 dn 2.8e-5 2.7e-5 2.5e-5
 pump_delay 4 2e-8 2.4e-8
 pump_delay 11 5.5e-8 4.2e-8
+lock_charge 11 0.75 4e-16 1.0 -2e-16 1.3 -1.2e-15
 ring_vctrl 0.6 1.0 1.4
 ring 0 1.5e9 1.25e9 1.1e9
 ring 1 1.3e9 1.1e9 1e9
@@ -141,6 +142,27 @@ test read-rest "a table without the filter's rest level is refused, and so is a 
 test read-offset-missing "a table without the forced ends, the old format, is refused" -body {
     fit::parse_table [edited "force_offset " ""] old
 } -returnCodes error -match glob -result "*missing record force_offset*"
+
+test read-lock-charge "the lock charge reads as its code, voltages and charges" -body {
+    set m [model]
+    list [dict get $m lock_charge code] [dict get $m lock_charge volts] [dict get $m lock_charge charge]
+} -result {11 {0.75 1.0 1.3} {4e-16 -2e-16 -1.2e-15}}
+
+test read-lock-charge-missing "a table without its lock charge is refused" -body {
+    fit::parse_table [edited "lock_charge " ""] old
+} -returnCodes error -match glob -result "*missing record lock_charge*"
+
+test read-lock-charge-pairs "a lock charge with a voltage and no charge is refused" -body {
+    fit::parse_table [edited "lock_charge " "lock_charge 11 0.75 4e-16 1.0 -2e-16 1.3"] pairs
+} -returnCodes error -match glob -result "*voltage and charge pairs*"
+
+test read-lock-charge-order "lock charge voltages out of order are refused" -body {
+    fit::parse_table [edited "lock_charge " "lock_charge 11 1.0 4e-16 0.75 -2e-16 1.3 -1.2e-15"] order
+} -returnCodes error -match glob -result "*lock_charge voltages is not ascending*"
+
+test read-lock-charge-size "a lock charge of 1 pC a cycle, a factor of 1000 off, is refused" -body {
+    fit::parse_table [edited "lock_charge " "lock_charge 11 0.75 4e-16 1.0 -2e-12 1.3 -1.2e-15"] size
+} -returnCodes error -match glob -result "*beyond 100 fC*"
 
 test read-offset-count "a force_offset record with a tap too few is refused" -body {
     fit::parse_table [edited "force_offset " "force_offset -0.002 -0.0036"] count

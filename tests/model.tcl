@@ -303,6 +303,16 @@ test delay-missing "parameters without a pump delay are refused" -body {
     model::delay_points $params up
 } -returnCodes error -match glob -result "*no pump_delay*"
 
+test lock-points "the lock charge less the tables' overlap for the reset pulse, as a current at 50 MHz, flat beyond the ends" -body {
+    set p [dict merge $params [dict create pfd [dict create reset 2e-10] \
+        lock_charge [dict create code 11 volts {0.75 1.0 1.3} charge {4e-16 -2e-16 -1.2e-15}]]]
+    model::lock_points $p
+} -result {-1,1.5e-08,0.75,1.5e-08,1,-5.83333e-09,1.3,-4.33333e-08,3,-4.33333e-08}
+
+test lock-points-missing "parameters without a lock charge are refused" -body {
+    model::lock_points [dict merge $params [dict create pfd [dict create reset 2e-10]]]
+} -returnCodes error -match glob -result "*no lock_charge*"
+
 test deck-gates "the ring's measured tuning gates load VCTRL beside C2" -body {
     set p $table
     dict set p ring_gates 3.1e-13

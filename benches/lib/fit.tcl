@@ -19,6 +19,7 @@ namespace eval fit {
     variable pump_delay_rounds 4
     variable steps_per_cycle 50
     variable start 6e-9
+    variable lock_cycles 4
     variable netlist_cache {}
 }
 
@@ -990,6 +991,48 @@ proc fit::pfd {ladder} {
     return [dict create pfd [dict create reset [measure::worst $widths min]]]
 }
 
+# ---- lock charge -----------------------------------------------------------------------------------
+
+# Measure the net charge that the pfd and pump put into VCTRL each reference cycle with REF and FB together
+# The model's pump, made of the DC tables and the reset pulse, shares none of the switches' charge or the
+# follower's error, which set a static phase offset of up to ~100 ps at a high lock voltage. Each run holds
+# VCTRL at a ladder tap, and the charge is taken over the last two of four cycles. The runs use gear with 10 ps
+# steps at most: trap with 50 ps steps gave three times the charge (-2.6 against -0.88 fC at VM, tt).
+proc fit::lock_charge {ladder code} {
+    variable lock_cycles
+    set vdd [spice::vdd]
+    set period 20e-9
+    set taps {vl vm vh}
+    progress "lock charge, code $code, REF and FB together, VCTRL at VL, VM and VH"
+    set source "PULSE(0 $vdd 2n 100p 100p [expr {$period / 2 - 100e-12}] $period)"
+    set deck [deck_head "lock charge"]
+    append deck "VDD vdd 0 $vdd\n[bias_lines]VC vctrl 0 [dict get $ladder vm]\n"
+    append deck [logic_driver ref ref $source][logic_driver fb fb $source]
+    append deck [instance XP pfd {REF ref FB fb UP up UPB upb DN dn DNB dnb VDD vdd VSS 0}]
+    set nets [dict create UP up UPB upb DN dn DNB dnb VCTRL vctrl CP_EN vdd IREF iref VDD vdd VSS 0]
+    foreach k {0 1 2 3 4} { dict set nets ICP$k [expr {(($code >> $k) & 1) ? "vdd" : 0}] }
+    append deck [instance XC cp $nets]
+    append deck ".options method=gear\n"
+    set tstop [expr {2e-9 + $lock_cycles * $period}]
+    set from [expr {$tstop - 2 * $period}]
+    set body ""
+    foreach tap $taps {
+        append body "alter vc dc=[dict get $ladder $tap]\ntran 5p $tstop 0 10p\n"
+        append body "wrdata [wave fit_lock_$tap] i(vc)\ndestroy all\n"
+    }
+    spice::run fit_lock "$deck[control $body]"
+
+    set volts {}
+    set charges {}
+    foreach tap $taps {
+        set w [measure::read_wrdata [wave fit_lock_$tap] {i(vc)} $tstop]
+        lappend volts [dict get $ladder $tap]
+        lappend charges [need_finite "lock charge at $tap" \
+            [expr {[integral [dict get $w time] [dict get $w i(vc)] $from $tstop] / 2.0}]]
+    }
+    return [dict create lock_charge [dict create code $code volts $volts charge $charges]]
+}
+
 # ---- all of it -------------------------------------------------------------------------------------
 
 # Measure every parameter at this corner
@@ -1022,6 +1065,7 @@ proc fit::measure {args} {
     set delay_codes [lsort -integer -unique [list [lindex $measured 0] [lindex $measured [expr {[llength $measured] / 2}]] \
         [lindex $measured end]]]
     return [dict merge $model [pump_delay $ladder [dict get $model pfd reset] $delay_codes] \
+        [lock_charge $ladder [lindex $measured [expr {[llength $measured] / 2}]]] \
         [ring $ladder [lsort -integer -unique $bands]]]
 }
 
@@ -1034,7 +1078,7 @@ proc fit::numbers {values} { return [join [lmap x $values {number $x}]] }
 # Format a model as a table, comments first
 # The text is parsed before it is returned, so a table that the reader would refuse is never written.
 proc fit::format_table {model {comments {}}} {
-    set keys {corner vdd temp ladder comparator filter ring_gates rest force pfd pump_vctrl pump pump_delay ring_vctrl}
+    set keys {corner vdd temp ladder comparator filter ring_gates rest force pfd pump_vctrl pump pump_delay lock_charge ring_vctrl}
     foreach key [concat $keys ring ring_fit] {
         if {![dict exists $model $key]} { error "model has no $key" }
     }
@@ -1063,6 +1107,8 @@ proc fit::format_table {model {comments {}}} {
     foreach code [lsort -integer [dict keys [dict get $model pump_delay]]] {
         lappend lines "pump_delay $code [numbers [lmap n {up dn} {dict get $model pump_delay $code $n}]]"
     }
+    set lock [dict get $model lock_charge]
+    lappend lines "lock_charge [dict get $lock code] [numbers [concat {*}[lmap v [dict get $lock volts] q [dict get $lock charge] {list $v $q}]]]"
     lappend lines "ring_vctrl [numbers [dict get $model ring_vctrl]]"
     foreach band [lsort -integer [dict keys [dict get $model ring]]] {
         lappend lines "ring $band [numbers [dict get $model ring $band]]"
@@ -1125,7 +1171,7 @@ proc fit::band_of {where line band rows record} {
 # Parse a table into a model
 # A missing, repeated, unknown or malformed record is an error that names its line.
 proc fit::parse_table {text where} {
-    set single {corner vdd temp ladder filter ring_gates rest force force_offset pfd pump_vctrl ring_vctrl}
+    set single {corner vdd temp ladder filter ring_gates rest force force_offset pfd pump_vctrl lock_charge ring_vctrl}
     set seen [dict create]
     set comparators [dict create]
     set pump_rows {}
@@ -1223,6 +1269,24 @@ proc fit::parse_table {text where} {
     lassign [values $where $line $rest 3] r c1 c2
     positive $where "filter" [list $r $c1 $c2]
     dict set model filter [dict create r $r c1 $c1 c2 $c2]
+
+    # Lock charge: the code, then VCTRL and the charge a cycle at three or more rising voltages
+    lassign [dict get $seen lock_charge] line rest
+    set code [lindex $rest 0]
+    if {![string is integer -strict $code] || $code < 1 || $code > 31} {
+        error "$where, line $line: lock_charge code $code is not 1 to 31"
+    }
+    set pairs [lrange $rest 1 end]
+    if {[llength $pairs] < 6 || [llength $pairs] % 2} {
+        error "$where, line $line: lock_charge takes a code and three or more voltage and charge pairs"
+    }
+    set pairs [values $where $line $pairs [llength $pairs]]
+    set volts [lmap {v q} $pairs {set v}]
+    ascending $where "lock_charge voltages" $volts
+    foreach q [lmap {v q} $pairs {set q}] {
+        if {abs($q) > 1e-13} { error "$where, line $line: a lock charge of $q C a cycle is beyond 100 fC" }
+    }
+    dict set model lock_charge [dict create code $code volts $volts charge [lmap {v q} $pairs {set q}]]
 
     # Pump rows, one per code, each as long as pump_vctrl
     lassign [dict get $seen pump_vctrl] line rest

@@ -408,6 +408,23 @@ proc model::pump_expression {params direction {low 1} {high 31}} {
 
 # The pump's delay after CP_EN rises against the code, in ns: none at code 0, linear between measured codes,
 # flat beyond the last
+# Give the lock charge beyond the tables as a current against VCTRL, in pwl pairs flat beyond the ends
+# The tables already put (I_dn - I_up) for the reset pulse's width into every cycle, so that part is taken out.
+proc model::lock_points {params} {
+    variable fref
+    set lock [get $params lock_charge]
+    set code [dict get $lock code]
+    set reset [number $params pfd reset]
+    set points {}
+    foreach v [dict get $lock volts] q [dict get $lock charge] {
+        set overlap [expr {([pump_current $params $code $v dn] - [pump_current $params $code $v up]) * $reset}]
+        lappend points [format %.6g $v] [format %.6g [expr {($q - $overlap) * $fref}]]
+    }
+    set first [lrange $points 0 1]
+    set last [lrange $points end-1 end]
+    return [join [concat [list -1 [lindex $first 1]] $points [list 3 [lindex $last 1]]] ,]
+}
+
 proc model::delay_points {params side} {
     set points {0 0}
     foreach code [lsort -integer [dict keys [get $params pump_delay]]] {
@@ -499,6 +516,9 @@ proc model::deck {params vvp case} {
         set delay "pwl(V(code),[delay_points $params $side])"
         append d "B${side}_live ${side}_live 0 V = 0.5*(1+tanh((V(age)-$delay)/0.05))\n"
     }
+
+    # Lock charge: what the pfd and pump put into VCTRL each cycle beyond the tables' overlap, as a current
+    append d "Block 0 vctrl I = V(up_live)*V(dn_live)*V(cp_en)/$vdd*(V(code)<0.5 ? 0 : pwl(V(vctrl),[lock_points $params]))\n"
 
     # Filter and the ring's tuning gates
     # A 1 TOhm leak to the measured rest level gives VINT its DC path, so that the operating point starts the

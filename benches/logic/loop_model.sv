@@ -157,7 +157,7 @@ module loop_model (
     int fd, line_number, i, k, row, status;
     string text, where, key;
     bit seen_corner, seen_vdd, seen_temp, seen_ladder, seen_hi, seen_lo, seen_filter, seen_force, seen_pfd;
-    bit seen_pump_v, seen_ring_v, seen_force_offset, seen_ring_gates, seen_rest;
+    bit seen_pump_v, seen_ring_v, seen_force_offset, seen_ring_gates, seen_rest, seen_lock_charge;
     bit delay_seen [0:31];
     int pump_row_points [0:MAX_ROWS-1];
 
@@ -165,7 +165,7 @@ module loop_model (
     table_error = "";
     seen_corner = 0; seen_vdd = 0; seen_temp = 0; seen_ladder = 0; seen_hi = 0; seen_lo = 0;
     seen_filter = 0; seen_force = 0; seen_force_offset = 0; seen_ring_gates = 0; seen_rest = 0; seen_pfd = 0;
-    seen_pump_v = 0;
+    seen_pump_v = 0; seen_lock_charge = 0;
     seen_ring_v = 0;
     pump_rows = 0;
     for (i = 0; i < 32; i++) delay_seen[i] = 0;
@@ -294,6 +294,16 @@ module loop_model (
         else if (!(number_at(2) >= 0.0 && number_at(2) <= 1e-6 && number_at(3) >= 0.0 && number_at(3) <= 1e-6))
           refuse(where, "pump delay out of range");
         else delay_seen[integer_at(1)] = 1;
+      end else if (key == "lock_charge") begin
+        // Checked, not applied: this model's pump puts no charge into VCTRL beyond its pulses
+        if (token_count < 8 || (token_count - 2) % 2 != 0 || !is_integer(tokens[1]) || seen_lock_charge)
+          refuse(where, "lock_charge takes a code and three or more voltage and charge pairs, once");
+        else if (integer_at(1) < 1 || integer_at(1) > 31) refuse(where, "lock_charge code outside 1 to 31");
+        else begin
+          for (i = 3; i < token_count; i += 2)
+            if (!(number_at(i) >= -1e-13 && number_at(i) <= 1e-13)) refuse(where, "lock charge out of range");
+          seen_lock_charge = 1;
+        end
       end else if (key == "ring_vctrl") begin
         if (token_count < 3 || token_count - 1 > MAX_POINTS || seen_ring_v)
           refuse(where, "ring_vctrl takes 2 to 32 values, once");
@@ -343,6 +353,7 @@ module loop_model (
     if (!seen_ring_gates) refuse(where, "no ring_gates record");
     if (!seen_rest) refuse(where, "no rest record");
     if (!seen_pfd) refuse(where, "no pfd record");
+    if (!seen_lock_charge) refuse(where, "no lock_charge record");
     if (!seen_pump_v) refuse(where, "no pump_vctrl record");
     if (pump_rows == 0) refuse(where, "no pump record");
     if (!seen_ring_v) refuse(where, "no ring_vctrl record");

@@ -134,6 +134,9 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | third attempt: 16.5, 21.2 and 10.0% at tt, ss and ff (loop_tr) | at ss REF's move left run A with a 1.0 ns step at the close, the bench's own floor, and its error then sits near 100 ps for a microsecond, where the settling time to 100 ps turns on a few picoseconds of the tail (run A 2.74 us, the model 3.32 us) | the move aims the model's step at 3.5 ns when it is under 3 ns, so that run A's step keeps a margin to the floor: ss then gives a 2.0 ns step and 11.7% (tt and ff, which need no move, are unchanged). With the band code driven through 1 kOhm in the fit, the final revision gives 19.2, 15.7 and 6.6% (loop_tr through .ci/run): the model still settles 7 to 19% slower than run A, with peaks within 2% |
 | REF moved by 1.11 ns where 0.77 ns was asked, or not at all (model run, tt) | XSPICE d_osc takes its frequency control at its own edges, so a bump shorter than a half-period is seen whole or not at all | model::ref_rate spans exactly four half-periods, each changed by a quarter of the move, with the bump held from just before the first edge to just after the fifth |
 | run B stopped at ff with "gmin stepping failed" (loop_tr in .ci/run) | dynamic gmin stepping failed on pll_core's operating point before true gmin stepping found it, and that message voids a run | run B takes its operating point by source stepping (gminsteps=0), which converges at every corner |
+| on the extracted ring with K 358, run A's residual phase error 115 ps at tt and 298 ps at ss, model_agreement 22.3% at tt (loop_tr, commit c66ddbb) | three causes, found in order. The lower loop gain slowed the tail that the filter's zero leaves (time constant ~1 us), so 55 cycles of hold ended inside it. Run A then settled to a static offset of -82 ps at tt (run A rerun with 250 cycles of hold, scratch), although pfd and cp with REF and FB together need only ~35 ps to cancel their charge a cycle: trap at trtol 7 with 4 ns steps integrated that charge at twice its value (-2.0 against -1.0 fC at 1.09 V, scratch deck of pfd, cp, lpf and wcmp). The model had no such charge at all | run A holds LOCKED for 200 cycles before it stops; run A is integrated by gear (-34.5 ps at tt, scratch rerun, at about the CPU time of trap at trtol 3); the fit measures the charge a lock cycle (fit::lock_charge) and the model adds what its tables leave out |
+| first diagnosis of that offset: the cp follower's error, scaled by four (40 uA tails) | the offset did not move (82.2 ps at tt, 118.8 ps at ss, loop_tr with trap at trtol 7), since it was numerical | the scaled follower is kept: the cp bench's lock-pulse charge falls by a fifth at 1.3 V (doc/blocks/cp.md) |
+| fit::lock_charge's first version gave -2.6 fC a cycle at VM, tt, against -0.88 fC with 10 ps steps (loop_tr's fit, scratch reruns of its deck) | trap with 50 ps steps, the same numerical charge as run A's | gear with 10 ps steps at most, within 4% of trap with 10 ps steps |
 
 ## CI time
 | what failed | cause | fix |

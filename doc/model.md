@@ -35,6 +35,7 @@ through d_cosim.
 | reference | an XSPICE d_osc clock at 50 MHz, rising first at 5 ns | |
 | PFD | two XSPICE d_dff with D = 1, clocked by REF and FB, reset together through an AND gate whose delay gives the measured shortest UP and DN pulse | pfd |
 | pump | UP and DN, gated by CP_EN, through 50 ps bridges into two current sources on VCTRL: UP sinks and DN sources the measured current at the code and VCTRL, linear between measured points and between measured codes. Each side conducts only once CP_EN has been high for its measured delay at the code (below) | pump_vctrl, pump, pump_delay |
+| lock charge | a current into VCTRL while both pump sides are live: the measured lock charge less what the tables already put in for the reset pulse ((I_dn - I_up) times its width), times fref, linear in VCTRL between VL, VM and VH and flat beyond. It gives the model the static phase offset of the pump's switch charge (about 35 ps at tt with VCTRL near 1.1 V) | lock_charge, pump, pfd |
 | filter | R from VCTRL to VINT, C1 on VINT, C2 and the ring's tuning gates on VCTRL, a leak to the rest level | filter, ring_gates, rest |
 | force buffer | a conductance C1 / TAU from VINT to the tap that VSEL picks plus the lpf's measured offset at that tap, while VFORCE is high | force, force_offset, ladder |
 | ladder | sources at the measured taps, scaled by 1 - PD / VDD, with PD ramped over 200 ns (about the bias cell's start-up) | ladder |
@@ -192,6 +193,7 @@ The table is plain text in SI units, one record a line. A `#` at the start of a 
 | pump_vctrl | V1 ... Vk | the pump's VCTRL points (0.3 to 1.5 V) |
 | pump | CODE up I1 ... Ik dn I1 ... Ik | current magnitudes at each point, a row per measured code (1, 4, 11, 20, 31) |
 | pump_delay | CODE UP DN | time from CP_EN's rise until each side delivers half its charge, at the lowest, middle and highest pump codes (1, 11 and 31) |
+| lock_charge | CODE V1 Q1 V2 Q2 V3 Q3 | net charge a reference cycle that the pfd and pump put into VCTRL with REF and FB together, at VL, VM and VH, at the middle measured code |
 | ring_vctrl | V1 ... Vm | the ring's VCTRL points, VL - 0.1 V to VH + 0.1 V |
 | ring | BAND F1 ... Fm | CKA frequency at each point, a row per band (0 to 16) |
 | ring_fit | BAND VMIN VMAX T0 T1 T2 | period T(V) = T0 + T1 (V - VM) + T2 (V - VM)^2 on VMIN..VMAX, its tangent beyond |
@@ -209,7 +211,7 @@ comment.
 | procedure | returns |
 |---|---|
 | `fit::measure ?-bands LIST? ?-codes LIST?` | the whole dict at this corner, all bands and codes by default |
-| `fit::ladder`, `fit::ring LADDER ?BANDS?`, `fit::ring_gates LADDER`, `fit::rest`, `fit::pump ?CODES?`, `fit::filter LADDER ?GATES?`, `fit::comparators LADDER`, `fit::pfd LADDER`, `fit::pump_delay LADDER RESET_PULSE ?CODES?` | one part of the dict each (the force run loads VCTRL with GATES, 0.3 pF unless given) |
+| `fit::ladder`, `fit::ring LADDER ?BANDS?`, `fit::ring_gates LADDER`, `fit::rest`, `fit::pump ?CODES?`, `fit::filter LADDER ?GATES?`, `fit::comparators LADDER`, `fit::pfd LADDER`, `fit::pump_delay LADDER RESET_PULSE ?CODES?`, `fit::lock_charge LADDER CODE` | one part of the dict each (the force run loads VCTRL with GATES, 0.3 pF unless given) |
 | `fit::read_table PATH`, `fit::write_table MODEL PATH ?COMMENTS?` | the dict from a table, a table from the dict |
 | `fit::frequency MODEL BAND V` | CKA frequency from the band's fit, in Hz |
 | `fit::kvco MODEL BAND V` | local df/dV from the fit, in Hz/V (negative) |
@@ -326,6 +328,12 @@ must not move.
 DN and DNB drive the cp cell at code 11 with VCTRL held at VM. The first edge only wakes the cell, because its
 operating point may leave the reset loop half way. The next two edges must each give one whole UP and one
 whole DN pulse, and RESET_PULSE is the shortest of the four widths at VDD/2.
+
+**Lock charge.** The pfd and the cp at the middle measured code, fed from the bias cell, get REF and FB from
+one source through two kit buffers, 50 MHz with 100 ps edges, so that they pulse together every cycle. VCTRL is
+held by a source at VL, VM and VH in turn, and the charge into that source over the last two of four cycles,
+halved, is the charge a cycle. The runs use gear with steps of 10 ps at most. Trap with 50 ps steps gave three
+times the charge, which is the numerical error that also put a false offset into loop_tr's run A.
 
 ## Loop bench
 

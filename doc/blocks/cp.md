@@ -27,7 +27,7 @@ Bench `benches/cp.tcl` (cells cp and bias), run by `make bench-cp [CORNER=ss|ff]
   Every output current is therefore a count of equal units on its own side.
 - **Follower.** Two five-transistor OTAs in unity gain, outputs tied on DUM. The N pair works for VCTRL above
   ~0.6 V and the P pair (body on its own source) below ~0.8 V, so between them they cover 0.45 to 1.35 V at
-  every corner. Each tail is 4 units (10 uA). A 0.4 pF MIM on DUM is the dominant pole. Steps of 30 mV
+  every corner. Each tail is 16 units (40 uA). A 1.6 pF MIM on DUM is the dominant pole. Steps of 30 mV
   settle without overshoot at tt, ss and ff (scratch deck).
 
 ## Sizes and reasons
@@ -47,12 +47,12 @@ Bench `benches/cp.tcl` (cells cp and bias), run by `make bench-cp [CORNER=ss|ff]
 | GSPD = NOR(DNB, ENB) | pfet 2.4/0.15 x2 in series; nfet 1 (DNB), 0.42 (ENB) | strong fall, weak rise |
 | MEP, MEN | pfet, nfet 0.42/0.15 | ENB, static |
 | bit select k | NAND2 + inverter, 0.42/0.15; pass nfet 0.42/0.15 (x2); pull nfet/pfet 0.42/0.15 | static; no current in any of them |
-| MBT1 / MBT2 | nfet 2/2 x 4 / pfet 6/2 x 4 | follower tails, 10 uA each |
-| MBN1, MBN2 | nfet 8/1 | N pair in weak inversion, gm ~0.15 mS |
-| MBL1, MBL2 | pfet 32/0.5 | N pair's mirror, Vsg ~0.9 V: XA high enough that MBN1 stays saturated to VCTRL ~1.4 V (with 8/1 the error was -35 mV at 1.4 V, now -15 mV) |
-| MBP1, MBP2 | pfet 16/0.5, body on TP | P pair: the kit pfet's Vsg is ~0.7 to 1.0 V at 1 uA, so it needs its own well to reach VCTRL 0.8 V |
-| MBM1, MBM2 | nfet 4/1 | P pair's mirror |
-| CD | cap_mim_m3_1 14 x 14 | ~0.4 pF: dominant pole of the follower. Holds DUM while one side is steered out |
+| MBT1 / MBT2 | nfet 2/2 x 16 / pfet 6/2 x 16 | follower tails, 40 uA each. Four times the first cut's, with every follower device four times as wide, so that its output resistance, through which the sources' idle Ip - In sets DUM's error, is a quarter |
+| MBN1, MBN2 | nfet 32/1, nf 4 | N pair in weak inversion, gm ~0.6 mS |
+| MBL1, MBL2 | pfet 128/0.5, nf 8 | N pair's mirror, Vsg ~0.9 V: XA high enough that MBN1 stays saturated to VCTRL ~1.4 V |
+| MBP1, MBP2 | pfet 64/0.5, nf 4, body on TP | P pair: the kit pfet's Vsg is ~0.7 to 1.0 V at 1 uA a unit width, so it needs its own well to reach VCTRL 0.8 V |
+| MBM1, MBM2 | nfet 16/1, nf 2 | P pair's mirror |
+| CD | cap_mim_m3_1 28 x 28 | ~1.6 pF: dominant pole of the follower, scaled with its currents so that its bandwidth stays. Holds DUM while one side is steered out |
 
 97 devices. Area is set by the sources (31 x 12 um2 P, 31 x 4 um2 N), CD (196 um2) and the follower.
 
@@ -73,6 +73,10 @@ elements), from 0.9 V.
 | charge_err_fc (net charge a cycle, lock pulses) | -0.239 | -0.351 | -0.177 |
 | power_uw (pump supply alone, lock pulses) | 107.8 | 110.8 | 115.0 |
 | sw_on_ps / sw_off_ps (input at VDD/2 to switch gates at 10/90%) | 80 / 73 | 95 / 86 | 68 / 65 |
+
+The table is from the first cut's follower. With the follower scaled by four, bench cp at tt gives
+charge_err_fc -0.186 fC and power_uw 167.5, with the currents and mismatch unchanged. It was not rerun at ss
+and ff; the loop benches run the scaled follower at every corner.
 
 - ICP follows the bias cell's IREF: 10.0 uA at tt, 10.4 uA at ss and 10.3 uA at ff (scratch op of build/bias.spice), hence 28.4 uA at code 11 there.
 - The switch gates reach their final level within 100 ps of an input edge at every corner. For the output
@@ -113,7 +117,7 @@ elements), from 0.9 V.
 
 ## Open
 
-- **Follower accuracy.** The net charge a cycle rises to -1.4 fC at VCTRL 1.3 V (tt). That would put a static
+- **Follower accuracy.** With the first cut's follower the net charge a cycle rose to -1.4 fC at VCTRL 1.3 V (tt). The follower scaled by four gives -0.19, -0.76 and -1.12 fC at 0.9, 1.1 and 1.3 V (tt, the bench's lock-pulse deck run at each voltage), so most of what remains is the switches' charge and the up/down slope. That would put a static
   phase offset of ~50 ps into loop_tr at a high lock voltage. About half of it comes from the follower's error:
   single stage, ~45 dB, and the idle Ip - In it has to absorb. The next step is a follower with ~2 mV of error
   over 0.45 to 1.35 V: a folded-cascode complementary stage, or more gain in the N half, which carries the top
