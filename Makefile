@@ -83,12 +83,22 @@ loop: bench-loop_tr
 loop-full: netlist kit model
 	tclsh benches/loop_tr.tcl full $(CORNER)
 
+# The gate bench's long supply ramps at one corner, outside CI: 1, 10 and 100 us, or the seconds in RAMPS.
+# The 100 us ramp takes hours on one core. Each ramp's result is printed as a table row. The ring's extracted
+# netlist comes from signoff extract, as in every bench.
+.PHONY: gate-ramps
+gate-ramps: netlist kit layout
+	signoff extract $(CONFIG) ring
+	tclsh benches/gate.tcl ramps $(CORNER) $(RAMPS)
+
 # What .ci/run calls: the measurement scripts' own tests, then the whole sign-off run, then the pending list.
 test: netlist kit model layout rtl-lint
 	tclsh tests/run.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/model.tcl
 	tclsh tests/loop_tr.tcl
+	tclsh tests/clkout.tcl
+	tclsh tests/gate.tcl
 	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -1,0 +1,141 @@
+# clkout: the pin's duty near 1 GHz
+
+The clkout bench holds the pin to the specification's rows duty (30 mismatch samples at tt) and duty_corners
+(tt, ss and ff). It runs the ring and outdrv as transistors, with the pin loaded by four
+sky130_fd_sc_hd__clkbuf_4 inputs and 50 fF of wire, and measures the pin's duty with VCTRL at VL and at VH in
+every band that holds 1 GHz between them. The corrector in outdrv must have settled at each point before the
+point is measured. The bench prints the duty farthest from 50% as duty_pct. The ring is the extracted netlist
+of build/layout/ring.gds, and outdrv and bias are their schematics.
+
+You run it at one corner with
+
+    make bench-clkout CORNER=ss
+
+and the mismatch samples at tt, two or more, with
+
+    signoff sim signoff/pewband.toml clkout --corner tt --samples 30 -j 1
+
+where -j sets how many runs share the machine's cores.
+
+## How the bench runs
+
+Every run takes three ngspice runs in $SIGNOFF_DIR.
+
+1. An operating point of the bias cell gives VL and VH at the corner.
+2. The ring alone, with 25 fF on CKA in place of outdrv and div2, steps through all 20 band codes at VL,
+   4 ns a code, then through all of them again at VH. The frequency of CKA is taken over the last 3 ns of
+   each code. A code is swept when 1 GHz lies between its frequencies at VH and at VL, each widened by 0.2%.
+   The main run found the ring 0.03 to 0.10% faster than the search at every corner and in two mismatch
+   samples, so the widening only takes in a band that nearly holds 1 GHz. A code that runs within 0.5% of
+   the code below it adds no unit and is left out. A window with fewer than two rising edges bounds the
+   frequency below 667 MHz.
+3. The main run takes the swept bands on one tour, every band at VH from the fastest and then every band at
+   VL on the way back. The step from VH to VL moves the pin's duty by about three points before the corrector
+   responds, and a band step by one or two, so the tour takes the large step once.
+
+The main run starts from a 1 ns supply ramp in band 0, and the first band is applied at 5 ns. RSTB is low until
+2 ns and OUT_EN rises with the supply. The band code, VCTRL, OUT_EN and RSTB each come through 1 kOhm, the band
+code with 100 ps edges and VCTRL with 2 ns ramps. CKA carries 15 fF for div2's clock input and its wire, and
+CKB and CKC 5 fF of wire each. The time step is a fiftieth of the fastest stop's period, at most 20 ps. No run
+sets an initial condition.
+
+## Settling
+
+The corrector settles slowly and its response rings. From 80 ns after each change of band or VCTRL, the main
+run pauses every 10 ns and takes two windows of whole cycles, each about 20 ns long, ending at the pin's last
+rising edge. A stop ends when the pin's mean voltage moves by at most 0.04% of VDD between the two windows and
+VS, the corrector's averaged sense node, by at most 0.3 mV. The bench then measures the duty of every whole
+cycle in the same windows from the written waveform.
+
+| check, between the two windows of a stop | limit |
+|---|---|
+| change of the mean duty | 0.05 percentage points |
+| change of VS's mean | 0.4 mV |
+| time from the change to the end of the stop | 800 ns |
+
+A stop that misses any of these fails the bench, as does a failed run, a measure that can't be read or a run
+that reaches its stop time. VS is watched as well as the pin because at the turn of a ringing swing the pin's
+duty stands still for a moment while VS, which lags it by the sense filter, is still moving.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| duty_pct | the stop's duty farthest from 50%, the figure of both rows |
+| duty_min_pct, duty_max_pct | the lowest and highest duty over the stops |
+| drift_max_pct | the largest change of the duty between a stop's two windows |
+| bands, band_first, band_last | how many bands were swept, and the first and last code |
+| f_min_mhz, f_max_mhz | the pin's frequency at the slowest and fastest stop |
+| sim_ns | the main run's simulated time |
+| cpu_min | CPU minutes of the whole bench, its ngspice runs included |
+
+The log gives the search's frequency of every code and, for every stop, the band, VCTRL end, frequency, duty,
+both drifts and how long the stop was held.
+
+## Results
+
+Bench clkout through `signoff sim`, each corner with `--samples 0 -j 1`, on the extracted ring of commit
+a5d9ca0 and the schematics of outdrv and bias.
+
+| corner | bands | stops | pin frequency (MHz) | duty over the stops (%) | duty_pct | simulated (ns) | CPU min |
+|---|---|---|---|---|---|---|---|
+| tt | 3, 4 | 4 | 842.6 to 1133 | 50.50 to 50.60 | 50.60 | 1165 | 5.6 to 6.6 |
+| ss | 0, 1, 2 | 6 | 824.2 to 1309 | 50.63 to 51.02 | 51.02 | 1985 | 11.2 |
+| ff | 6, 7 | 4 | 869.2 to 1093 | 50.39 to 50.52 | 50.52 | 855 | 4.4 |
+
+At tt the three runs gave the same figures. At ss band 0 runs 1001 MHz at VH, so it holds 1 GHz only within the
+search's widening, and the bench sweeps it as well. The duty is highest at VL in the fastest band at every
+corner, and the whole spread over VL to VH and the bands is 0.1 to 0.4 points.
+
+SAMPLES_PLACEHOLDER
+
+The corrector's response at each change was read from the main run's waveform in windows of 10 ns. From the
+supply ramp, with OUT_EN open from the start, the pin's duty swings to 55.5% at tt and 65.6% at ss before it
+settles. A band step moves it by 0.9 to 1.8 points and the step from VH to VL by 2.6 (tt) to 3.7 (ss)
+points, and each response overshoots by up to 0.8 points on the way back.
+
+## Planted fault
+
+The planted fault wires outdrv's input pair the wrong way round, with VR on MI1 and VS on MI2, which a slip in
+the schematic's labels can do. The corrector's feedback then turns positive. On a copy of the project with
+the patch applied and outdrv netlisted again, the bench at tt settled at 23.1 to 33.7% over its four stops,
+so duty_corners fails, while an unpatched copy of the same tree gave 50.60%.
+
+## CPU time
+
+The bench takes 4.4 to 11.2 CPU minutes a run, against an aim of 0.3. Each stop must be held for 170 to 550 ns
+of simulated time before the corrector has settled, and the ring, outdrv and the load cost about 0.3 CPU
+seconds a simulated nanosecond on this machine while it is shared (0.16 in an earlier scratch run of the
+ring's schematic with 20 ps steps). The search and the ladder add about 0.2 CPU minutes. A sign-off run holds
+30 samples at tt and one run each at ss and ff, so the bench alone would take about 230 core-minutes, and the
+planted fault reruns duty_corners at three corners.
+
+The bench spends its time waiting for outdrv's corrector, whose loop has about 2 MHz of bandwidth, rings,
+and starts with VS at 0 V after power-up. A corrector that settled several times faster would shorten the bench
+in proportion. Shorter holds were tried and measured a turn of a swing in place of the settled duty (see
+below).
+
+## Failures met
+
+Each failure below was met while the bench was built. The runs are bench clkout through `signoff sim` at the
+corner named. The first two rows come from runs on the resized ring's schematic, the others from runs on the
+drawn ring.
+
+| what failed | cause | fix |
+|---|---|---|
+| with fixed holds of 360, 200 and 140 ns, no point had settled: VS still moved 0.7 to 2.1 mV between the last two 20 ns windows (tt) | the corrector's response rings for 200 to 400 ns after each change, and from the supply ramp the pin swung to 55.9% at tt and 66.5% at ss before settling | every stop is held until it has settled, judged inside the run at ngspice's own pauses |
+| a VCTRL step for every band (band A from VH to VL, band B back): each step pulled the pin to 47.0% and took over 200 ns to settle (tt) | CKA's duty moves far more between VL and VH than between neighbouring bands | one tour, every band at VH and then every band at VL, with a single VCTRL step |
+| in the first paused run every stop ended at its first check, and a file named 8e-07 appeared in the project root (tt) | in ngspice's control language `>` redirects output, so `let late = t_now - t_change > 8e-07` wrote to a file and left `late` true | the relational operators gt, le and lt |
+| the last stop's window lay outside the written table (tt) | ngspice echoes the pause time to six digits, which can fall a fraction of a picosecond after the last row | each end time is clamped to the table |
+| with VC held over three 20 ns windows as the test, band 1 at VL ended at the turn of a swing, VC moving -0.41 and then +0.49 mV, while the duty still moved 0.083 points, and the bench failed (ss) | at the turn of a ringing swing VC stands still. A scan of the tt run's waveform found that a 0.75 mV limit in place of 0.5 would have ended two stops at a turn, 0.17 and 0.24 points from their settled duty | the pin's mean and VS's mean, over windows of whole cycles |
+| a widening of 1%, then 0.5%, of the search's ranges took in band 2 at tt (1006 MHz at VH) and band 5 at ff (1004 MHz at VH), a third of the run each | the widening was far larger than the search's error, 0.03 to 0.10% against the main run | 0.2% |
+
+
+## Open items
+
+- The CPU time above is far over its aim, and with the samples the bench alone exceeds the sign-off run's
+  budget.
+- From power-up with OUT_EN open, the pin's duty stays above 60% at ss for about 100 ns, so its low pulses are
+  narrower than 40% of a period. In the lock sequence OUT_EN stays low for at least 1 us after the bias
+  powers up, longer than the 0.55 us the corrector took to settle here at ss, and the pin is gated meanwhile.
+- The duty sits 0.4 to 1.0 points above 50% at every corner, as outdrv's own bench found.
