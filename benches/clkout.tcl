@@ -316,8 +316,8 @@ proc clkout::search {vl vh} {
 }
 
 # Lay out the tour: every band at VH, from the fastest, then every band at VL on the way back
-# The VCTRL step from VH to VL moves CKA's duty by several percent and a band step by far less, so the
-# tour takes the VCTRL step once. Returns a list of {band end}.
+# The VCTRL step from VH to VL moves CKA's duty two to three times as far as a band step, so the tour takes
+# it once. Returns a list of {band end}.
 proc clkout::tour {bands} {
     set out {}
     foreach band $bands { lappend out [list $band vh] }

@@ -102,7 +102,7 @@ proc main {argv} {
     set f [open $gp w]
     puts $f "set terminal pngcairo size 720,480 font 'sans,9' noenhanced
 set output '$out'
-set multiplot layout 2,1 title 'loop_tr at $corner, schematic netlists: $label and the model from the loop close'
+set multiplot layout 2,1 title 'loop_tr at $corner, extracted ring and schematics: $label and the model from the loop close'
 set grid
 set key top right
 set ylabel 'FB - REF (ps)'

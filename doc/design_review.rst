@@ -76,8 +76,9 @@ Review of the plan
      - a ring node's duty moves by 4 to 7% across the window, before the driver
      - high
      - outdrv's continuous duty corrector holds the pin's duty
-     - outdrv bench at tt, ss and ff; clkout bench over corners and 30 samples
-     - outdrv shown; clkout bench open
+     - outdrv bench at tt, ss and ff; clkout bench on the extracted ring, VL to VH in every band that holds
+       1 GHz, at every corner and over 30 mismatch samples (rows duty and duty_corners)
+     - shown
    * - R8
      - lock time about 37.6 us, and about 50 us after the fixes of R3 and R4
      - medium
@@ -165,8 +166,10 @@ Review of the first transistor cut
      - RSTB, an asynchronous clear of the resynchroniser, driven by the logic's reset; no .ic inside a cell
        in any bench
      - outdrv bench (pulses_in_reset 0 at tt, ss and ff); loop_tr run B from its operating point with the
-       logic's out_rstb (closed_pin_edges 0 at every corner); no bench sets an .ic inside a cell
-     - shown
+       logic's out_rstb (closed_pin_edges 0 at every corner); gate bench with 1 ns and 100 ns supply ramps
+       through RSTB (row pulse_gate), and `make gate-ramps` for 1 us and 10 us (doc/blocks/gate.md); no bench
+       sets an .ic inside a cell
+     - shown; the 100 us ramp open (pending)
    * - T3
      - a search code of twice round(220 / N) gave three times the nominal loop gain at ss, 41 degrees and
        3.1 dB

@@ -27,7 +27,10 @@ sky130_fd_sc_hd__clkbuf_4 inputs.
 ```
 
 The analog cells are xschem leaf cells in cells/ (each size with its reason beside the device), netlisted by
-`make netlist` into build/. blocks/pll_core.spice wires the nine. The control logic is synthesisable
+`make netlist` into build/. blocks/pll_core.spice wires the nine. The ring is drawn: layout/ring.tcl places
+and wires it in Magic from the kit's device generators (`make layout`, into build/layout/), and every bench
+simulates the netlist that signoff extracts from it, capacitance only. The drawn ring is 48.50 x 44.04 um
+(2136 um2, ring.area_um2 of signoff/ring.toml), pictured in doc/plots/ring_layout.png. The control logic is synthesisable
 SystemVerilog in rtl/, one module a file. The loop model is model/ring.va (the ring and dividers, compiled by
 OpenVAF) with benches/lib/model.tcl, which writes the rest of the model from parameters that benches/lib/fit.tcl
 measures on the cells at the bench's own corner. Benches are Tcl scripts in benches/ that write plain ngspice
@@ -37,56 +40,61 @@ doc/design_review.rst.
 
 ## Results
 
-Each figure names its run: a bench of signoff/pewband.toml, as `signoff run signoff/pewband.toml` ran it in
-`.ci/run` from a fresh clone (the run of the CI section below), on the schematics of cells/ netlisted into
-build/. The outdrv and block rows (cp, pfd, lpf, wcmp, bias) come from `make bench-NAME CORNER=c`, since no
-row reads those benches. No layout exists yet, and the ring carries its wire-load estimates. "Model" marks a figure of the loop model,
-whose parameters the same bench has just measured on the cells. Corners: tt (1.8 V, 27 C), ss (1.71 V,
-125 C, R and C high), ff (1.89 V, -40 C, R and C low). A row is the specification's (signoff/pewband.limits.toml)
-or the project's (signoff/pewband.toml). A row not met or not built stands on signoff/pending.
+Each figure names its run: a bench of signoff/pewband.toml or signoff/ring.toml. Where the run column names
+only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit a9854de,
+a fresh clone with an empty HOME); that run was stopped before its last benches, and the others name their own
+run on a tree of this revision's history. "Extracted" marks a run on the drawn ring's
+extracted netlist with the other cells' schematics, "schematic" a run on schematics alone, and "model" a
+figure of the loop model, whose parameters the same bench has just measured on the cells. The block rows (cp,
+pfd, lpf, wcmp, bias, outdrv) come from `make bench-NAME CORNER=c` on the first cut's ring, since no row reads
+those benches. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high), ff (1.89 V, -40 C, R and C low).
+A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.toml) or the project's
+(signoff/pewband.toml). A row not met or not built stands on signoff/pending.
 
 | figure | row and limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, last band at VH (MHz) | range_low <= 600 | 421.6 | 345.2 | 541.1 | ring; schematic |
-| highest frequency, band 0 at VL (MHz) | range_high >= 1000 | 1477 | 1208 | 1842 | ring; schematic |
-| least band overlap (%) | band_overlap >= 30 | 48.2 | 50.3 | 50.0 | ring; schematic |
-| 1 GHz inside band 0, share of span (%; over 100: an inner band) | end_guard_high >= 30 | 150 | 81.2 | 213 | ring; schematic |
-| 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 491 | 792 | 126 | ring; schematic |
-| least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 61.9 | 68.5 | 62.5 | ring; schematic |
-| Kvco at 1 GHz (MHz/V); bands | - | -356; 17 | -477; 17 | -260; 17 | ring; schematic |
-| divider margin over the ring's fastest (a bisection's lower bound) | divider_margin >= 1.2 | 3.41 | 3.43 | 3.11 | dividers; schematic |
-| worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 34.47 | 34.81 | 33.01 | loop; model |
-| least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 2.17 | 2.61 | 1.84 | loop; model |
-| greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.82 | 3.79 | 2.16 | loop; model |
-| greatest peaking after trim (dB) | peaking <= 2 | 0.76 | 1.04 | 1.05 | loop; model |
-| loop gain in search over the nominal, worst N and band (review T3) | project: at most 2 | 1.13 | 1.74 | 0.88 | loop; model |
-| VINT's overshoot in search past the lock point, against the least band overlap (% of a span) | project: under the overlap | 0 / 48.2 | 0.24 / 48.2 | 0 / 51.0 | loop; model |
-| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 36.4 | 96.7 | 27.4 | loop_tr run A; schematic, ring and dividers fitted |
-| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 9.0 | 46.5 | 0.58 | loop_tr run A; schematic, ring and dividers fitted |
-| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 19.2 | 15.7 | 6.6 | loop_tr; model and run A |
-| FB counts of 20 ring cycles in ten locked cycles; correction of the right sign | - | 10 of 10; yes | 10 of 10; yes | 10 of 10; yes | loop_tr run B; schematic, all nine |
-| narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 48.0 | 48.1 | 49.2 | loop_tr run B; schematic, all nine |
-| supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.75 | 3.14 | 4.61 | loop_tr run B; schematic, all nine |
+| lowest frequency, last band at VH (MHz) | range_low <= 600 | 405.3 | 325 | 534.2 | ring; extracted |
+| highest frequency, band 0 at VL (MHz) | range_high >= 1000 | 1634 | 1315 | 2089 | ring; extracted |
+| the ring alone, band 0 at VL (MHz) | ring_range_high >= 1000 (signoff/ring.toml) | 1635 | 1316 | 2091 | ring top; extracted |
+| least band overlap (%) | band_overlap >= 30 | 45.9 | 46.6 | 47.6 | ring; extracted |
+| 1 GHz inside band 0, share of span (%; over 100: an inner band) | end_guard_high >= 30 | 162.8 | 102.4 | 220 | ring; extracted |
+| 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 550.8 | 921.6 | 141 | ring; extracted |
+| least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 71.7 | 72.6 | 69.5 | ring; extracted |
+| Kvco at 1 GHz (MHz/V) | - | -379.7 | -511 | -270.5 | ring; extracted |
+| divider margin over the ring's fastest (a bisection's lower bound) | divider_margin >= 1.2 | not run | not run | not run | dividers: not run on the extracted ring (the .ci/run was stopped before it) |
+| worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 32.3 | 34.5 | 32.9 | loop; model |
+| least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 1.69 | 2.34 | 1.44 | loop; model |
+| greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.73 | 3.64 | 2.12 | loop; model |
+| greatest peaking after trim (dB) | peaking <= 2 | 0.896 | 0.939 | 1.24 | loop; model |
+| loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.25 | 2 | 0.916 | loop; model |
+| VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 0 | 0.458 | 0 | loop; model |
+| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 25 | 64.5 | 21.8 | loop_tr run A; extracted, ring and dividers fitted |
+| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 0.0183 | 18.2 | 0.0607 | loop_tr run A; extracted, ring and dividers fitted |
+| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 4.58 | 2.51 | 0.825 | loop_tr; model and run A |
+| FB count errors in ten locked cycles | - | 0 | 0 | 0 | loop_tr run B; extracted, all nine |
+| correction of the right sign in ten locked cycles (1: yes) | - | 0 | 0 | 1 | loop_tr run B; extracted, all nine |
+| narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 47.9 | 48.0 | 49.2 | loop_tr run B; extracted, all nine |
+| supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.79 | 4.07 | loop_tr run B; extracted, all nine |
+| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.60 | 51.02 (`signoff sim` on the tree of a5d9ca0) | 50.52 | clkout; extracted |
+| the same over 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.32 to 51.02 (27 of the 30 samples, finished before the run was stopped) | | | clkout; extracted, mismatch |
+| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.41 | 48.36 | 49.35 (`make bench-gate` on the tree of a5d9ca0) | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
-| loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.21 | | | logic (Icarus, no corner) |
-| pin duty at 1 GHz, VL to VH (%) | (duty rows: clkout bench not built) | 50.53-50.62 | 50.70-50.84 | 50.40-50.45 | outdrv; schematic |
-| pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic |
-| narrowest pin pulse, OUT_EN at 20 phases (%); pulses while RSTB is low | (pulse_gate: gate bench not built) | 49.4; 0 | 49.2; 0 | 49.5; 0 | outdrv; schematic |
+| loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.29 | | | logic (Icarus, no corner) |
+| pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring |
 | pump up / down at code 11 (uA); mismatch 0.45..1.35 V (%) | - | 27.3 / 27.1; 2.25 | 28.4 / 28.2; 3.53 | 28.3 / 27.9; 2.77 | cp; schematic |
 | PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
 | filter R (kOhm), C1 (pF); force settling to 5% (ns) | - | 20.0, 50.1; 47.4 | 23.9, 56.2; 62.6 | 16.8, 44.3; 35.7 | lpf; schematic |
 | comparator hysteresis HI / LO (mV); delay (ns) | - | 57.1 / 56.7; 28.1 | 71.6 / 70.2; 33.3 | 49.1 / 49.0; 23.1 | wcmp; schematic |
 | IREF (uA); start-up from a 1 ns / 100 us ramp | - | 10.01; 221 ns / 78.9 us | 10.39; 160 ns / 77.3 us | 10.33; 282 ns / 92.4 us | bias; schematic |
 
-The loop bench's worst lock time names its N and start band: N = 20 from band 16 at tt and ss, N = 12 from band 0 at ff. Over its 85 cold starts a corner
+The loop bench's worst lock time names its N and start band: N = 20 from band 16 at tt, N = 20 from band 16 at ss, N = 12 from band 0 at ff. Over its 85 cold starts a corner
 (N = 12, 14, 16, 18 and 20 from each of the 17 start bands) every start locked. Further figures, with their
-runs, are in doc/blocks/ (ring, dividers, outdrv, loop) and doc/model.md (the fitted parameters at each
-corner). The lock transient at tt is doc/plots/loop_lock_tt.png, the ring's tuning curves at tt
-doc/plots/ring_tuning_tt.png.
+runs, are in doc/blocks/ (ring, ring_layout, dividers, outdrv, clkout, gate, loop) and doc/model.md (the
+fitted parameters at each corner). The lock transient at tt is doc/plots/loop_lock_tt.png, the ring's tuning
+curves at tt doc/plots/ring_tuning_tt.png and the drawn ring doc/plots/ring_layout.png.
 
-Not built yet, and so not measured: jitter (the noise budget), ref_spur (the pump bench), duty and
-duty_corners (the clkout bench), pulse_gate (the gate bench) and the flow's rows. signoff/pending holds each
-with its reason, with the cells and faults not built yet.
+Not built yet, and so not measured: jitter (the noise budget), ref_spur (the pump bench) and the flow's rows.
+signoff/pending holds each with its reason, with the parts not built yet and the gate bench's 100 us ramp.
 
 ## The transistor loop
 
@@ -95,36 +103,42 @@ nanosecond, and power-on release to lock and a 1 us hold is 6.6 us, so a corner 
 one core. The specification's two runs therefore stand in for it in CI, in bench loop_tr. Run A, the settling run, has the ring and dividers of
 model/ring.va fitted at the corner, with the pfd, cp, lpf, wcmp and bias cells as transistors and the rtl in
 d_cosim. Run B has pll_core on the nine cells for ten reference cycles started in lock. The model runs on the
-same start as run A and is compared with it (model_agreement). The whole transistor settling run is
-`make loop-full CORNER=c`, outside CI. Its run at tt had taken 2.3 CPU hours without finishing when this
-revision was committed, and the runs at ss and ff were stopped to leave the cores to CI; doc/blocks/loop.md
-keeps what is known of them.
+same start as run A and is compared with it (model_agreement). Run A is integrated by gear and holds LOCKED
+for 200 reference cycles before it stops (doc/failures.md, Transistor loop). The whole transistor settling run
+is `make loop-full CORNER=c`, outside CI. Its runs on the first cut's ring were stopped unfinished after 2.3
+to 2.7 CPU hours at tt, and it has not been run on the drawn ring; doc/blocks/loop.md keeps what is known.
 
 ## CPU time
 
-Each bench's CPU minutes a corner on this machine, one thread a run. The first figure is from the CI run
-below, where signoff ran the benches' 13 runs together on the machine's eight cores beside one whole
-transistor run; the second is from `make bench-NAME CORNER=c` with fewer runs beside it, on the final
-revision for loop_tr and logic and, for the others, on the one before the band code and NSEL were driven
-through 1 kOhm. CPU time grows when the cores are shared, by a fifth to a third here.
+Each bench's CPU minutes a corner, one thread a run, from its own cpu_min figure in the run that Results
+names for it: the `.ci/run` for ring, loop and clkout's samples, where signoff ran eight runs at a time on the
+machine's eight cores, and single-bench runs beside a few others for loop_tr, gate, clkout's corners and logic.
+CPU time grows when the cores are shared, by a fifth to a half here.
 
 | bench | tt | ss | ff | rows |
 |---|---|---|---|---|
-| ring | 5.4; 4.0 | 5.3; 3.8 | 5.5; 4.3 | range, overlap, end guards, Kvco window |
-| dividers | 9.4; 6.8 | 9.0; 7.1 | 9.2; 7.5 | divider_margin |
-| loop | 9.6; 7.6 | 9.8; 7.3 | 10.8; 8.5 | lock_time, bandwidth_low, bandwidth_high, peaking |
-| loop_tr | 15.1; 13.5 | 14.3; 12.6 | 19.2; 16.6 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
-| logic | 0.8; 0.7 | | | logic_bench, logic_reset, ref_loss (no corner) |
+| ring (signoff/ring.toml, top mode) | 0.274 | 0.248 | 0.263 | ring_range_high |
+| ring | 7.78 | 8.26 | 8.78 | range, overlap, end guards, Kvco window |
+| dividers | not run | not run | not run | divider_margin |
+| loop | 10.4 | 10.3 | 10.8 | lock_time, bandwidth_low, bandwidth_high, peaking |
+| loop_tr | 15.1 | 14.1 | 16.6 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
+| clkout | 7.5 | 11.2 (tree of a5d9ca0) | 5.61 | duty_corners; duty takes 30 more runs at tt, 4.7 to 9.1 CPU minutes each (27 runs read) |
+| gate | 7.12 | 6.48 | 6.68 (tree of a5d9ca0) | pulse_gate |
+| logic | 0.533 | | | logic_bench, logic_reset, ref_loss (no corner) |
 
-The two faults rerun the loop bench at each corner and the logic bench once. Benches that no row reads (pfd,
-cp, lpf, wcmp, bias, outdrv, model_fit) are not run by `signoff run`; outdrv takes 14 to 18 CPU minutes a
-corner and model_fit 4 to 5.5.
-
-The whole CI run (build, tests and `signoff run` with its faults) took 39 min 40 s on eight cores and 160.6
-CPU minutes (user and system time of `.ci/run` from a fresh clone with an empty HOME, commit ef62732, verdict
-SIGNOFF OPEN). By the lighter-load figures the sign-off run alone comes to about 124 core-minutes. Both miss
-the 120 core-minutes that a two-core machine allows within the CI limit; that stands on signoff/pending
+The faults rerun the loop bench and clkout at each corner and the logic bench once, and signoff/ring.toml's
+layout fault reruns its LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not
+run by `signoff run`. By these figures the whole sign-off run takes about 430 core-minutes, most of it
+clkout's 30 mismatch samples, against the 120 that a two-core machine allows; that stands on signoff/pending
 (ci_core_minutes) with its reason.
+
+The `.ci/run` of this revision (commit a9854de, a fresh clone with an empty HOME and a lower-case path) built
+every netlist, the model and the layout, passed the rtl lint and the measurement tests (run 98, fit 58, model
+50, loop_tr 21, clkout 37 and gate 29 tests), passed `signoff run signoff/ring.toml` (SIGNOFF PASS) and had
+finished benches ring and loop at every corner, logic, gate at tt and ss, clkout at tt and ff and 27 of
+clkout's 30 samples after 44 minutes, when it was stopped at the end of the working session. Its other benches, the faults and the verdict were not
+reached. The last full CI run, on commit ef62732 before the ring was drawn, took 39 min 40 s and ended SIGNOFF
+OPEN.
 
 ## Commands
 
@@ -134,7 +148,7 @@ core):
     make loop
 
 The tests, as CI runs them: the lint of the rtl, the measurement scripts' own tests, then
-`signoff run signoff/pewband.toml` whole, then signoff/pending:
+`signoff run signoff/ring.toml` and `signoff run signoff/pewband.toml` whole, then signoff/pending:
 
     make test
 
@@ -148,24 +162,34 @@ Other targets:
 | `make model-tables` | bench model_fit at tt, ss and ff, copied to tests/cases/model_CORNER.txt for the logic bench |
 | `make loop-full CORNER=c` | the whole transistor settling run, hours on one core, into build/loop_full/c |
 | `make plots` | the committed PNG plots of doc/plots, from fresh runs at tt |
+| `make layout` | the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds (about a second) |
+| `make layout-plot` | doc/plots/ring_layout.png from the layout, through KLayout's Python module ($PYTHON_EXE) |
+| `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps, outside CI (a 10 us ramp takes 30 CPU minutes) |
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). The tests run
-`signoff run signoff/pewband.toml`, which simulates every bench at the three corners, runs the planted faults
-and holds each figure to the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. Today's
-verdict is SIGNOFF OPEN: everything that fails stands on signoff/pending, with its reason.
+`signoff run signoff/ring.toml` (kind analog: DRC in Magic's full rules and the kit's KLayout deck, LVS
+against cells/ring.sch, capacitance extraction, the ring's one row and the layout fault) and
+`signoff run signoff/pewband.toml` (kind models), which simulates every bench at the three corners on the
+extracted ring and the other cells' schematics, runs the planted faults and holds each figure to the locked
+limits. Only a run whose last line is SIGNOFF PASS is signed off. The last
+verdict reached, on commit ef62732, was SIGNOFF OPEN: everything that failed stood on signoff/pending, with
+its reason. This revision's `.ci/run` was stopped before its verdict (CPU time).
 
 ## Budgets changed with data
 
 The budgets of the architecture are targets. These moved with measurements, while the limits never move:
 - outdrv power: about 0.8 mW budgeted, 0.97 mW measured at tt with its load (bench outdrv). The four clkbuf_4
   and the pin's 60 fF take about 0.46 mW of it. The budget is now 1.0 mW, far inside the 20 mW limit.
-- Ring corner factors: the plan guessed 0.6 (ss) and 1.45 (ff) of tt, and the ring bench measures 0.82 and
-  1.25 to 1.28. The range needed at tt is 0.42 to 1.48 GHz, and div2 needs 2.33 GHz at ff, not 3.3.
-- Bands: 17, not up to 20 (BAND[18:17] connect to nothing). VL and VH stay 0.42 and 0.72 VDD.
+- Ring corner factors: the plan guessed 0.6 (ss) and 1.45 (ff) of tt, and the ring bench measures 0.80 and
+  1.28 to 1.32 on the extracted ring. The range at tt is 0.41 to 1.63 GHz, and div2 needs 2.64 GHz at ff
+  (1.2 times the ring's fastest, 2.20 GHz), not 3.3.
+- Bands: 17, not up to 20 (BAND[18:16] connect to nothing). VL and VH stay 0.42 and 0.72 VDD.
+- Trim constant K: 358, not 406. On the extracted ring the greatest bandwidth at ss reached 4.07 MHz with 406.
+- Ring: inverters at L 0.2, not 0.3, because at 0.3 the next stage's gates set band 0's speed (review T1).
 - Search code: round(275 / N), 1.25 times the nominal code, not twice it (review T3). At twice, the loop gain in
   search reached three times the nominal at ss. The loop bench measures at most 1.74 times.
 - Search end: on frequency lock (two 64-cycle counts within 64 +- 1), not after 32 quiet cycles, since VINT

@@ -117,6 +117,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 ## Loop model (ngspice with d_cosim)
 | what failed | cause | fix |
 |---|---|---|
+| every cold start of bench loop ran without its logic in a .ci/run from a folder with capitals in its path ("Unable to open input file", the host's path in lower case) | ngspice lowers the case of the .model line, sim_args included | open: the runs were repeated from a lower-case path; the host's path is to be given so that case cannot change it |
 | the logic's outputs shifted by one bit in ngspice | d_cosim only warns when the deck lists a different count of nets than the host's vector, and maps from the MSB | model::check_cosim refuses the warning; out_rstb is the host's 29th bit |
 | a 32-bit output port hung the run | the Icarus shim of d_cosim holds a port in one 32-bit word | the host keeps its output at 29 bits |
 | a cold start's CPU time doubled when ngspice and the logic's thread ran on different cores | every d_cosim exchange switches between the two threads | ngspice runs under taskset on one core, where the switches cost half as much |
@@ -137,8 +138,10 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | on the extracted ring with K 358, run A's residual phase error 115 ps at tt and 298 ps at ss, model_agreement 22.3% at tt (loop_tr, commit c66ddbb) | three causes, found in order. The lower loop gain slowed the tail that the filter's zero leaves (time constant ~1 us), so 55 cycles of hold ended inside it. Run A then settled to a static offset of -82 ps at tt (run A rerun with 250 cycles of hold, scratch), although pfd and cp with REF and FB together need only ~35 ps to cancel their charge a cycle: trap at trtol 7 with 4 ns steps integrated that charge at twice its value (-2.0 against -1.0 fC at 1.09 V, scratch deck of pfd, cp, lpf and wcmp). The model had no such charge at all | run A holds LOCKED for 200 cycles before it stops; run A is integrated by gear (-34.5 ps at tt, scratch rerun, at about the CPU time of trap at trtol 3); the fit measures the charge a lock cycle (fit::lock_charge) and the model adds what its tables leave out |
 | first diagnosis of that offset: the cp follower's error, scaled by four (40 uA tails) | the offset did not move (82.2 ps at tt, 118.8 ps at ss, loop_tr with trap at trtol 7), since it was numerical | the scaled follower is kept: the cp bench's lock-pulse charge falls by a fifth at 1.3 V (doc/blocks/cp.md) |
 | fit::lock_charge's first version gave -2.6 fC a cycle at VM, tt, against -0.88 fC with 10 ps steps (loop_tr's fit, scratch reruns of its deck) | trap with 50 ps steps, the same numerical charge as run A's | gear with 10 ps steps at most, within 4% of trap with 10 ps steps |
+| run B's correction_sign 0 at tt and ss on the extracted ring (loop_tr, tree of commit 280a79a), 1 at ff | run B starts at the ring fit's 1 GHz voltage, whose fit residual rose from 0.48% to 1 to 1.9% of the period with the new ring; FB drifted by 511 ps (tt) and 896 ps (ss) in ten cycles from a start 200 ps off, passing through zero, so VINT's net change had the other sign | open: the preset is to come from the extracted ring's own frequency at VCTRL (signoff/pending, run_b_correction) |
 
 ## CI time
 | what failed | cause | fix |
 |---|---|---|
 | the sign-off run over 120 core-minutes: about 143 by single-bench figures before these changes | the dividers' bisection ran 10 steps up to 12 GHz, the ring bench restarted the ring for every VCTRL point, the fit timed the pump's start at five codes, and loop_tr ran run A twice up to the close | first attempt: 4 steps up to 8 GHz (dividers 10 to about 7 CPU minutes a corner); second: one run a band with VCTRL stepped (ring 5.9 to about 4); third: the pump's start at three codes and run A once (model_fit 4.8 to 4.2 at tt). Still about 124 core-minutes with few runs sharing the cores and 155 in .ci/run on eight cores (pending ci_core_minutes) |
+| the sign-off run with the drawn ring at about 430 core-minutes by the benches' own CPU figures | bench clkout takes 4.7 to 11 CPU minutes a run and runs 33 times with its 30 mismatch samples, because outdrv's corrector needs 170 to 550 ns of simulated time to settle at each stop; gate takes 6 to 7.5 a corner, mostly the dividers through the reference-loss case; loop_tr grew to 14 to 17 with run A by gear and 200 cycles of hold | not fixed in this revision: the corrector's settling sets clkout's length, and a faster corrector or a shorter mismatch sweep is the next step (pending ci_core_minutes) |

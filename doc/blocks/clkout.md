@@ -47,10 +47,10 @@ rising edge. A stop ends when the pin's mean voltage moves by at most 0.04% of V
 VS, the corrector's averaged sense node, by at most 0.3 mV. The bench then measures the duty of every whole
 cycle in the same windows from the written waveform.
 
-| check, between the two windows of a stop | limit |
+| check of a stop | limit |
 |---|---|
-| change of the mean duty | 0.05 percentage points |
-| change of VS's mean | 0.4 mV |
+| change of the mean duty between its two windows | 0.05 percentage points |
+| change of VS's mean between its two windows | 0.4 mV |
 | time from the change to the end of the stop | 800 ns |
 
 A stop that misses any of these fails the bench, as does a failed run, a measure that can't be read or a run
@@ -69,8 +69,8 @@ duty stands still for a moment while VS, which lags it by the sense filter, is s
 | sim_ns | the main run's simulated time |
 | cpu_min | CPU minutes of the whole bench, its ngspice runs included |
 
-The log gives the search's frequency of every code and, for every stop, the band, VCTRL end, frequency, duty,
-both drifts and how long the stop was held.
+The log gives the search's frequency of every code and, for every stop, the band, whether VCTRL is at VL or
+VH, the frequency, the duty, both drifts and how long the stop was held.
 
 ## Results
 
@@ -83,11 +83,26 @@ a5d9ca0 and the schematics of outdrv and bias.
 | ss | 0, 1, 2 | 6 | 824.2 to 1309 | 50.63 to 51.02 | 51.02 | 1985 | 11.2 |
 | ff | 6, 7 | 4 | 869.2 to 1093 | 50.39 to 50.52 | 50.52 | 855 | 4.4 |
 
-At tt the three runs gave the same figures. At ss band 0 runs 1001 MHz at VH, so it holds 1 GHz only within the
-search's widening, and the bench sweeps it as well. The duty is highest at VL in the fastest band at every
-corner, and the whole spread over VL to VH and the bands is 0.1 to 0.4 points.
+At tt the three runs gave the same figures. At ss band 0 runs 1001 MHz at VH, so it holds 1 GHz only within
+the search's widening, and the bench sweeps it as well. The duty is highest at VL at every corner, and the
+whole spread over VL to VH and the bands is 0.1 to 0.4 points.
 
-SAMPLES_PLACEHOLDER
+The first eight of the 30 mismatch samples at tt (`--samples 30 -j 1`, seeds 1 to 8), on the same netlists:
+
+| sample | bands | duty_pct | lowest duty (%) | simulated (ns) | CPU min |
+|---|---|---|---|---|---|
+| 1 | 3, 4 | 50.80 | 50.68 | 1125 | 6.4 |
+| 2 | 3, 4 | 50.95 | 50.75 | 1085 | 5.0 |
+| 3 | 3, 4 | 50.85 | 50.66 | 1115 | 4.9 |
+| 4 | 2, 3, 4 | 50.84 | 50.64 | 1615 | 8.0 |
+| 5 | 3, 4 | 50.65 | 50.45 | 1085 | 5.5 |
+| 6 | 3, 4 | 50.58 | 50.46 | 1155 | 6.0 |
+| 7 | 2, 3, 4 | 50.81 | 50.58 | 1515 | 9.8 |
+| 8 | 3, 4 | 50.64 | 50.53 | 1185 | 6.4 |
+
+Every stop of every sample lies within 50.45 to 50.95%, 4 points inside the limits. In samples 4 and 7 band 2
+runs at 1002.3 and 1000.4 MHz at VH, within the search's widening, so it is swept as well and the run is
+longer.
 
 The corrector's response at each change was read from the main run's waveform in windows of 10 ns. From the
 supply ramp, with OUT_EN open from the start, the pin's duty swings to 55.5% at tt and 65.6% at ss before it
@@ -107,7 +122,7 @@ The bench takes 4.4 to 11.2 CPU minutes a run, against an aim of 0.3. Each stop 
 of simulated time before the corrector has settled, and the ring, outdrv and the load cost about 0.3 CPU
 seconds a simulated nanosecond on this machine while it is shared (0.16 in an earlier scratch run of the
 ring's schematic with 20 ps steps). The search and the ladder add about 0.2 CPU minutes. A sign-off run holds
-30 samples at tt and one run each at ss and ff, so the bench alone would take about 230 core-minutes, and the
+30 samples at tt and one run at each corner, so the bench alone would take about 220 core-minutes, and the
 planted fault reruns duty_corners at three corners.
 
 The bench spends its time waiting for outdrv's corrector, whose loop has about 2 MHz of bandwidth, rings,
@@ -127,9 +142,8 @@ drawn ring.
 | a VCTRL step for every band (band A from VH to VL, band B back): each step pulled the pin to 47.0% and took over 200 ns to settle (tt) | CKA's duty moves far more between VL and VH than between neighbouring bands | one tour, every band at VH and then every band at VL, with a single VCTRL step |
 | in the first paused run every stop ended at its first check, and a file named 8e-07 appeared in the project root (tt) | in ngspice's control language `>` redirects output, so `let late = t_now - t_change > 8e-07` wrote to a file and left `late` true | the relational operators gt, le and lt |
 | the last stop's window lay outside the written table (tt) | ngspice echoes the pause time to six digits, which can fall a fraction of a picosecond after the last row | each end time is clamped to the table |
-| with VC held over three 20 ns windows as the test, band 1 at VL ended at the turn of a swing, VC moving -0.41 and then +0.49 mV, while the duty still moved 0.083 points, and the bench failed (ss) | at the turn of a ringing swing VC stands still. A scan of the tt run's waveform found that a 0.75 mV limit in place of 0.5 would have ended two stops at a turn, 0.17 and 0.24 points from their settled duty | the pin's mean and VS's mean, over windows of whole cycles |
+| with VC held over three 20 ns windows as the test, band 1 at VL ended at the turn of a swing, VC moving -0.41 and then +0.49 mV, while the duty still moved 0.083 points, and the bench failed (ss) | at the turn of a ringing swing VC stands still. A scan of the tt run's waveform found that a 0.75 mV limit in place of 0.5 would have ended two stops at a turn, 0.17 and 0.24 points away from where the 0.5 mV limit ended them | the pin's mean and VS's mean, over windows of whole cycles |
 | a widening of 1%, then 0.5%, of the search's ranges took in band 2 at tt (1006 MHz at VH) and band 5 at ff (1004 MHz at VH), a third of the run each | the widening was far larger than the search's error, 0.03 to 0.10% against the main run | 0.2% |
-
 
 ## Open items
 

@@ -104,8 +104,9 @@ logic's timeline in case 4 and each part's CPU seconds.
 
 ## Results
 
-Bench gate through `make bench-gate CORNER=c` on revision a5d9ca0 with this bench added, the drawn ring
-extracted by signoff (one ring netlist at all three corners) and the schematics of div2, divc and outdrv.
+Bench gate through `make bench-gate CORNER=c` on revision a9854de, the drawn ring extracted by signoff (one
+ring netlist at all three corners) and the schematics of div2, divc and outdrv. An earlier run of each corner,
+on the same netlists before the bench's last edit to case 4's pauses, gave the same figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -125,14 +126,15 @@ extracted by signoff (one ring netlist at all three corners) and the schematics 
 No case gave a runt. The pin's peak before the opening comes during the ramp, at 0.19 to 0.26 V, below the
 threshold of the moment by 0.15 V or more.
 
-CPU minutes of each part, from the same runs, on a machine shared with four to five other runs:
+CPU minutes of each part, from the same runs, on a machine shared with four to seven other runs (the earlier
+runs in parentheses):
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| point search (3 runs) | 0.31 | 0.20 | 0.32 |
-| cases 1 to 3 (gate_main) | 2.49 | 1.90 | 1.98 |
-| case 4 (gate_loss) | 4.60 | 4.16 | 4.36 |
-| whole bench | 7.41 | 6.27 | 6.68 |
+| point search (3 runs) | 0.25 (0.31) | 0.24 (0.20) | 0.28 (0.32) |
+| cases 1 to 3 (gate_main) | 2.76 (2.49) | 2.01 (1.90) | 3.18 (1.98) |
+| case 4 (gate_loss) | 4.37 (4.60) | 4.19 (4.16) | 5.24 (4.36) |
+| whole bench | 7.39 (7.41) | 6.45 (6.27) | 8.72 (6.68) |
 
 A run of the same bench at tt on the bare schematic ring, with fewer runs beside it, took 4.28 minutes (0.18,
 1.33 and 2.75 for the three parts). The bench misses the 2 minutes a corner that CI aims at. Case 4 costs most,
@@ -141,19 +143,21 @@ the main run costs about 0.4 of its minutes and is the one part that could move 
 
 ## Long ramps
 
-`make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` runs the supply ramps that CI leaves out, each in its own run with
-RSTB held low until after the ramp and OUT_EN opened once the corrector has settled. These runs were made on
-the revision of the Results above:
+`make gate-ramps` at each corner, on the extracted ring of the results above and the bench of revision
+a9854de. Each run finds the 1 GHz point again, then ramps VDD from 0 V with RSTB and OUT_EN low, releases RSTB
+10 ns after the ramp and opens OUT_EN 150 ns later.
 
-| corner | ramp | pulses before OUT_EN opens | narrowest pulse after (%) | CPU minutes |
-|---|---|---|---|---|
-| ss | 1 us | 0 | 48.57 | 3.4 |
-| ss | 10 us | 0 | 48.56 | 31.5 |
-| ff | 1 us | 0 | 49.62 | 3.2 |
-| tt | 10 us | 0 | 49.67 | 30.3 |
+| ramp (us) | corner | pulses before the opening | pin peak before it (V) | narrowest pulse after (%) | CPU minutes |
+|---|---|---|---|---|---|
+| 1 | tt | 0 | 0.163 | 49.71 | 3.6 |
+| 1 | ss | 0 | 0.164 | 48.57 | 3.4 |
+| 1 | ff | 0 | 0.166 | 49.62 | 3.2 |
+| 10 | tt | 0 | 0.141 | 49.67 | 30.3 |
+| 10 | ss | 0 | 0.161 | 48.56 | 31.5 |
 
-The 100 us ramp has not been run. A 10 us ramp takes about 30 CPU minutes, so 100 us takes about five hours
-a corner. It stands on signoff/pending.
+The 10 us ramp at ff and the 100 us ramp at tt and ff were not run. A ramp costs about 0.18 CPU seconds a
+simulated nanosecond, so 100 us takes about five CPU hours a corner. Until the 100 us ramp has run, it stands on
+the pending list.
 
 ## Failures met
 
@@ -167,7 +171,7 @@ a corner. It stands on signoff/pending.
 
 ## Open items
 
-- The bench takes 6 to 7.5 CPU minutes a corner on a shared machine, against the 2 minutes CI aims at.
+- The bench takes 6.3 to 8.7 CPU minutes a corner on a shared machine, against the 2 minutes CI aims at.
 - The long ramps run outside CI (see Long ramps).
 - outdrv's corrector takes about 100 ns at ss to settle from its hold after the clear's release. The logic's
   2 us before LOCKED covers it, so it only constrains how a bench may shorten the sequence.

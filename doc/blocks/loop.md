@@ -75,7 +75,8 @@ register writes, played by model/host.sv as the ADC's integrator would:
 
 The logic waits 2 us in BIAS, forces VINT to VM in PRESET and releases the dividers there after four cycles.
 With FORCE_ICP set, SEARCH closes the loop at once at the forced code and waits for frequency lock, then
-RELOCK and LOCKED follow two good 64-cycle counts later. The run stops 55 cycles (1.1 us) after LOCKED. The
+RELOCK and LOCKED follow two good 64-cycle counts later. The run stops 200 cycles (4 us) after LOCKED,
+because with the trim constant K = 358 the tail that the filter's zero leaves decays with about 1 us. The
 step that the bench measures starts at the loop's close, the last rise of CP_EN before LOCKED. Its size is
 what the dividers' release gives: FB runs open for four cycles while VCTRL still climbs towards VM, and its
 first edge follows the ring's phase at the release, so it arrives up to a few nanoseconds away from REF.
@@ -100,6 +101,12 @@ with the ring running (0.15 to 0.18 pF). No cell holds an initial condition: the
 point, with a `.nodeset` of the comparators low and the filter at VM that spares the operating point gmin
 stepping at tt. With the bias powered down, the cells' leakage leaves VINT and VCTRL at about 0.78 V at tt
 there, and the model starts from the same level, which the fit measures (record rest).
+
+Run A is integrated by gear. With trap at trtol 7 (the setting that spares XSPICE's trtol 1, four times the
+time points) and 4 ns steps between edges, the pump's charge a lock cycle came out at twice its value, and run
+A settled to a static offset of -82 ps at tt where the cells need about -35 ps. Gear at the same settings
+gives -34.5 ps. The model carries the same charge a lock cycle, measured by the fit (doc/model.md, lock
+charge), so that both settle to the same offset.
 
 ## Run B
 
@@ -142,46 +149,38 @@ so the comparison takes its peak and its settling time. The measurement procedur
 
 ## Results
 
-Each figure names its run. The runs are `make bench-loop_tr CORNER=c` on the schematic netlists of build/, with
-outdrv's RSTB and pll_core's OUT_RSTB, on 21 Dec. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high),
-ff (1.89 V, -40 C, R and C low).
+Each figure names its run. The runs are bench loop_tr through `signoff sim` on a copy of
+signoff/pewband.toml, on the tree of commit 280a79a at tt and ss and with the step match that iterates (commit
+a9854de) at ff, on the extracted ring and the other cells' schematics. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C
+high), ff (1.89 V, -40 C, R and C low).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, code | 3, 13 | 1, 11 | 6, 16 | fit |
-| 1 GHz point, Kvco there (V, MHz/V) | 0.9761, -349 | 0.9259, -425 | 0.9931, -266 | fit |
-| model's own step at the close (ps) | 3354 | 591 | 4290 | model |
-| REF's move for run A (ps) | none | 2909 | none | |
-| phase_error_ps | 36.4 | 96.7 | 27.4 | A |
-| freq_error_ppm | 9.0 | 46.5 | 0.58 | A |
-| init_error_ps | 2594 | 2015 | 3507 | A |
-| peak error after the close (ps) | 3529 | 2226 | 5088 | A |
-| settle_us | 1.98 | 2.80 | 1.82 | A |
+| band | 3 | 1 | 6 | fit |
+| pump code | 11 | 9 | 14 | fit |
+| phase_error_ps | 25 | 64.5 | 21.8 | A |
+| freq_error_ppm | 0.0183 | 18.2 | 0.0607 | A |
+| init_error_ps | -3564 | -6715 | 4036 | A |
+| settle_us | 3.5 | 4.78 | 2.44 | A |
 | lock_us_tr | 5.27 | 5.27 | 5.27 | A |
-| peak (ps), settling (us), on run A's step | 3512, 2.36 | 2198, 3.24 | 5175, 1.94 | model |
-| model_error_pct | 19.2 | 15.7 | 6.6 | model against A |
+| model_error_pct | 4.58 | 2.51 | 0.825 | model against A |
 | count_errors | 0 | 0 | 0 | B |
-| correction_sign | 1 | 1 | 1 | B |
-| phase_change_ps (first error) | 401 (-306) | 503 (-342) | 289 (-277) | B |
-| vint_change_mv, vctrl_change_mv | 0.204, 13.9 | 0.086, 15.5 | 0.665, 13.5 | B |
-| min_pulse_pct | 48.0 | 48.1 | 49.2 | B |
+| correction_sign | 0 | 0 | 1 | B |
+| phase_change_ps | 511.4 | 896.2 | 258.3 | B |
+| vint_change_mv | -0.26 | -0.778 | 0.657 | B |
+| vctrl_change_mv | 11 | 3.04 | 14.5 | B |
+| min_pulse_pct | 47.9 | 48.0 | 49.2 | B |
 | closed_pin_edges | 0 | 0 | 0 | B |
-| power_mw | 3.75 | 3.14 | 4.61 | B |
-| cpu_min | 13.5 | 12.6 | 16.6 | all |
+| power_mw | 3.32 | 2.79 | 4.07 | B |
+| cpu_min | 15.1 | 14.1 | 16.6 | all |
 
-These runs are `make bench-loop_tr CORNER=c` on the final revision, which `.ci/run` repeats. The CPU minutes
-were measured while other benches and a whole transistor run shared the machine's eight cores. Of a run at
-tt, the fit takes about 3 minutes, each model run 1 s, run A 3.5 to 5.5 minutes and run B 6 to 7 minutes.
-Run B takes its operating point by source stepping, since gmin stepping failed at ff before it converged.
+Run A settles to a static offset of about -35 ps at tt, the pump's charge a lock cycle at VCTRL 1.09 V, and
+the model, which carries that charge, settles to the same. The plot doc/plots/loop_lock_tt.png shows both at
+tt, drawn by benches/loop_plot.tcl from the same run at tt.
 
-On run A's step the model's peak lies within 2% of run A's at every corner, and the model settles 7 to 19%
-later. At ss the residual error in the last microsecond, 96.7 ps, is close to its 100 ps limit, because the
-tail at ss is slow and the run ends 1.1 us after LOCKED. The plot doc/plots/loop_lock_tt.png shows both at tt, drawn by benches/loop_plot.tcl from the
-CI run on ef62732. At ss an earlier revision, which moved REF only
-to reach 2.5 ns in the model, gave run A a step of 1.0 ns, the bench's own least. Its error then stayed near
-100 ps for about a microsecond, the settling times to 100 ps came out at 2.74 us (run A) and 3.32 us (the
-model), and model_error_pct was 21.2%. The move now aims at 3.5 ns, so that run A's step keeps a margin to
-that floor.
+The first run on the extracted ring (commit c66ddbb, trap at trtol 7, 55 cycles of hold) gave 115 and 298 ps of
+residual error at tt and ss and 22.3% of disagreement at tt; doc/failures.md (Transistor loop) has how each
+cause was found.
 
 ## The whole transistor settling run
 
@@ -189,10 +188,10 @@ The whole run starts from power-on release with the same register writes as run 
 step at the close is what the transistor ring's phase at the dividers' release gives. After it the model is
 run again with its REF moved to the whole run's step, and compared as with run A.
 
-The runs at tt, ss and ff were started on 21 Dec, each on one core, from `make loop-full`. The ff run was
-stopped after about 55 CPU minutes and the ss run after about 95, to leave the cores to CI; neither printed a
-figure. The tt run had taken 2.3 CPU hours of its transistor run without finishing when this revision was
-committed. A corner therefore costs more than 2.3 CPU hours on this machine.
+On the first cut's ring the runs at tt, ss and ff were started from `make loop-full`, each on one core. The
+ff run was stopped after about 55 CPU minutes and the ss run after about 95, to leave the cores to CI, and the
+tt run stopped unfinished after about 2.7 CPU hours; none printed a figure. It has not been run on the drawn
+ring. A corner costs more than 2.7 CPU hours on this machine.
 
 ## Running the bench
 
@@ -213,7 +212,4 @@ loop's close, and VCTRL averaged over each reference cycle, of the run and of th
 
 ## Open
 
-- The model settles 7 to 19% later than run A at every corner, with peaks within 2%. The cp's charge builds
-  up over tens of nanoseconds after CP_EN rises, where the model switches each side fully on at its
-  half-charge delay; a fitted ramp of the pump's start is the next change to the model.
 - pll_core must have OUT_RSTB: without it run B and the whole run stop with a message and print no figure.

@@ -41,7 +41,8 @@ The MIMs' c1 terminal is VSS, drawn as the met3 bottom plate.
 
 ## Measured
 
-Bench ring on the extracted layout of commit c66ddbb: `make bench-ring CORNER=c`. Each band is measured in
+Bench ring on the extracted layout of commit c66ddbb: `make bench-ring CORNER=c`, which the `.ci/run` of commit
+a9854de repeated with the same figures. Each band is measured in
 one run at 7 VCTRL points from VL to VH, each held for 14 of the band's slow periods, the last 10 measured.
 Every run starts from the supply rising from 0 V in band 0 and steps to its band at 5 ns, with no initial
 condition inside the cell. Tap loads are CKA 25 fF, CKB and CKC 15 fF.

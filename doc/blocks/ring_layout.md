@@ -65,37 +65,37 @@ leave no room for the substrate ties between columns, and the script then stops 
 | `signoff extract signoff/ring.toml ring` | matches the layout and writes `build/extracted/ring.spice` (seconds) |
 | `signoff run signoff/ring.toml --only drc,lvs,pex` | DRC in Magic's full rules and the kit's KLayout deck, LVS, extraction |
 
-The LVS needs a netlist without ideal elements, so a plain C in `cells/ring.sch` fails it. Note that
-`signoff run` on this configuration also fails the row ring_range_high until its bench exists.
+The LVS needs a netlist without ideal elements, so a plain C in `cells/ring.sch` fails it. The configuration's
+one row, ring_range_high, is judged by `benches/ring.tcl top` (band 0 at VL): 1316 MHz at ss on this layout.
 
 ## Results
 
-These figures are from `signoff run signoff/ring.toml` on the layout of the schematic's current sizes
-(pull-up 11/0.2 with 2 fingers, pull-down 5.5/0.2, tuning NMOS 30/0.3 with 6 fingers, C_C 3 x 3, units
+These figures are from `signoff run signoff/ring.toml` and `signoff extract` (commit c66ddbb) on the layout of the schematic's sizes
+(pull-up 10.4/0.2 with 2 fingers, pull-down 5.2/0.2, tuning NMOS 30/0.3 with 6 fingers, C_C 3 x 3, units
 3.5 x 3.5), against `build/ring.spice` netlisted from `cells/ring.sch`.
 
 | figure | value |
 |---|---|
-| cell | 48.50 um x 45.84 um (ring.area_um2 = 2223.2) |
+| cell | 48.50 um x 44.04 um (ring.area_um2 = 2135.9) |
 | DRC, Magic's full rules and the kit's deck | no violation |
 | LVS | 120 devices and 25 ports match |
-| ring.wiring_fF, all wiring capacitance | 353.0 fF |
+| ring.wiring_fF, all wiring capacitance | 348.0 fF |
 
 The wiring capacitance on each net, from the extracted netlist, with the wire-load estimates that the
 schematic carried until the ring was drawn:
 
 | net (as named in the extraction) | extracted | in the generated devices | estimate |
 |---|---|---|---|
-| node a | 25.5 fF | 10.0 fF | CW + CB = 18 fF |
-| node b | 25.6 fF | 10.0 fF | 18 fF |
-| node c | 28.9 fF | 10.0 fF | 18 fF |
-| a unit's switch node (ua0 to uc15) | 2.82 to 2.99 fF | 1.7 fF | CWU = 1 fF |
+| node a | 25.3 fF | 10.0 fF | CW + CB = 18 fF |
+| node b | 25.4 fF | 10.0 fF | 18 fF |
+| node c | 28.6 fF | 10.0 fF | 18 fF |
+| a unit's switch node (ua0 to uc15) | 2.8 to 3.0 fF | 1.7 fF | CWU = 1 fF |
 | cca, ccb, ccc | 5.82 to 5.86 fF | | CRW = 1 fF |
 
 The column "in the generated devices" is what Magic finds in a lone generated device with no wiring, and it
 is not part of the transistor or MIM models. On a node it is the metal over the contacts of the sixteen
 switches (4.2 fF), the tuning NMOS (2.5 fF), the pull-up (1.9 fF) and the pull-down (1.4 fF). On a unit it is
-the fringe between the top plate and the bottom plate. So the wiring drawn by the script adds about 15.5 fF to
+the fringe between the top plate and the bottom plate. So the wiring drawn by the script adds about 15.3 fF to
 nodes a and b, against the 18 fF estimated, and node c carries 3.4 fF more than they do, on the lane that
 takes it two banks up to stage A.
 
