@@ -61,7 +61,7 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 550.8 | 921.6 | 141 | ring; extracted |
 | least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 71.7 | 72.6 | 69.5 | ring; extracted |
 | Kvco at 1 GHz (MHz/V) | - | -379.7 | -511 | -270.5 | ring; extracted |
-| divider margin over the ring's fastest (a bisection's lower bound) | divider_margin >= 1.2 | not run | not run | not run | dividers: not run on the extracted ring (the .ci/run was stopped before it) |
+| divider margin over the ring's fastest (a bisection's lower bound) | divider_margin >= 1.2 | 3.08 | 3.15 | 2.74 | dividers; extracted |
 | worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 32.3 | 34.5 | 32.9 | loop; model |
 | least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 1.69 | 2.34 | 1.44 | loop; model |
 | greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.73 | 3.64 | 2.12 | loop; model |
@@ -119,7 +119,7 @@ CPU time grows when the cores are shared, by a fifth to a half here.
 |---|---|---|---|---|
 | ring (signoff/ring.toml, top mode) | 0.274 | 0.248 | 0.263 | ring_range_high |
 | ring | 7.78 | 8.26 | 8.78 | range, overlap, end guards, Kvco window |
-| dividers | not run | not run | not run | divider_margin |
+| dividers | 8.51 | 8.54 | 9.00 | divider_margin |
 | loop | 10.4 | 10.3 | 10.8 | lock_time, bandwidth_low, bandwidth_high, peaking |
 | loop_tr | 15.1 | 14.1 | 16.6 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
 | clkout | 7.5 | 11.2 (tree of a5d9ca0) | 5.61 | duty_corners; duty takes 30 more runs at tt, 4.7 to 9.1 CPU minutes each (27 runs read) |
@@ -135,8 +135,8 @@ clkout's 30 mismatch samples, against the 120 that a two-core machine allows; th
 The `.ci/run` of this revision (commit a9854de, a fresh clone with an empty HOME and a lower-case path) built
 every netlist, the model and the layout, passed the rtl lint and the measurement tests (run 98, fit 58, model
 50, loop_tr 21, clkout 37 and gate 29 tests), passed `signoff run signoff/ring.toml` (SIGNOFF PASS) and had
-finished benches ring and loop at every corner, logic, gate at tt and ss, clkout at tt and ff and 27 of
-clkout's 30 samples after 44 minutes, when it was stopped at the end of the working session. Its other benches, the faults and the verdict were not
+finished benches ring, loop and dividers at every corner, logic, gate at tt and ss, clkout at tt and ff and 27 of
+clkout's 30 samples by its 44th minute (dividers by its 55th), when it was stopped at the end of the working session. Its other benches, the faults and the verdict were not
 reached. The last full CI run, on commit ef62732 before the ring was drawn, took 39 min 40 s and ended SIGNOFF
 OPEN.
 
