@@ -178,19 +178,24 @@ proc clkout::farthest {duties} {
 
 # Take the pauses out of ngspice's stderr: each met stop condition and the two lines it always brings
 # Returns {count rest}. A condition not followed by exactly those lines is an error, so that nothing else
-# can hide behind a pause.
+# can hide behind a pause. The first pause's doAnalyses line repeats the last error message of the run, which
+# is the operating point's first failed attempt when gmin or source stepping then found the point (seen in
+# mismatch samples at tt). That line is taken as the pause's own only after a note that the stepping completed.
 proc clkout::pauses {text} {
     set lines [split $text \n]
     set kept {}
     set count 0
+    set stepped 0
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set line [lindex $lines $i]
         if {![regexp {^\s*\d+\s*:\s*condition met: stop\s+when\s} $line]} {
+            if {$count == 0 && [regexp {^Note: .*stepping completed} [string trim $line]]} { set stepped 1 }
             lappend kept $line
             continue
         }
         incr count
-        foreach pattern {{^doAnalyses: pause requested$} {^(tran )?simulation interrupted$}} {
+        set pause_line [expr {$count == 1 && $stepped ? {^doAnalyses: } : {^doAnalyses: pause requested$}}]
+        foreach pattern [list $pause_line {^(tran )?simulation interrupted$}] {
             incr i
             while {$i < [llength $lines] && [string trim [lindex $lines $i]] eq ""} { incr i }
             if {$i >= [llength $lines] || ![regexp $pattern [string trim [lindex $lines $i]]]} {

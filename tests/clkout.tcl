@@ -238,6 +238,21 @@ test pauses-cut "a pause cut before its interruption line is refused" -body {
     clkout::pauses "1 : condition met: stop  when time > 8.5e-08\ndoAnalyses: pause requested\n"
 } -returnCodes error -match glob -result "pause 1 is followed by*"
 
+set stepped_lines "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n3 : condition met: stop  when time > 8.5e-08\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n4 : condition met: stop  when time > 9.5e-08\ndoAnalyses: pause requested\n\nsimulation interrupted\n"
+
+test pauses-stepped "after gmin stepping found the operating point, the first pause may repeat its failed attempt" -body {
+    lassign [clkout::pauses $stepped_lines] count rest
+    list $count [catch {spice::check_messages $rest inline}] [llength [split [string trim $rest] \n]]
+} -result {2 0 2}
+
+test pauses-stepped-later "a second pause that repeats an error message is refused" -body {
+    clkout::pauses [string map {{doAnalyses: pause requested} {doAnalyses: Too many iterations without convergence}} $stepped_lines]
+} -returnCodes error -match glob -result "pause 2 is followed by \"doAnalyses: Too many iterations*"
+
+test pauses-not-stepped "without a completed stepping note, a first pause that repeats an error is refused" -body {
+    clkout::pauses [string map {{Note: Dynamic gmin stepping completed} {Warning: Dynamic gmin stepping failed}} $stepped_lines]
+} -returnCodes error -match glob -result "pause 1 is followed by \"doAnalyses: Too many iterations*"
+
 test stops-known "the stops' end times and flags are read in order" -body {
     clkout::stop_ends "RESULT stop 0 3.1E-07 1\nRESULT stop 1 4.5E-07 0\nRESULT pauses 30\n" 2
 } -result {{0 3.1E-07 1} {1 4.5E-07 0}}

@@ -74,8 +74,8 @@ VH, the frequency, the duty, both drifts and how long the stop was held.
 
 ## Results
 
-Bench clkout through `signoff sim`, each corner with `--samples 0 -j 1`, on the extracted ring of commit
-a5d9ca0 and the schematics of outdrv and bias.
+Bench clkout through `signoff sim`, each corner with `--samples 0 -j 1`, on the extracted ring (its layout and
+schematic unchanged since commit c66ddbb) and the schematics of outdrv and bias.
 
 | corner | bands | stops | pin frequency (MHz) | duty over the stops (%) | duty_pct | simulated (ns) | CPU min |
 |---|---|---|---|---|---|---|---|
@@ -87,22 +87,21 @@ At tt the three runs gave the same figures. At ss band 0 runs 1001 MHz at VH, so
 the search's widening, and the bench sweeps it as well. The duty is highest at VL at every corner, and the
 whole spread over VL to VH and the bands is 0.1 to 0.4 points.
 
-The first eight of the 30 mismatch samples at tt (`--samples 30 -j 1`, seeds 1 to 8), on the same netlists:
+The 30 mismatch samples at tt come from a CI run of commit a9854de, where `signoff run` ran them eight at a
+time beside the other benches; that run was stopped later, before its verdict. The same bench in a run of its
+own, `--samples 30 -j 1`, gave the same figures for the eight samples it finished before it too was stopped.
 
-| sample | bands | duty_pct | lowest duty (%) | simulated (ns) | CPU min |
-|---|---|---|---|---|---|
-| 1 | 3, 4 | 50.80 | 50.68 | 1125 | 6.4 |
-| 2 | 3, 4 | 50.95 | 50.75 | 1085 | 5.0 |
-| 3 | 3, 4 | 50.85 | 50.66 | 1115 | 4.9 |
-| 4 | 2, 3, 4 | 50.84 | 50.64 | 1615 | 8.0 |
-| 5 | 3, 4 | 50.65 | 50.45 | 1085 | 5.5 |
-| 6 | 3, 4 | 50.58 | 50.46 | 1155 | 6.0 |
-| 7 | 2, 3, 4 | 50.81 | 50.58 | 1515 | 9.8 |
-| 8 | 3, 4 | 50.64 | 50.53 | 1185 | 6.4 |
+| figure over the 30 samples | value |
+|---|---|
+| duty_pct, lowest and highest | 50.32% (sample 27) to 51.02% (sample 19) |
+| lowest duty of any stop | 50.21% (sample 27) |
+| samples that also swept band 2 | 6 (samples 4, 7, 14, 16, 19 and 29), at 999.0 to 1002.3 MHz at VH |
+| CPU minutes a sample | 4.7 to 9.1, 6.3 on average (27 samples) |
 
-Every stop of every sample lies within 50.45 to 50.95%, 4 points inside the limits. In samples 4 and 7 band 2
-runs at 1002.3 and 1000.4 MHz at VH, within the search's widening, so it is swept as well and the run is
-longer.
+Every sample holds the row with at least 3.98 points to spare. In samples 9, 10 and 29 of that run the bench
+failed on the log check of its first pause (see Failures met). Their figures, 50.58, 50.72 and 50.83%, were
+measured by the bench's own procedures from that run's written waveforms after the fix. Sample 9, run again
+whole by the fixed bench with that run's header, cells and ngspice settings, gave 50.58% in 7.1 CPU minutes.
 
 The corrector's response at each change was read from the main run's waveform in windows of 10 ns. From the
 supply ramp, with OUT_EN open from the start, the pin's duty swings to 55.5% at tt and 65.6% at ss before it
@@ -119,11 +118,10 @@ so duty_corners fails, while an unpatched copy of the same tree gave 50.60%.
 ## CPU time
 
 The bench takes 4.4 to 11.2 CPU minutes a run, against an aim of 0.3. Each stop must be held for 170 to 550 ns
-of simulated time before the corrector has settled, and the ring, outdrv and the load cost about 0.3 CPU
-seconds a simulated nanosecond on this machine while it is shared (0.16 in an earlier scratch run of the
-ring's schematic with 20 ps steps). The search and the ladder add about 0.2 CPU minutes. A sign-off run holds
-30 samples at tt and one run at each corner, so the bench alone would take about 220 core-minutes, and the
-planted fault reruns duty_corners at three corners.
+of simulated time before the corrector has settled, and the ring, outdrv and the load cost 0.29 to 0.39 CPU
+seconds a simulated nanosecond at the bench's steps of 15 to 18 ps. The search and the ladder add about 0.2
+CPU minutes. A sign-off run holds 30 samples at tt and one run at each corner, so the bench alone takes about
+220 core-minutes, and the planted fault reruns duty_corners at three corners.
 
 The bench spends its time waiting for outdrv's corrector, whose loop has about 2 MHz of bandwidth, rings,
 and starts with VS at 0 V after power-up. A corrector that settled several times faster would shorten the bench
@@ -143,6 +141,7 @@ drawn ring.
 | in the first paused run every stop ended at its first check, and a file named 8e-07 appeared in the project root (tt) | in ngspice's control language `>` redirects output, so `let late = t_now - t_change > 8e-07` wrote to a file and left `late` true | the relational operators gt, le and lt |
 | the last stop's window lay outside the written table (tt) | ngspice echoes the pause time to six digits, which can fall a fraction of a picosecond after the last row | each end time is clamped to the table |
 | with VC held over three 20 ns windows as the test, band 1 at VL ended at the turn of a swing, VC moving -0.41 and then +0.49 mV, while the duty still moved 0.083 points, and the bench failed (ss) | at the turn of a ringing swing VC stands still. A scan of the tt run's waveform found that a 0.75 mV limit in place of 0.5 would have ended two stops at a turn, 0.17 and 0.24 points away from where the 0.5 mV limit ended them | the pin's mean and VS's mean, over windows of whole cycles |
+| in samples 9, 10 and 29 at tt (the CI run above) the bench failed: its first pause was followed by "doAnalyses: Too many iterations without convergence" | the operating point of those samples needed gmin stepping, and at the first pause ngspice's doAnalyses line repeats the run's last error message, the operating point's first failed attempt | the first pause's doAnalyses line is taken as the pause's own only after a note that the stepping completed; the tests hold both cases |
 | a widening of 1%, then 0.5%, of the search's ranges took in band 2 at tt (1006 MHz at VH) and band 5 at ff (1004 MHz at VH), a third of the run each | the widening was far larger than the search's error, 0.03 to 0.10% against the main run | 0.2% |
 
 ## Open items
@@ -152,4 +151,5 @@ drawn ring.
 - From power-up with OUT_EN open, the pin's duty stays above 60% at ss for about 100 ns, so its low pulses are
   narrower than 40% of a period. In the lock sequence OUT_EN stays low for at least 1 us after the bias
   powers up, longer than the 0.55 us the corrector took to settle here at ss, and the pin is gated meanwhile.
-- The duty sits 0.4 to 1.0 points above 50% at every corner, as outdrv's own bench found.
+- The duty sits 0.2 to 1.0 points above 50% at every corner and in every sample, as outdrv's own bench found
+  at the corners.

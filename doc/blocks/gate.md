@@ -155,9 +155,10 @@ a9854de. Each run finds the 1 GHz point again, then ramps VDD from 0 V with RSTB
 | 10 | tt | 0 | 0.141 | 49.67 | 30.3 |
 | 10 | ss | 0 | 0.161 | 48.56 | 31.5 |
 
-The 10 us ramp at ff and the 100 us ramp at tt and ff were not run. A ramp costs about 0.18 CPU seconds a
-simulated nanosecond, so 100 us takes about five CPU hours a corner. Until the 100 us ramp has run, it stands on
-the pending list.
+A ramp costs about 0.18 CPU seconds a simulated nanosecond, so 100 us takes about five CPU hours a corner. The
+100 us ramp was started twice at ss (`make gate-ramps CORNER=ss RAMPS=1e-4`), and both runs were ended from
+outside the bench by a termination signal, after about 5 and 45 CPU minutes, so there is no 100 us result. The
+10 us ramp at ff and the 100 us ramp at tt and ff were not run. The 100 us ramp stands on the pending list.
 
 ## Failures met
 
