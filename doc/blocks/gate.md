@@ -123,8 +123,8 @@ on the same netlists before the bench's last edit to case 4's pauses, gave the s
 | case 4: narrowest pulse, opening to close (%) | 49.44 | 48.52 | 49.35 |
 | min_pulse_pct (row pulse_gate, at least 40) | 49.41 | 48.36 | 49.35 |
 
-No case gave a runt. The pin's peak before the opening comes during the ramp, at 0.19 to 0.26 V, below the
-threshold of the moment by 0.15 V or more.
+No case gave a runt. The pin's peak before the opening, 0.19 to 0.26 V, stays below the threshold of the
+moment by 0.15 V or more. In the 100 ns ramp at tt it comes at 49 ns, with VDD at 0.88 V.
 
 CPU minutes of each part, from the same runs, on a machine shared with four to seven other runs (the earlier
 runs in parentheses):
@@ -136,10 +136,12 @@ runs in parentheses):
 | case 4 (gate_loss) | 4.37 (4.60) | 4.19 (4.16) | 5.24 (4.36) |
 | whole bench | 7.39 (7.41) | 6.45 (6.27) | 8.72 (6.68) |
 
-A run of the same bench at tt on the bare schematic ring, with fewer runs beside it, took 4.28 minutes (0.18,
-1.33 and 2.75 for the three parts). The bench misses the 2 minutes a corner that CI aims at. Case 4 costs most,
-because the dividers' 223 devices run through the corrector's 150 ns before the opening. The 100 ns ramp of
-the main run costs about 0.4 of its minutes and is the one part that could move to gate-ramps.
+A third run at tt, on a machine that was nearly idle (load about 1), took 7.67 minutes (0.27, 2.47 and 4.92 for
+the three parts), so the sharing explains little of the cost. On the bare schematic ring, before the drawn
+ring's extraction was simulated, a run at tt took 4.28 minutes, which points to the extracted ring's 621
+parasitic capacitors. The bench misses the 2 minutes a corner that CI aims at. Case 4 costs most, because the
+dividers' 223 devices run through the corrector's 150 ns before the opening. The 100 ns ramp of the main run
+costs about half a minute and is the one part that could move to gate-ramps.
 
 ## Long ramps
 
@@ -172,7 +174,7 @@ outside the bench by a termination signal, after about 5 and 45 CPU minutes, so 
 
 ## Open items
 
-- The bench takes 6.3 to 8.7 CPU minutes a corner on a shared machine, against the 2 minutes CI aims at.
+- The bench takes 6.3 to 8.7 CPU minutes a corner (7.7 at tt on an idle machine), against the 2 minutes CI aims at.
 - The long ramps run outside CI (see Long ramps).
 - outdrv's corrector takes about 100 ns at ss to settle from its hold after the clear's release. The logic's
   2 us before LOCKED covers it, so it only constrains how a bench may shorten the sequence.
