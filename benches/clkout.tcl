@@ -146,6 +146,40 @@ proc clkout::point {edges t vs t_now window min_cycles} {
         f_mhz [expr {1e-6 * $cycles / ([lindex $bounds 2] - [lindex $bounds 1])}] cycles $cycles]
 }
 
+# Read a point at which the pin has stopped: no edge in the two windows before t_now
+# A pin held below or above VDD/2 has a duty of 0 or 100%. Returns the same dict as point, with VS's drift
+# between the two fixed windows, or an empty dict while the pin has edges there. A pin with no edge that still
+# crosses VDD/2 swings too little to be read, and is refused.
+proc clkout::stopped {edges t pin vs t_now window vdd} {
+    measure::check_edges $edges
+    set t0 [expr {$t_now - 2 * $window}]
+    set t_mid [expr {$t_now - $window}]
+    foreach e $edges {
+        if {[lindex $e 0] >= $t0 && [lindex $e 0] <= $t_now} { return {} }
+    }
+    set inside {}
+    foreach x $t y $pin {
+        if {$x >= $t0 && $x <= $t_now} {
+            if {![measure::finite $y]} { error "stopped: a pin sample is not a finite number: $y" }
+            lappend inside $y
+        }
+    }
+    if {![llength $inside]} { error [format "stopped: no sample from %.1f to %.1f ns" [expr {$t0 * 1e9}] [expr {$t_now * 1e9}]] }
+    set low [tcl::mathfunc::min {*}$inside]
+    set high [tcl::mathfunc::max {*}$inside]
+    if {$high < $vdd / 2.0} {
+        set duty 0.0
+    } elseif {$low > $vdd / 2.0} {
+        set duty 100.0
+    } else {
+        error [format "stopped: the pin has no edge from %.1f to %.1f ns but runs from %.3f to %.3f V" \
+            [expr {$t0 * 1e9}] [expr {$t_now * 1e9}] $low $high]
+    }
+    return [dict create duty $duty drift 0.0 \
+        sense_drift [expr {[time_mean $t $vs $t_mid $t_now] - [time_mean $t $vs $t0 $t_mid]}] \
+        f_mhz 0.0 cycles 0 stopped 1]
+}
+
 # Tell whether a measured point has settled: an empty string, or the reason it has not
 proc clkout::unsettled {measured drift_max sense_drift_max} {
     set reasons {}
@@ -181,6 +215,8 @@ proc clkout::farthest {duties} {
 # can hide behind a pause. The first pause's doAnalyses line repeats the last error message of the run, which
 # is the operating point's first failed attempt when gmin or source stepping then found the point (seen in
 # mismatch samples at tt). That line is taken as the pause's own only after a note that the stepping completed.
+# The deck's three edge searches fail on a pin that has stopped, and start from values that fail its test, so
+# their own message is dropped too.
 proc clkout::pauses {text} {
     set lines [split $text \n]
     set kept {}
@@ -188,6 +224,7 @@ proc clkout::pauses {text} {
     set stepped 0
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set line [lindex $lines $i]
+        if {[regexp {^Error: measure\s+edge_[abc]\s+when\(WHEN\) : out of interval$} [string trim $line]]} continue
         if {![regexp {^\s*\d+\s*:\s*condition met: stop\s+when\s} $line]} {
             if {$count == 0 && [regexp {^Note: .*stepping completed} [string trim $line]]} { set stepped 1 }
             lappend kept $line
@@ -330,17 +367,34 @@ proc clkout::tour {bands} {
     return $out
 }
 
+# Pick a mismatch sample's one stop: the band whose 1 GHz point lies nearest the middle of VL..VH
+# VCTRL for the target is interpolated between the band's two ends. Returns {band volts}.
+proc clkout::sample_stop {freqs bands vl vh target} {
+    set best {}
+    foreach band $bands {
+        lassign [dict get $freqs $band vl] kind_vl f_vl
+        lassign [dict get $freqs $band vh] kind_vh f_vh
+        if {$kind_vl ne "exact" || $kind_vh ne "exact" || !($f_vl > $f_vh)} continue
+        set share [expr {min(max(($f_vl - $target) / ($f_vl - $f_vh), 0.0), 1.0)}]
+        set off [expr {abs($share - 0.5)}]
+        if {![llength $best] || $off < [lindex $best 0]} {
+            set best [list $off $band [expr {$vl + $share * ($vh - $vl)}]]
+        }
+    }
+    if {![llength $best]} { error "sample_stop: no band holding [format %.0f $target] MHz has a measured range" }
+    return [lrange $best 1 2]
+}
+
 # Write the main deck: the ring, outdrv and the pin's load, stepping through the tour
 # The band code and VCTRL come from behavioural sources whose start level, end level and start time are
 # DC sources, which the control block alters each time a point has settled. A point has settled when both
 # the pin's mean and VS's mean hold still between two windows of whole cycles. The corrector's response
 # rings, and at the turn of a swing the pin's duty stands still while VS, which lags it, still moves.
-proc clkout::main_deck {stops vl vh step fn} {
+proc clkout::main_deck {stops level step fn} {
     variable main_loads; variable edge; variable vctrl_edge; variable release; variable band_start
     variable codes; variable drive; variable window; variable min_hold; variable check_step; variable max_hold
     variable run_drift_max; variable run_sense_drift_max
     set vdd [spice::vdd]
-    set level [dict create vl $vl vh $vh]
     lassign [lindex $stops 0] band0 end0
     set v0 [dict get $level $end0]
 
@@ -393,11 +447,22 @@ proc clkout::main_deck {stops vl vh step fn} {
     append d "    meas tran vs_a avg v(xo.vs) from=\$&edge_a to=\$&edge_b\n"
     append d "    meas tran vs_b avg v(xo.vs) from=\$&edge_b to=\$&edge_c\n"
     append d "  end\n"
+
+    # a pin that has stopped is averaged over the fixed windows
+    append d "  if (edge_a le 0) & (edge_b le 0) & (edge_c lt t_a)\n"
+    append d "    meas tran pin_a avg v(clkout) from=\$&t_a to=\$&t_b\n"
+    append d "    meas tran pin_b avg v(clkout) from=\$&t_b to=\$&t_now\n"
+    append d "    meas tran vs_a avg v(xo.vs) from=\$&t_a to=\$&t_b\n"
+    append d "    meas tran vs_b avg v(xo.vs) from=\$&t_b to=\$&t_now\n"
+    append d "  end\n"
     append d "  let still = (abs(pin_b - pin_a) le tol_pin) & (abs(vs_b - vs_a) le tol_vs)\n"
     append d "  let late = (t_now - t_change) gt [n $max_hold]\n"
     append d "  if still | late\n"
     append d "    echo \"RESULT stop \$&stop_index \$&t_now \$&still\"\n"
     append d "    let stop_index = stop_index + 1\n"
+
+    # a stop held to the longest hold ends the tour, since the corrector's state no longer follows the tour
+    append d "    if still lt 0.5\n      let stop_index = count\n    end\n"
     append d "    if stop_index lt count\n"
     append d "      let code_now = codes\[stop_index - 1\]\n      let code_next = codes\[stop_index\]\n"
     append d "      let level_now = levels\[stop_index - 1\]\n      let level_next = levels\[stop_index\]\n"
@@ -414,6 +479,7 @@ proc clkout::main_deck {stops vl vh step fn} {
 }
 
 # Read the end time and settling flag of every stop from the main run's log
+# The tour ends early only at a stop that did not settle, so that stop must be the last one reported.
 proc clkout::stop_ends {log count} {
     if {[regexp -line {^RESULT ran_out (\S+)} $log -> index]} {
         error "the main run reached its stop time with stop [expr {int($index)}] of $count still open"
@@ -423,7 +489,18 @@ proc clkout::stop_ends {log count} {
         if {![measure::finite $t_end]} { error "stop $index ends at $t_end" }
         lappend ends [list [expr {int($index)}] $t_end [expr {int($still)}]]
     }
-    if {[llength $ends] != $count} { error "the main run reported [llength $ends] stops of $count" }
+    if {![llength $ends] || [llength $ends] > $count} { error "the main run reported [llength $ends] stops of $count" }
+    foreach end [lrange $ends 0 end-1] {
+        if {![lindex $end 2]} { error "stop [lindex $end 0] did not settle, and the tour went on after it" }
+    }
+    if {[llength $ends] < $count && [lindex $ends end 2]} {
+        error "the main run reported [llength $ends] stops of $count, the last of them settled"
+    }
+    set k 0
+    foreach end $ends {
+        if {[lindex $end 0] != $k} { error "the main run reported stop [lindex $end 0] in place of stop $k" }
+        incr k
+    }
     return $ends
 }
 
@@ -445,15 +522,30 @@ proc clkout::main {} {
     set bands [holding_bands $freqs $target $guard]
     progress "bands holding [format %.0f $target] MHz: [join $bands {, }]"
 
-    # take 50 steps a cycle at the fastest stop
-    set fastest [tcl::mathfunc::max {*}[lmap b $bands {lindex [dict get $freqs $b vl] 1}]]
+    # tour the bands at a corner; a mismatch sample takes one stop at the target
+    set level [dict create vl $vl vh $vh]
+    if {[spice::sample] ne ""} {
+        lassign [sample_stop $freqs $bands $vl $vh $target] band v_target
+        dict set level target $v_target
+        set stops [list [list $band target]]
+        set bands [list $band]
+        progress "mismatch sample [spice::sample]: band $band at VCTRL [format %.4f $v_target] V, near [format %.0f $target] MHz"
+    } else {
+        set stops [tour $bands]
+    }
+
+    # take 50 steps a cycle at the fastest stop; a sample's stop lies within a few percent of the target
+    if {[dict exists $level target]} {
+        set fastest [expr {1.05 * $target}]
+    } else {
+        set fastest [tcl::mathfunc::max {*}[lmap b $bands {lindex [dict get $freqs $b vl] 1}]]
+    }
     set step [expr {min(20e-12, 1e-6 / $fastest / 50.0)}]
 
     # run the tour
-    set stops [tour $bands]
     set fn [file join [spice::dir] main.dat]
     progress "main run: [llength $stops] stops, step [format %.1f [expr {$step * 1e12}]] ps, each held until it settles"
-    set log [run_pausing clkout_main [main_deck $stops $vl $vh $step $fn]]
+    set log [run_pausing clkout_main [main_deck $stops $level $step $fn]]
     set ends [stop_ends $log [llength $stops]]
 
     # ngspice echoes times to six digits, so the last stop may end a fraction of a picosecond past the table
@@ -462,33 +554,51 @@ proc clkout::main {} {
     set ends [lmap end $ends {lreplace $end 1 1 [expr {min([lindex $end 1], [lindex $t end])}]}]
     set edges [measure::edges $t [dict get $w v(clkout)] $vdd]
 
-    # measure every stop
+    # measure every stop the tour reached; one that has not settled is counted, and its duty is taken as it stands
     set duties {}
     set fs {}
     set drifts {}
     set failures {}
     set t_change $band_start
-    foreach stop $stops end $ends {
+    foreach stop [lrange $stops 0 [expr {[llength $ends] - 1}]] end $ends {
         lassign $stop band side
         lassign $end - t_end still
-        set m [point $edges $t [dict get $w v(xo.vs)] $t_end $window $min_cycles]
-        progress [format "stop: band %d at %s, %.1f MHz, duty %.3f %%, drift %+.3f %%, VS drift %+.2f mV, held %.0f ns" \
-            $band [string toupper $side] [dict get $m f_mhz] [dict get $m duty] [dict get $m drift] \
-            [expr {1e3 * [dict get $m sense_drift]}] [expr {1e9 * ($t_end - $t_change)}]]
+        set m [stopped $edges $t [dict get $w v(clkout)] [dict get $w v(xo.vs)] $t_end $window $vdd]
+        if {[dict size $m]} {
+            progress [format "stop: band %d at %s, the pin has stopped %s, duty %.0f %%, VS drift %+.2f mV, held %.0f ns" \
+                $band [string toupper $side] [expr {[dict get $m duty] > 50 ? "high" : "low"}] [dict get $m duty] \
+                [expr {1e3 * [dict get $m sense_drift]}] [expr {1e9 * ($t_end - $t_change)}]]
+        } else {
+            set m [point $edges $t [dict get $w v(xo.vs)] $t_end $window $min_cycles]
+            progress [format "stop: band %d at %s, %.1f MHz, duty %.3f %%, drift %+.3f %%, VS drift %+.2f mV, held %.0f ns" \
+                $band [string toupper $side] [dict get $m f_mhz] [dict get $m duty] [dict get $m drift] \
+                [expr {1e3 * [dict get $m sense_drift]}] [expr {1e9 * ($t_end - $t_change)}]]
+        }
+        if {[dict exists $level target] && [dict get $m f_mhz] > $fastest} {
+            error [format "the sample's stop ran at %.1f MHz, faster than its time step allows" [dict get $m f_mhz]]
+        }
         set reason [unsettled $m $drift_max $sense_drift_max]
         if {!$still && $reason eq ""} { set reason "it did not settle within the longest hold" }
-        if {$reason ne ""} { lappend failures "band $band at [string toupper $side]: $reason" }
+        if {$reason ne ""} {
+            lappend failures "band $band at [string toupper $side]: $reason"
+            progress "stop: band $band at [string toupper $side] has not settled: $reason"
+        }
         lappend duties [dict get $m duty]
         lappend fs [dict get $m f_mhz]
         lappend drifts [expr {abs([dict get $m drift])}]
         set t_change $t_end
     }
-    if {[llength $failures]} { error "not settled: [join $failures {; }]" }
+    if {[llength $ends] < [llength $stops]} {
+        progress "the tour ended after [llength $ends] of [llength $stops] stops, at a stop that did not settle"
+    }
 
     spice::figure duty_pct [farthest $duties]
     spice::figure duty_min_pct [measure::worst $duties min]
     spice::figure duty_max_pct [measure::worst $duties max]
     spice::figure drift_max_pct [measure::worst $drifts max]
+    spice::figure stops [llength $stops] %d
+    spice::figure stops_measured [llength $ends] %d
+    spice::figure unsettled_stops [llength $failures] %d
     spice::figure bands [llength $bands] %d
     spice::figure band_first [lindex $bands 0] %d
     spice::figure band_last [lindex $bands end] %d

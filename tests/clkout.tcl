@@ -121,6 +121,36 @@ test settled-garbled "a drift that is not a number has not settled" -body {
         [clkout::unsettled {duty 50.6 drift 0 sense_drift inf} 0.05 0.4e-3]
 } -result {{duty drift is not a finite number: nan} {VS drift is not a finite number: inf}}
 
+# a pin that has stopped
+puts "clkout measurement tests: a pin that has stopped"
+
+test stopped-low "a pin held low through both windows reads 0%, with VS's drift" -body {
+    lassign [stepped 0.0 0.0 0 65e-9] t pin
+    lassign [stepped 0.020 0.018 45e-9 65e-9] - vs
+    set m [clkout::stopped [clock_edges 3 0.5e-9 0 0] $t $pin $vs 65e-9 20e-9 1.8]
+    list [dict get $m duty] [dict get $m stopped] [near [dict get $m sense_drift] -0.002 1e-5]
+} -result {0.0 1 1}
+
+test stopped-high "a pin held high through both windows reads 100%" -body {
+    lassign [stepped 1.8 1.8 0 65e-9] t pin
+    dict get [clkout::stopped {{1e-9 rise}} $t $pin $pin 65e-9 20e-9 1.8] duty
+} -result 100.0
+
+test stopped-running "a pin with edges in the windows is left to the point's measurement" -body {
+    lassign [stepped 0.0 0.0 0 65e-9] t pin
+    dict size [clkout::stopped [clock_edges 65 0.5e-9 0 0] $t $pin $pin 65e-9 20e-9 1.8]
+} -result 0
+
+test stopped-small-swing "a pin with no edge that still crosses VDD/2 is refused" -body {
+    lassign [stepped 0.85 0.95 50e-9 65e-9] t pin
+    clkout::stopped {} $t $pin $pin 65e-9 20e-9 1.8
+} -returnCodes error -match glob -result "stopped: the pin has no edge from 25.0 to 65.0 ns but runs from 0.850 to 0.950 V"
+
+test stopped-garbled "a pin sample that is not a number is refused" -body {
+    lassign [stepped 0.0 0.0 0 65e-9] t pin
+    clkout::stopped {} $t [lreplace $pin 400 400 nan] $pin 65e-9 20e-9 1.8
+} -returnCodes error -match glob -result "stopped: a pin sample is not a finite number*"
+
 # worst of the points
 puts "clkout measurement tests: worst of the points"
 
@@ -199,6 +229,16 @@ test bands-order "the pick does not depend on the order of the table" -body {
     clkout::holding_bands $reversed 1000.0 0.01
 } -result {2 3 4}
 
+test sample-stop-middle "a sample stops in the band whose 1 GHz point is nearest mid-range, at the interpolated VCTRL" -body {
+    set table [dict create 1 {vl {exact 1100} vh {exact 950}} 2 {vl {exact 1040} vh {exact 900}}]
+    lassign [clkout::sample_stop $table {1 2} 0.8 1.4 1000.0] band v
+    list $band [near $v [expr {0.8 + 0.6 * 100.0 / 150.0}] 1e-9]
+} -result {1 1}
+
+test sample-stop-unmeasured "a sample with no band of measured range is an error" -body {
+    clkout::sample_stop [dict create 1 {vl {below 900} vh {exact 950}}] {1} 0.8 1.4 1000.0
+} -returnCodes error -match glob -result "sample_stop: no band holding 1000 MHz*"
+
 test bands-none "a target outside every band is an error" -body {
     clkout::holding_bands [bands_table] 2000.0 0.01
 } -returnCodes error -match glob -result "no band holds 2000 MHz*"
@@ -230,6 +270,13 @@ test pauses-other "a line beside the pauses stays, for the log check to refuse" 
     list $count [catch {spice::check_messages $rest inline}]
 } -result {2 1}
 
+test pauses-edge-search "the edge searches' own misses on a stopped pin are dropped, and no other measure's" -body {
+    set miss "\nError: measure  edge_b  when(WHEN) : out of interval\n"
+    lassign [clkout::pauses "${pause_lines}${miss}"] count rest
+    set other [clkout::pauses "${pause_lines}\nError: measure  pin_b  when(WHEN) : out of interval\n"]
+    list $count [string trim $rest] [catch {spice::check_messages [lindex $other 1] inline}]
+} -result {2 {} 1}
+
 test pauses-foreign "a pause followed by another doAnalyses message is refused" -body {
     clkout::pauses "1 : condition met: stop  when time > 8.5e-08\ndoAnalyses: Timestep too small\n\nsimulation interrupted\n"
 } -returnCodes error -match glob -result "pause 1 is followed by \"doAnalyses: Timestep too small\"*"
@@ -259,7 +306,19 @@ test stops-known "the stops' end times and flags are read in order" -body {
 
 test stops-missing "a stop the log lacks is an error" -body {
     clkout::stop_ends "RESULT stop 0 3.1E-07 1\n" 2
-} -returnCodes error -result "the main run reported 1 stops of 2"
+} -returnCodes error -result "the main run reported 1 stops of 2, the last of them settled"
+
+test stops-cut "a tour that ends at a stop that did not settle reports the stops it reached" -body {
+    clkout::stop_ends "RESULT stop 0 3.1E-07 1\nRESULT stop 1 1.1E-06 0\n" 3
+} -result {{0 3.1E-07 1} {1 1.1E-06 0}}
+
+test stops-went-on "a tour that went on after a stop that did not settle is refused" -body {
+    clkout::stop_ends "RESULT stop 0 3.1E-07 0\nRESULT stop 1 4.5E-07 1\n" 2
+} -returnCodes error -result "stop 0 did not settle, and the tour went on after it"
+
+test stops-order "stops reported out of order are refused" -body {
+    clkout::stop_ends "RESULT stop 1 3.1E-07 1\nRESULT stop 0 4.5E-07 1\n" 2
+} -returnCodes error -result "the main run reported stop 1 in place of stop 0"
 
 test stops-ran-out "a run that reached its stop time is an error, naming the open stop" -body {
     clkout::stop_ends "RESULT stop 0 3.1E-07 1\nRESULT ran_out 1\n" 2

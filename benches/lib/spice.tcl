@@ -52,6 +52,15 @@ proc spice::vdd {} { return [need SIGNOFF_VDD] }
 proc spice::temp {} { return [need SIGNOFF_TEMP] }
 proc spice::corner {} { return [need SIGNOFF_CORNER] }
 
+# Name the mismatch sample of this run, or nothing for the corner's nominal run
+proc spice::sample {} {
+    need SIGNOFF_CORNER
+    if {![info exists ::env(SIGNOFF_SEED)]} { return "" }
+    set seed [string trim $::env(SIGNOFF_SEED)]
+    if {$seed ne "" && ![string is integer -strict $seed]} { error "SIGNOFF_SEED is not a whole number: $seed" }
+    return $seed
+}
+
 # Include the corner's models and the bench's cells
 proc spice::preamble {} {
     return ".include [need SIGNOFF_HEADER]\n.include [need SIGNOFF_NETLIST]\n"

@@ -2,9 +2,12 @@
 
 The clkout bench holds the pin to the specification's rows duty (30 mismatch samples at tt) and duty_corners
 (tt, ss and ff). It runs the ring and outdrv as transistors, with the pin loaded by four
-sky130_fd_sc_hd__clkbuf_4 inputs and 50 fF of wire, and measures the pin's duty with VCTRL at VL and at VH in
-every band that holds 1 GHz between them. The corrector in outdrv must have settled at each point before the
-point is measured. The bench prints the duty farthest from 50% as duty_pct. The ring is the extracted netlist
+sky130_fd_sc_hd__clkbuf_4 inputs and 50 fF of wire. At each corner it measures the pin's duty with VCTRL at VL
+and at VH in every band that holds 1 GHz between them. A mismatch sample takes one point, at 1 GHz in the band
+whose 1 GHz point lies nearest the middle of VL to VH. The corrector in outdrv must have settled at each point
+before the point is measured. The bench prints the duty farthest from 50% as duty_pct, and the count of points
+that did not settle as unsettled_stops, which the project's rows duty_settled_corners and duty_settled hold at
+zero. The ring is the extracted netlist
 of build/layout/ring.gds, and outdrv and bias are their schematics.
 
 You run it at one corner with
@@ -31,7 +34,13 @@ Every run takes three ngspice runs in $SIGNOFF_DIR.
    frequency below 667 MHz.
 3. The main run takes the swept bands on one tour, every band at VH from the fastest and then every band at
    VL on the way back. The step from VH to VL moves the pin's duty by about three points before the corrector
-   responds, and a band step by one or two, so the tour takes the large step once.
+   responds, and a band step by one or two, so the tour takes the large step once. A mismatch sample's run
+   has a single stop, with VCTRL interpolated between the band's frequencies at VL and VH to give 1 GHz; the
+   bench refuses the run if the stop runs faster than its time step allows.
+
+The corners measure the whole tour because the duty moves with the band and VCTRL by 0.1 to 0.4 points
+there, while mismatch moves every point of a sample together. The samples take one point each to keep the
+sign-off run within its CPU budget.
 
 The main run starts from a 1 ns supply ramp in band 0, and the first band is applied at 5 ns. RSTB is low until
 2 ns and OUT_EN rises with the supply. The band code, VCTRL, OUT_EN and RSTB each come through 1 kOhm, the band
@@ -53,8 +62,15 @@ cycle in the same windows from the written waveform.
 | change of VS's mean between its two windows | 0.4 mV |
 | time from the change to the end of the stop | 800 ns |
 
-A stop that misses any of these fails the bench, as does a failed run, a measure that can't be read or a run
-that reaches its stop time. VS is watched as well as the pin because at the turn of a ringing swing the pin's
+A stop that misses any of these is counted in unsettled_stops, and its duty is taken as it stands. A stop that
+reaches the longest hold ends the tour, since the corrector's state no longer follows the tour, and the bench
+prints how many stops it measured. A failed run, a measure that can't be read or a run that reaches its stop
+time fails the bench.
+
+A pin with no edge in either window has stopped. Its duty is 0% below VDD/2 and 100% above, and its two windows
+are of fixed length. A pin with no edge that still crosses VDD/2 swings too little to be read, and fails the
+bench. The run's three edge searches fail on a stopped pin and start from values that fail the settling test,
+so their own error messages are dropped, and every other message is checked. VS is watched as well as the pin because at the turn of a ringing swing the pin's
 duty stands still for a moment while VS, which lags it by the sense filter, is still moving.
 
 ## Figures
@@ -62,6 +78,8 @@ duty stands still for a moment while VS, which lags it by the sense filter, is s
 | figure | meaning |
 |---|---|
 | duty_pct | the stop's duty farthest from 50%, the figure of both rows |
+| unsettled_stops | stops that had not settled, the figure of rows duty_settled_corners and duty_settled |
+| stops, stops_measured | the stops of the tour, and how many of them the run reached |
 | duty_min_pct, duty_max_pct | the lowest and highest duty over the stops |
 | drift_max_pct | the largest change of the duty between a stop's two windows |
 | bands, band_first, band_last | how many bands were swept, and the first and last code |
@@ -113,7 +131,9 @@ points, and each response overshoots by up to 0.8 points on the way back.
 The planted fault wires outdrv's input pair the wrong way round, with VR on MI1 and VS on MI2, which a slip in
 the schematic's labels can do. The corrector's feedback then turns positive. On a copy of the project with
 the patch applied and outdrv netlisted again, the bench at tt settled at 23.1 to 33.7% over its four stops,
-so duty_corners fails, while an unpatched copy of the same tree gave 50.60%.
+so duty_corners fails, while an unpatched copy of the same tree gave 50.60%. At ss (the same kind of copy,
+`signoff sim ... clkout --corner ss --samples 0`, 9.6 CPU minutes) the pin stopped high at five of the six
+stops and ran at 85.3% at the sixth, so the bench printed 100%.
 
 ## CPU time
 
@@ -142,6 +162,7 @@ drawn ring.
 | the last stop's window lay outside the written table (tt) | ngspice echoes the pause time to six digits, which can fall a fraction of a picosecond after the last row | each end time is clamped to the table |
 | with VC held over three 20 ns windows as the test, band 1 at VL ended at the turn of a swing, VC moving -0.41 and then +0.49 mV, while the duty still moved 0.083 points, and the bench failed (ss) | at the turn of a ringing swing VC stands still. A scan of the tt run's waveform found that a 0.75 mV limit in place of 0.5 would have ended two stops at a turn, 0.17 and 0.24 points away from where the 0.5 mV limit ended them | the pin's mean and VS's mean, over windows of whole cycles |
 | in samples 9, 10 and 29 at tt (the CI run above) the bench failed: its first pause was followed by "doAnalyses: Too many iterations without convergence" | the operating point of those samples needed gmin stepping, and at the first pause ngspice's doAnalyses line repeats the run's last error message, the operating point's first failed attempt | the first pause's doAnalyses line is taken as the pause's own only after a note that the stepping completed; the tests hold both cases |
+| the planted fault was not caught in the .ci/run of commit 06dd71c: at ss the bench failed with "measure edge_a when(WHEN) : out of interval", so duty_corners had no value there | with the corrector's feedback positive the pin stopped, the run's edge search failed, and its error message failed the run; a stop that did not settle would then have failed the bench as well | a stopped pin reads 0 or 100% over fixed windows and the edge searches' own misses are dropped; a stop that does not settle is counted (rows duty_settled_corners, duty_settled) and ends the tour |
 | a widening of 1%, then 0.5%, of the search's ranges took in band 2 at tt (1006 MHz at VH) and band 5 at ff (1004 MHz at VH), a third of the run each | the widening was far larger than the search's error, 0.03 to 0.10% against the main run | 0.2% |
 
 ## Open items
