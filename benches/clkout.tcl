@@ -86,31 +86,6 @@ proc clkout::holding_bands {freqs target guard} {
     return $out
 }
 
-# Take the time-mean of a waveform over t0..t1, by trapezoids on the simulator's points
-proc clkout::time_mean {t v t0 t1} {
-    if {!($t1 > $t0)} { error "time_mean: the window $t0 to $t1 is empty" }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "time_mean: the window $t0 to $t1 lies outside the run" }
-    set sum 0.0
-    set previous_t ""
-    foreach x $t y $v {
-        if {![measure::finite $x] || ![measure::finite $y]} { error "time_mean: a sample is not a finite number: $x $y" }
-        if {$previous_t ne ""} {
-            if {$x < $previous_t} { error "time_mean: time goes back at $x s" }
-            set a [expr {max($previous_t, $t0)}]
-            set b [expr {min($x, $t1)}]
-            if {$b > $a} {
-                set slope [expr {($y - $previous_v) / ($x - $previous_t)}]
-                set ya [expr {$previous_v + $slope * ($a - $previous_t)}]
-                set yb [expr {$previous_v + $slope * ($b - $previous_t)}]
-                set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
-            }
-        }
-        set previous_t $x
-        set previous_v $y
-    }
-    return [expr {$sum / ($t1 - $t0)}]
-}
-
 # Measure one point in two windows of whole cycles before t_now: from the first rising edge after
 # t_now - 2 window to the first after t_now - window, and from there to the last rising edge. Returns a dict:
 # duty (%, last window), drift (last minus the one before), sense_drift (VS's mean, last minus the one
@@ -139,7 +114,7 @@ proc clkout::point {edges t vs t_now window min_cycles} {
                 [expr {$t0 * 1e9}] [expr {$t1 * 1e9}] $min_cycles]
         }
         lappend duties [measure::mean [measure::duty $inside]]
-        lappend senses [time_mean $t $vs $t0 $t1]
+        lappend senses [measure::time_mean $t $vs $t0 $t1]
     }
     return [dict create duty [lindex $duties 1] drift [expr {[lindex $duties 1] - [lindex $duties 0]}] \
         sense_drift [expr {[lindex $senses 1] - [lindex $senses 0]}] \
@@ -176,7 +151,7 @@ proc clkout::stopped {edges t pin vs t_now window vdd} {
             [expr {$t0 * 1e9}] [expr {$t_now * 1e9}] $low $high]
     }
     return [dict create duty $duty drift 0.0 \
-        sense_drift [expr {[time_mean $t $vs $t_mid $t_now] - [time_mean $t $vs $t0 $t_mid]}] \
+        sense_drift [expr {[measure::time_mean $t $vs $t_mid $t_now] - [measure::time_mean $t $vs $t0 $t_mid]}] \
         f_mhz 0.0 cycles 0 stopped 1]
 }
 

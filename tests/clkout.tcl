@@ -99,7 +99,7 @@ test point-garbled-sense "a VS sample that is not a number is refused" -body {
 
 test time-mean-known "a level of 0.9 V for 30 ns and 1.8 V for 10 ns averages 1.125 V" -body {
     lassign [stepped 0.9 1.8 30e-9 40e-9] t v
-    near [clkout::time_mean $t $v 0 40e-9] 1.125 0.0025
+    near [measure::time_mean $t $v 0 40e-9] 1.125 0.0025
 } -result 1
 
 test settled-still "a point whose duty and VS hold still has settled" -body {

@@ -184,6 +184,41 @@ test finite-spellings "only finite numbers count as finite" -body {
 } -result [list [lrepeat 16 0] {1 1 1 1 1} {0 0 0}]
 
 # truncated and non-finite ngspice tables
+puts "measurement tests: time mean"
+
+test time-mean-ramp "a ramp v = t averages to the window's midpoint" -body {
+    near [measure::time_mean {0 1} {0 1} 0.2 0.6] 0.4 1e-12
+} -result 1
+
+test time-mean-square "a 25% square wave of 2 V averages to 0.5 V over whole periods" -body {
+    set t {}; set v {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend t [expr {$k}] [expr {$k + 0.25}] [expr {$k + 0.25 + 1e-9}] [expr {$k + 1 - 1e-9}]
+        lappend v 2.0 2.0 0.0 0.0
+    }
+    near [measure::time_mean $t $v 0 3] 0.5 1e-6
+} -result 1
+
+test time-mean-repeated "a repeated time point adds nothing" -body {
+    near [measure::time_mean {0 0.5 0.5 1} {1 1 3 3} 0 1] 2.0 1e-12
+} -result 1
+
+test time-mean-outside "a window outside the samples is refused" -body {
+    measure::time_mean {0 1} {0 1} 0.5 1.5
+} -returnCodes error -match glob -result "*outside the run*"
+
+test time-mean-empty "an empty window is refused" -body {
+    measure::time_mean {0 1} {0 1} 0.5 0.5
+} -returnCodes error -match glob -result "*is empty*"
+
+test time-mean-garbled "a sample that is not a number is refused" -body {
+    measure::time_mean {0 0.5 1} {0 nan 1} 0 1
+} -returnCodes error -match glob -result "*not a finite number*"
+
+test time-mean-backwards "time going back is refused" -body {
+    measure::time_mean {0 0.6 0.5 1} {0 1 1 0} 0 1
+} -returnCodes error -match glob -result "*time goes back*"
+
 puts "measurement tests: ngspice tables"
 
 test read-ok "a whole ngspice table reads to its stop time" -body {

@@ -261,3 +261,28 @@ proc measure::mean {values} {
     if {![finite $average]} { error "mean: the sum overflows" }
     return $average
 }
+
+# Take the time-mean of a waveform over t0..t1, by trapezoids on the simulator's points
+proc measure::time_mean {t v t0 t1} {
+    if {!($t1 > $t0)} { error "time_mean: the window $t0 to $t1 is empty" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "time_mean: the window $t0 to $t1 lies outside the run" }
+    set sum 0.0
+    set previous_t ""
+    foreach x $t y $v {
+        if {![finite $x] || ![finite $y]} { error "time_mean: a sample is not a finite number: $x $y" }
+        if {$previous_t ne ""} {
+            if {$x < $previous_t} { error "time_mean: time goes back at $x s" }
+            set a [expr {max($previous_t, $t0)}]
+            set b [expr {min($x, $t1)}]
+            if {$b > $a} {
+                set slope [expr {$x > $previous_t ? ($y - $previous_v) / ($x - $previous_t) : 0.0}]
+                set ya [expr {$previous_v + $slope * ($a - $previous_t)}]
+                set yb [expr {$previous_v + $slope * ($b - $previous_t)}]
+                set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+            }
+        }
+        set previous_t $x
+        set previous_v $y
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
