@@ -94,6 +94,7 @@ gate-ramps: netlist kit layout
 # What .ci/run calls: the measurement scripts' own tests, then the whole sign-off run, then the pending list.
 test: netlist kit model layout rtl-lint
 	tclsh tests/run.tcl
+	tclsh tests/ring.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/model.tcl
 	tclsh tests/loop_tr.tcl

@@ -41,27 +41,43 @@ The MIMs' c1 terminal is VSS, drawn as the met3 bottom plate.
 
 ## Measured
 
-Bench ring on the extracted layout of commit c66ddbb: `make bench-ring CORNER=c`, which the `.ci/run` of commit
-a9854de repeated with the same figures. Each band is measured in
-one run at 7 VCTRL points from VL to VH, each held for 14 of the band's slow periods, the last 10 measured.
+You run the bench with `make bench-ring CORNER=c`. It reads VL, VM and VH from the bias ladder and then runs
+every transient of the sweep in one ngspice session, one run a band. A run steps VCTRL through 7 points from
+VL to VH and measures 4 periods at each point. A point's window opens after the first rise that follows its
+VCTRL step, and after the third rise that follows a band step. Band 0's run begins at VCTRL = 0 V, the
+ring's fastest point, which the dividers must follow. At the end of each run the next code is switched in at
+VH and measured for 2 periods. That period tells whether the code adds a unit, and it plans the next band's
+run, whose time step and holds are predicted from the band below. A short start run plans band 0's run. The
+codes above the last band are then run at VH once more to show that they add nothing.
+
 Every run starts from the supply rising from 0 V in band 0 and steps to its band at 5 ns, with no initial
-condition inside the cell. Tap loads are CKA 25 fF, CKB and CKC 15 fF.
+condition inside the cell. Tap loads are CKA 25 fF, CKB and CKC 15 fF. The bench fails a point with fewer
+than 50 time steps a cycle, and a band in which a point has not settled. A point has settled when the mean
+of its first two periods and that of its last two differ by at most 5% of the frequency step to its nearer
+neighbour. The bench prints how much of that allowance each band used, at most 61% on the extracted ring.
+
+The figures come from `signoff sim signoff/pewband.toml ring --corner c --samples 0` on the extracted layout.
+The time step gives 52 to 72 steps a cycle, and trap's truncation error at that step puts
+every frequency about 0.1% below its value at 150 steps a cycle (at tt, band 0 at VL reads 1633.3 MHz
+against 1634.9 MHz). Figures that differ by less than that are not resolved by the bench.
 
 | figure | tt | ss | ff | wanted |
 |---|---|---|---|---|
-| fmax_mhz (band 0 at VL) | 1634 | 1315 | 2089 | >= 1070 (review R3) |
-| fmin_mhz (band 16 at VH) | 405.3 | 325.0 | 534.2 | <= 560 (review R3) |
-| guard_high_pct (1 GHz inside band 0; over 100: an inner band) | 163 | 102.4 | 220 | >= 30 |
-| guard_low_pct (600 MHz inside band 16; over 100: an inner band) | 551 | 922 | 141 | >= 30 |
-| overlap_min_pct | 45.9 | 46.6 | 47.6 | >= 30 (row), 45 wanted |
+| fmax_mhz (band 0 at VL) | 1633 | 1314 | 2089 | >= 1070 (review R3) |
+| fmin_mhz (band 16 at VH) | 405.1 | 324.7 | 533.9 | <= 560 (review R3) |
+| guard_high_pct (1 GHz inside band 0; over 100: an inner band) | 162.8 | 102.4 | 220.1 | >= 30 |
+| guard_low_pct (600 MHz inside band 16; over 100: an inner band) | 551.2 | 922.1 | 141.6 | >= 30 |
+| overlap_min_pct | 45.9 | 46.61 | 47.55 | >= 30 (row), 45 wanted |
 | nbands | 17 | 17 | 17 | <= 20 |
-| kvco_local_min_pct | 71.7 | 72.6 | 69.5 | >= 50 |
-| kvco_1g_mhz_v | -379.7 | -511 | -270.5 | |
-| kvco_600_mhz_v | -128.7 | -190 | -100.1 | |
+| kvco_local_min_pct | 71.64 | 72.48 | 69.42 | >= 50 |
+| kvco_1g_mhz_v | -379.6 | -510.8 | -270.9 | |
+| kvco_600_mhz_v | -128.9 | -190 | -99.92 | |
 | vl_v / vh_v | 0.7556 / 1.295 | 0.7188 / 1.230 | 0.7925 / 1.360 | 0.42 / 0.72 VDD |
 | power_mw_1g | 1.989 | 1.549 | 2.584 | |
-| f_rail_mhz (band 0, VCTRL = 0 V) | 1709 | 1361 | 2204 | for the dividers |
-| CPU minutes | 6.9 | 7.4 | 7.4 | |
+| f_rail_mhz (band 0, VCTRL = 0 V) | 1708 | 1360 | 2203 | for the dividers |
+| CPU minutes | 1.62 | 1.25 | 1.35 | |
+
+CPU time grows with the load on the machine, and another run at tt took 1.92 CPU minutes.
 
 The ring's own configuration, signoff/ring.toml, judges ring_range_high with `benches/ring.tcl top`, which
 runs band 0 at VL only: 1316 MHz at ss on the same layout.
