@@ -95,6 +95,7 @@ gate-ramps: netlist kit layout
 test: netlist kit model layout rtl-lint
 	tclsh tests/run.tcl
 	tclsh tests/ring.tcl
+	tclsh tests/dividers.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/model.tcl
 	tclsh tests/loop_tr.tcl

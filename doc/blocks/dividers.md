@@ -85,50 +85,65 @@ There is no lvt device, no passive device and no kit standard cell.
 ## Bench dividers
 
 Every deck starts with [spice::preamble] (the corner's models and the cells ring, div2, divc from signoff) and uses
-trap, with a step of at most min(T/50, 25 ps) for the fastest clock period T. Edges are measure::edges at VDD/2 on wrdata tables.
+trap, with a step of at most min(T/50, 50 ps) for the fastest clock period T. Edges are measure::edges at VDD/2 on wrdata tables.
 1. **ring_fast_mhz.** The ring cell in band 0 (all BAND = 0) with VCTRL = 0 V, its fast rail, starts from
    its supply rising from 0 V in 1 ns, with no initial condition inside the cell. CKA drives div2 (with divc behind it), and each tap carries an inverter of 1/2 um
-   (outdrv's input, estimated). The run is 30 ns at 5 ps a step; the figure is measure::period over the last
-   20 cycles.
+   (outdrv's input, estimated). The run is 20 ns at 5 ps a step, and the figure is the mean period of the
+   last 20 cycles. The bench fails unless the mean periods of the two halves of those cycles agree within 1e-4,
+   which shows that the start-up has passed. Each half holds whole pairs of cycles, because the div2 load makes
+   alternate cycles differ by about 2.5 ps.
 2. **div2_fmax_mhz.** A full-swing sine stands for the ring node: near-sinusoidal at the ring's top rate, and
    slow-edged in its slow bands. It goes through two inverters sized like the ring's tap buffer (0.5/1, then
    1.5/3 um), with the outdrv estimate on CK. div2 drives divc. RSTB rises in CK's low
    phase. A point passes when CK runs at its period, and 20 or more CK2 cycles after the first six are each
-   2 CK periods long (within T/4). The search is a bisection between 0.2 and 8 GHz in 4 steps (488 MHz), one
-   deck a step. It fails outright if the 0.2 GHz point fails.
+   2 CK periods long (within T/4). The search points lie on a grid from 0.2 to 8 GHz, 487.5 MHz apart, one deck
+   a point. The 0.2 GHz point must pass, or the bench fails. The search starts at the grid point nearest
+   3.2 times ring_fast and walks up while points pass, or down while they fail. It returns the highest passing
+   point below the first failure, which is the point that a bisection of the same grid finds when pass and
+   fail do not alternate. The 8 GHz point is run only when every point below it passes.
 3. **divc_fmax_mhz.** The same, with CK2 driven through two inverters of 1/2 um (div2's output inverter) and
-   NSEL = 4. A point passes when 4 FB cycles after the first are each 10 CK2 periods long. margin_min is
-   measure::worst of div2_fmax / ring_fast and divc_fmax / (ring_fast / 2).
+   NSEL = 4, and a search that starts at 1.6 times ring_fast. A point passes when 4 FB cycles after the first are
+   each 10 CK2 periods long. margin_min is measure::worst of div2_fmax / ring_fast and divc_fmax / (ring_fast / 2).
 4. **ratio_errors.** CK2 runs at 500 MHz (the 1 GHz output). For each NSEL 0..4 from reset, the first FB rise
    must come with CK2 rise R after the release, and the next three cycles must each be R long.
 5. **switch_errors.** CK2 runs at 500 MHz, and NSEL steps through 4, 0, 3, 1, 4, 2, 0, 4 at fixed times
    mid-count. Each FB cycle must be 6 + the code present at its loading edge. Either code is accepted when a
-   step lies within half a cycle of that edge. This figure is not in the brief's list.
+   step lies within half a cycle of that edge.
 6. **power_mw_1g.** CK = 1 GHz, NSEL = 4. The average supply power of div2 and divc over 40 ns (two FB
    cycles), after 20 ns of settling. The drive inverters and the FB load sit on their own supply.
+
+The step cap of 50 ps is reached only by the 0.2 GHz points, at 100 steps a cycle. Against the former cap of
+25 ps, it moved no pass or fail, and it moved CK2 and FB edges by at most 17.5 ps, where a cycle may be 1.25 ns
+off (scratch runs of both 0.2 GHz points at tt, ss and ff). At 500 MHz the step is T/50 (40 ps), which moved
+FB edges by at most 9 ps against 25 ps steps at tt and ss and left both error counts at 0.
 
 ## Measured
 
 Run: `make bench-dividers`, then `make bench-dividers CORNER=ss` (1.71 V, 125 C) and `CORNER=ff` (1.89 V, -40 C).
-Netlists: build/ring.spice, build/div2.spice, build/divc.spice, all schematics, with no wire load on the
-dividers. The fmax figures are the last passing point of a 4-step bisection, so each lies within 488 MHz below
-the true one.
+Netlists: the ring extracted from its layout (signoff's netlist of build/layout/ring.gds), and build/div2.spice
+and build/divc.spice from their schematics, with no wire load on the dividers. The fmax figures are the last
+passing point of the search grid, so each lies within 487.5 MHz below the true one.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ring_fast_mhz (band 0, VCTRL = 0) | 1547.2 | 1252.8 | 1943.8 |
+| ring_fast_mhz (band 0, VCTRL = 0) | 1712.2 | 1363.5 | 2207.8 |
 | div2_fmax_mhz | 5562 | 5075 | 6050 |
 | divc_fmax_mhz | 2638 | 2150 | 3612 |
-| div2_margin | 3.595 | 4.051 | 3.113 |
-| divc_margin | 3.409 | 3.432 | 3.717 |
-| margin_min (row divider_margin, >= 1.2) | 3.409 | 3.432 | 3.113 |
+| div2_margin | 3.249 | 3.722 | 2.740 |
+| divc_margin | 3.081 | 3.154 | 3.272 |
+| margin_min (row divider_margin, >= 1.2) | 3.081 | 3.154 | 2.740 |
 | ratio_errors | 0 | 0 | 0 |
 | switch_errors | 0 | 0 | 0 |
 | power_mw_1g (budget ~1.0) | 0.154 | 0.143 | 0.167 |
-| CPU minutes | 6.8 | 7.1 | 7.5 |
+| CPU minutes | 4.32 | 3.63 | 5.04 |
+
+The bench with a bisection, a 30 ns ring run and a 25 ps step cap gave the same figures at tt and ss in
+8.92 and 7.53 CPU minutes. Its ring_fast agreed within 0.01 MHz before rounding. Most of the time now goes
+into the 500 MHz runs of ratio_errors and switch_errors (about 100 CPU seconds), the two 0.2 GHz points (about
+60) and the search points near fmax (about 60, two or three a search).
 
 A bisection in 10 steps up to 12 GHz gave 5581, 5086 and 6146 MHz for div2 and 3058, 2320 and 3957 MHz for divc,
-a least margin of 3.16 (ff), at about 10 CPU minutes a corner.
+a least margin of 3.16 (ff) over the schematic ring, at about 10 CPU minutes a corner.
 
 div2_fmax is set by the drive of the tap-buffer replica, not by div2. At 6.3 GHz at ff (scratch probe of the
 bench's point), the node between the replica's inverters swings only 0 to 1.32 V and CK falls only to 0.45 V.
