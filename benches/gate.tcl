@@ -38,6 +38,7 @@ namespace eval gate {
     variable release_wait 5e-9
     variable open_wait 10e-9
     variable loss_periods 4
+    variable return_wait 2e-9       ;# REF's absence after the flag, while the logic on REF stands still
     variable close_wait 8e-9
     variable loss_stop 600e-9
     variable loss_ndiv 10
@@ -259,7 +260,9 @@ proc gate::core {pin dividers} {
 
 proc gate::head {title ramp} {
     set d "* gate bench: $title\n[spice::preamble].include [spice::project_file build/kit/clkbuf_4.spice]\n"
-    append d "Vvdd vdd 0 PWL(0 0 $ramp [vdd])\n.options method=trap\n"
+
+    # KLU gives the default solver's waveforms here in less time
+    append d "Vvdd vdd 0 PWL(0 0 $ramp [vdd])\n.options method=trap klu\n"
     return $d
 }
 
@@ -630,7 +633,7 @@ proc gate::loss_deck {vvp band vctrl} {
 }
 
 # Release the logic's reset once CKA has risen twice, speed REF up for BIAS and slow it at PRESET, let the pin
-# open in LOCKED, stop REF with FB handed to divc, bring REF back a reference period after the flag (or after
+# open in LOCKED, stop REF with FB handed to divc, bring REF back return_wait after the flag (or after
 # loss_periods without one), and stop once the logic has closed the pin
 # REF takes a new rate at its next edge, which stays within half a period of fast_ref. The transient ends at
 # loss_stop, so that a pause that never comes costs minutes and fails on the count of pauses.
@@ -641,6 +644,7 @@ proc gate::loss_control {name} {
     variable open_wait
     variable loss_periods
     variable slow_ref
+    variable return_wait
     variable close_wait
     variable step
     set vdd [vdd]
@@ -659,7 +663,7 @@ proc gate::loss_control {name} {
     append d "alter vref_run dc = 0\nalter vfb_select dc = $vdd\ndelete all\n"
     append d "let give_up = stopped + [expr {$loss_periods / $slow_ref}]\n"
     append d "stop when v(pumping) < $half\nstop when time > \$&give_up\nresume\nlet flagged = time\[length(time) - 1\]\n"
-    append d "delete all\nlet back = flagged + [expr {1.0 / $slow_ref}]\nstop when time > \$&back\nresume\n"
+    append d "delete all\nlet back = flagged + $return_wait\nstop when time > \$&back\nresume\n"
     append d "alter vfb_select dc = 0\nalter vref_run dc = $vdd\ndelete all\n"
     append d "stop when v(out_en) < $half\nresume\nlet closed = time\[length(time) - 1\]\ndelete all\n"
     append d "let finish = closed + $close_wait\nstop when time > \$&finish\nresume\n"
@@ -679,11 +683,13 @@ proc gate::loss_control {name} {
 proc gate::loss_run {band vctrl} {
     variable reset_band
     variable settle
+    variable return_wait
     set vdd [vdd]
     set name gate_loss
     set vvp [model::compile]
     lassign [loss_control $name] control vectors
-    progress "case 4: the logic from reset to LOCKED in band $band, then REF stopped until a period after the flag"
+    progress [format "case 4: the logic from reset to LOCKED in band %d, then REF stopped until %.0f ns after the flag" \
+        $band [expr {$return_wait * 1e9}]]
     set result [loop_tr::run_pausing $name "[loss_deck $vvp $band $vctrl]$control" 11 1]
     set log [dict get $result log]
     foreach n {running released preset locked_at stopped flagged back closed finish} { set at($n) [spice::result $log $n] }

@@ -36,7 +36,7 @@ within 2% of 1 GHz.
 | 3, supply ramp | gate_main | VDD rises from 0 V in 100 ns with RSTB and OUT_EN low, RSTB is released 10 ns after the ramp, and OUT_EN opens 150 ns later | no pulse before OUT_EN opens, whole pulses after |
 | 1, gate events | gate_main | OUT_EN opens and closes 40 times, (3 + 1/40) periods apart, so that it opens at 20 phases of the ring's period and closes at 20 others | every pulse |
 | 2, band steps | gate_main | with the pin open, the band steps up by one unit for 8 periods, then up and down 20 times, (3 + 1/20) periods apart | every pulse, against the faster band's period |
-| 4, reference loss | gate_loss | from a 1 ns ramp with RSTB held by the logic's reset, the logic goes to LOCKED and opens the pin, REF stops, the logic flags the loss (CP_EN falls), REF returns a reference period after the flag, HOLDOVER keeps OUT_EN, and RELOCK closes it | no pulse before OUT_EN opens, every pulse from the opening until the pin has stopped |
+| 4, reference loss | gate_loss | from a 1 ns ramp with RSTB held by the logic's reset, the logic goes to LOCKED and opens the pin, REF stops, the logic flags the loss (CP_EN falls), REF returns 2 ns after the flag, HOLDOVER keeps OUT_EN, and RELOCK closes it | no pulse before OUT_EN opens, every pulse from the opening until the pin has stopped |
 | 3, long ramps | make gate-ramps | VDD ramps of 1, 10 and 100 us, then the same clear, release and one opening, and 20 periods of pin | as case 3 |
 
 OUT_EN, RSTB and each bit of the band code are driven through 1 kOhm with 100 ps edges, as loop_tr drives
@@ -63,17 +63,18 @@ all nine cells.
 The logic counts cycles of REF, and its way from reset to LOCKED (BIAS's 100 cycles and two 64-cycle counts in
 SEARCH and again in RELOCK) would take 8 us at 50 MHz, 1.5 to 2 CPU hours with the dividers running. The bench
 therefore gives the logic a fast REF, with FB as its inverse, until the loss: 50 GHz through BIAS and 1 GHz from
-PRESET on, so that LOCKED comes about 158 ns after the clear's release and the corrector has settled when the pin
-opens. The bench fails if LOCKED comes less than 150 ns after the release. None of these waits reaches the pin,
-and the logic's outputs (the band, OUT_EN, OUT_RSTB, DIV_RSTB and NSEL) drive the cells throughout.
+PRESET on, so that LOCKED comes about 158 ns after the clear's release and the corrector has nearly settled when
+the pin opens. The bench fails if LOCKED comes less than 150 ns after the release. None of these waits reaches
+the pin, and the logic's outputs (the band, OUT_EN, OUT_RSTB, DIV_RSTB and NSEL) drive the cells throughout.
 
 The logic drives band 8, its reset band, from power-up. The band code reaches the ring only after 5 ns, once
 the ring runs in band 0, as every bench starts the ring, because from a 1 ns ramp straight into band 8 the
 extracted ring at ss stays at its balance point (no edge in 80 ns). The logic's reset is released 10 ns after
 CKA's second rise, and the band moves from 8 to the forced band at PRESET. Ten nanoseconds after LOCKED, REF
-stops low and FB is taken from divc. REF returns one reference period after CP_EN falls, again with FB as its
-inverse, so that the 8 good FB periods that clear the flag pass in 8 ns. The run stops 8 ns after OUT_EN falls
-at the pin.
+stops low and FB is taken from divc. REF returns 2 ns after CP_EN falls, again with FB as its inverse, so that
+the 8 good FB periods that clear the flag pass in 8 ns. The logic clocked by REF stands still while REF is away,
+so a longer absence would change nothing at the pin and only lengthen the run. The run stops 8 ns after OUT_EN
+falls at the pin.
 
 The bench fails unless CP_EN fell while REF was stopped, the logic passed HOLDOVER and RELOCK after REF
 returned, OUT_EN fell only after HOLDOVER, the band was 8 until PRESET and the forced band after, and the pin
@@ -104,9 +105,12 @@ logic's timeline in case 4 and each part's CPU seconds.
 
 ## Results
 
-Bench gate through `make bench-gate CORNER=c` on revision a9854de, the drawn ring extracted by signoff (one
-ring netlist at all three corners) and the schematics of div2, divc and outdrv. An earlier run of each corner,
-on the same netlists before the bench's last edit to case 4's pauses, gave the same figures.
+Bench gate at tt and ff through `signoff sim signoff/pewband.toml gate --corner c --samples 0`, on the cells of
+revision 06dd71c (unchanged since a9854de): the drawn ring extracted by signoff (one ring netlist at all three
+corners) and the schematics of div2, divc and outdrv. The ss column comes from the same bench script run
+outside signoff with signoff's ss model sections and the same cells. Every figure but case 4's narrowest pulse
+at tt and ff (and with it min_pulse_pct at ff) equals the one that the bench gave before its decks moved to KLU
+and REF's absence after the flag was cut to 2 ns.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -120,28 +124,41 @@ on the same netlists before the bench's last edit to case 4's pauses, gave the s
 | case 4: pulses before the opening; pin peak during the 1 ns ramp (V) | 0; 0.257 | 0; 0.257 | 0; 0.252 |
 | case 4: CP_EN low after REF stopped (ns, FB edges) | 52.4, 3 | 52.7, 3 | 53.6, 3 |
 | case 4: HOLDOVER and RELOCK after REF returned (ns) | 2.5, 11.5 | 3.2, 12.2 | 3.3, 12.3 |
-| case 4: narrowest pulse, opening to close (%) | 49.44 | 48.52 | 49.35 |
-| min_pulse_pct (row pulse_gate, at least 40) | 49.41 | 48.36 | 49.35 |
+| case 4: narrowest pulse, opening to close (%) | 49.50 | 48.52 | 49.34 |
+| min_pulse_pct (row pulse_gate, at least 40) | 49.41 | 48.36 | 49.34 |
 
 No case gave a runt. The pin's peak before the opening, 0.19 to 0.26 V, stays below the threshold of the
 moment by 0.15 V or more. In the 100 ns ramp at tt it comes at 49 ns, with VDD at 0.88 V.
 
-CPU minutes of each part, from the same runs, on a machine shared with four to seven other runs (the earlier
-runs in parentheses):
+Case 4's narrowest pulse was 49.44% at tt and 49.35% at ff with REF away for a reference period. At tt it came
+from the periods after REF returned. While REF runs the pin's pulses scatter by about 3 ps rms (0.3%), against
+1.6 ps while it is stopped, so the shorter run moves the figure within that scatter.
+
+Note that the corrector is still settling when the gate events start. At tt the pin's high time falls from
+499.7 ps in the first bursts of case 1, 150 ns after the clear's release, to 494.4 ps in its last ones, about
+265 ns after it, so case 1's narrowest pulse comes from its later events. A shorter wait or fewer periods
+between events would read wider pulses at tt, so both were kept.
+
+CPU minutes of each part, from the same runs, on a machine shared with four to six other runs:
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| point search (3 runs) | 0.25 (0.31) | 0.24 (0.20) | 0.28 (0.32) |
-| cases 1 to 3 (gate_main) | 2.76 (2.49) | 2.01 (1.90) | 3.18 (1.98) |
-| case 4 (gate_loss) | 4.37 (4.60) | 4.19 (4.16) | 5.24 (4.36) |
-| whole bench | 7.39 (7.41) | 6.45 (6.27) | 8.72 (6.68) |
+| point search (3 runs) | 0.24 | 0.22 | 0.23 |
+| cases 1 to 3 (gate_main) | 1.74 | 1.48 | 2.15 |
+| case 4 (gate_loss) | 2.96 | 2.28 | 3.82 |
+| whole bench | 4.95 | 4.00 | 6.21 |
 
-A third run at tt, on a machine that was nearly idle (load about 1), took 7.67 minutes (0.27, 2.47 and 4.92 for
-the three parts), so the sharing explains little of the cost. On the bare schematic ring, before the drawn
-ring's extraction was simulated, a run at tt took 4.28 minutes, which points to the extracted ring's 621
-parasitic capacitors. The bench misses the 2 minutes a corner that CI aims at. Case 4 costs most, because the
-dividers' 223 devices run through the corrector's 150 ns before the opening. The 100 ns ramp of the main run
-costs about half a minute and is the one part that could move to gate-ramps.
+Every deck uses ngspice's KLU solver in place of its default sparse solver. Over the main run at tt every pin
+pulse has the sparse solver's width to 0.01 ps, and case 4 matches it until REF returns. At tt the bench took
+8.34 minutes before these two changes (0.31, 2.76 and 5.26 for the three parts) and 4.95 in the next run after
+them, both at a load of about four. A later run at tt, of the same script on the same cells outside signoff,
+took 4.03 (0.20, 1.52 and 2.29). The same run varies by up to a third with the load on the machine.
+
+Case 4 still costs most. Its pin may open only once the corrector has settled from the clear, as in case 3, and
+divc's 210 transistors more than double the cost of every time step. A scratch run of case 4 at tt without divc
+(FB from a 50 MHz source while REF is stopped, and 7 fF on CK2 as in the main run) took 66 CPU seconds against
+177, with the same narrowest pulse (494.7 ps). The logic would then flag a loss counted on a stimulus in place
+of the divider's FB, so divc stays.
 
 ## Long ramps
 
@@ -161,6 +178,16 @@ A ramp costs about 0.18 CPU seconds a simulated nanosecond, so 100 us takes abou
 100 us ramp was started twice at ss (`make gate-ramps CORNER=ss RAMPS=1e-4`), and both runs were ended from
 outside the bench by a termination signal, after about 5 and 45 CPU minutes, so there is no 100 us result. The
 10 us ramp at ff and the 100 us ramp at tt and ff were not run. The 100 us ramp stands on the pending list.
+The ramps have not been run since the decks moved to KLU, which took about a third off the main run.
+
+On a fast ramp most of the time passes before the ring runs. In a 400 ns ramp of the ring alone at tt (scratch,
+band 3, VCTRL following the supply, tap estimates as loads) the first edge came at VDD = 1.30 V, at 450 MHz, and
+the ring reached 1 GHz at full supply. With a step of a fiftieth of the ring's period from its first edge, and no
+limit before it, 100 us would take about a million steps in place of five million, if the ring starts as
+late on a slow ramp. ngspice sets the step limit once for a whole transient (tran's tmax), and a breakpoint
+every 20 ps cuts the step after it to a tenth and drops to first order, so the limit cannot follow the ring
+within one run. Splitting the run in two would need an initial condition inside the cells for the second part,
+which no run of this bench sets. The 100 us ramp therefore stays at several CPU hours a corner and was not run.
 
 ## Failures met
 
@@ -174,7 +201,9 @@ outside the bench by a termination signal, after about 5 and 45 CPU minutes, so 
 
 ## Open items
 
-- The bench takes 6.3 to 8.7 CPU minutes a corner (7.7 at tt on an idle machine), against the 2 minutes CI aims at.
+- The bench takes 4.0 to 6.2 CPU minutes a corner (4.95 at tt). The sign-off run must stay under 120
+  core-minutes, which leaves this bench about 3 a corner. Case 4 without divc would bring tt to about 3.1 (see
+  Results).
 - The long ramps run outside CI (see Long ramps).
 - outdrv's corrector takes about 100 ns at ss to settle from its hold after the clear's release. The logic's
   2 us before LOCKED covers it, so it only constrains how a bench may shorten the sequence.
