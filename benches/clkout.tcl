@@ -318,7 +318,7 @@ proc clkout::search {vl vh} {
     # take 50 steps a cycle at the target, where the choice is made
     set step [expr {1e-6 / $target / 50.0}]
     set fn [file join [spice::dir] search.dat]
-    append deck ".options method=trap\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append deck ".options method=trap klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "tran [n $step] [n $tstop] 0 [n $step]\nwrdata $fn v(cka)\necho PEWBAND_DONE\n.endc\n.end\n"
     progress "search: $codes codes at VL [format %.4f $vl] V and at VH [format %.4f $vh] V, the ring alone, [format %.0f [expr {$tstop * 1e9}]] ns"
     spice::run clkout_search $deck
@@ -392,7 +392,7 @@ proc clkout::main_deck {stops level step fn} {
     append d [driven RS rstb [steps 0 [list [list $release $vdd]] $edge]]
     append d "XO cka ckb ckc out_en rstb clkout vdd 0 outdrv\nCW clkout 0 50f\n"
     foreach i {1 2 3 4} { append d "XL$i clkout 0 0 vdd vdd q$i sky130_fd_sc_hd__clkbuf_4\nCQ$i q$i 0 10f\n" }
-    append d ".options method=trap\n"
+    append d ".options method=trap klu\n"
 
     # control: check settling every check_step once min_hold has passed, then take the next stop
     set count [llength $stops]
