@@ -15,8 +15,8 @@ namespace eval od {
     variable search_cycles 6      ;# fewest periods a search run must measure
     variable secant_max 3
     variable t_reset 100e-9       ;# RSTB held low from power-up, OUT_EN already high
-    variable t_first 800e-9       ;# first hold at the 1 GHz point, from RSTB's release
-    variable t_hold 600e-9        ;# each later hold (20 ns VCTRL ramp included)
+    variable t_first 300e-9       ;# first hold at the 1 GHz point, from RSTB's release
+    variable t_hold 250e-9        ;# each later hold (20 ns VCTRL ramp included)
     variable t_win 40e-9          ;# duty window at the end of a hold
     variable n_toggle 20          ;# OUT_EN events: 10 closings, 10 openings
     variable toggle_gap 12.05     ;# periods between events: 0.05 of a period further each time

@@ -38,6 +38,23 @@ while the pin is gated, so VC does not drift however long the gate stays closed,
 the gate opens already has the corrected duty. Both mux paths switch at the same phase, so the averaged wave
 has no seam.
 
+The loop is an integrator with one sense pole. The OTA's transconductance on CI1 + CI2 (0.6 pF) sets the unity
+gain, and RS with the roughly 40 fF on VS puts the sense pole about four times higher at 1 GHz. Note that CS
+is only a quarter of VS's capacitance, because MI1's gate and RS's own capacitance add about 30 fF, so the
+sense pole follows those parasitics over the corners. The adjust stage's gain in duty per volt falls with the
+frequency, so the loop is slower and better damped at 600 MHz than at 1 GHz.
+
+VS carries 40 to 85 mV peak to peak of ripple at 1 GHz and about 105 mV at 600 MHz. The ripple is symmetric
+about its mean, so it adds no offset of its own, and VC integrates it down to about 5 mV. The settled duty
+fell by 0.03 to 0.06 points when the integrator and CS were reduced to their present sizes.
+
+| scratch runs of outdrv alone, ideal CKA with 40 ps edges, CKA duty stepped down by 3 points | tt, 1 GHz | tt, 600 MHz | ss, 1 GHz | ff, 1 GHz |
+|---|---|---|---|---|
+| time to settle within 0.05 points of duty (ns) | 65 | 139 | 109 | 55 |
+| swing past the final value, in % of the first excursion | 10.0 | 0.1 | 12.0 | 7.3 |
+| VS ripple, peak to peak (mV) | 60 | 105 | 42 | 84 |
+| settled duty (%) | 50.67 | 50.50 | 50.90 | 50.52 |
+
 A corrector was chosen over an interpolator of the CKC and CKB rises. An interpolator's ramp must outlast
 T/3 and end before the node falls (0.34 T to 0.52 T), and no single ramp fits the 1.67:1 range from 600 MHz to
 1 GHz. The corrector also closes its loop around the gate and the driver, so only the sense path's own errors
@@ -66,11 +83,11 @@ the ring did before.
 
 CI1 goes to VSS and CI2 to VDD, so VC follows VDD/2 on a supply ramp. From the operating point with the
 supply already up, VC sits at the upper rail (1.80 V at tt), because the ring has not started and KS is
-static. Without the hold, the pin then needs 0.26 to 0.51 us after the gate opens before every cycle lies
-within 45 to 55%. With the hold, the first cycles after RSTB's release are already within those limits at tt
-and ff, and at ss within 38 ns.
+static. With the first, 0.9 pF integrator and without the hold, the pin then needed 0.26 to 0.51 us after the
+gate opened before every cycle lay within 45 to 55%. With the hold, the first cycles after RSTB's release are
+already within those limits at tt and ff, and at ss within 38 ns.
 
-| start, 1 GHz point, scratch runs on build/outdrv.spice | tt | ss | ff |
+| start, 1 GHz point, scratch runs with CI of 0.9 pF | tt | ss | ff |
 |---|---|---|---|
 | VC at the operating point, no hold (V) | 1.80 | 1.71 | 1.89 |
 | RSTB released after 100 ns, no hold (ns to 45..55%) | 402 | 515 | 262 |
@@ -101,13 +118,13 @@ sequence. The hold makes the pin's first pulses after a reset independent of how
 | MD5, MD6 (pin) | 5.5/0.15, 2.2/0.15, four each | 10-90% edges of about 85 ps at ss into the load and its own drains |
 | ME1, ME2 (E2B) | 0.84/0.15, 0.42/0.15 | for the mux |
 | MSA1, MSA2, MSB1, MSB2 (mux) | 1.5/0.15, 4/0.15 | equal on-resistance (about 0.7 kOhm) passing 0 and VDD, because an unequal pair rectifies RS's current |
-| RS | res_high_po 0.35/216 | about 200 kOhm, a 20 ns average with CS and about 22 mV of ripple at 1 GHz |
-| CS | cap_mim_m3_1 7 x 7 | about 0.1 pF |
+| RS | res_high_po 0.35/216 | about 200 kOhm, kept for the match of the gated and enabled points (see Design history) |
+| CS | cap_mim_m3_1 2 x 2 | about 9 fF, about 40 fF on VS with MI1's gate and RS, an 8 ns average and a sense pole about 4x above the unity gain |
 | RR1, RR2 | res_high_po 0.69/200 | about 95 kOhm each, wide for matching (1% mismatch moves the duty 0.25%) |
 | RB, MBN, MT | 0.35/120, 2/2, 1/2 | 8 uA of bias, 3.7 uA of tail |
 | MI1, MI2 (pair) | 4/1 | about 0.2% of duty per sigma of offset |
 | ML1, ML2 (mirror) | 2/2 | gain about 150 |
-| CI1 (to VSS), CI2 (to VDD) | cap_mim_m3_1 21 x 21 each | about 0.9 pF each, 0.3 to 0.5 us of settling, and VC at VDD/2 on a ramp |
+| CI1 (to VSS), CI2 (to VDD) | cap_mim_m3_1 12 x 12 each | about 0.3 pF each, a third of the first integrator for a three times faster loop, and VC at VDD/2 on a ramp |
 | MH1 (tail switch) | 1/0.15 | off while RSTB is low, a few mV at 3.7 uA otherwise |
 | MH2 (VC hold) | 0.42/0.15 (P) | passes VR to VC while RSTB is low |
 
@@ -152,29 +169,29 @@ running pin again at 150 ns, closes OUT_EN at 190 ns and releases RSTB with OUT_
 
 ## Results
 
-Bench outdrv on the schematics of build/ring.spice and build/outdrv.spice, with no wire capacitance inside
-outdrv yet.
+Bench outdrv on the extracted ring and the schematic of outdrv, with no wire capacitance inside outdrv yet.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, vctrl_v | 3, 0.975 | 1, 0.924 | 6, 0.988 |
-| f_mhz | 998.4 | 998.8 | 999.6 |
-| duty_pct | 50.57 | 50.78 | 50.40 |
-| duty_min_pct to duty_max_pct | 50.53 to 50.62 | 50.70 to 50.84 | 50.40 to 50.45 |
-| duty_drift_pct | 0.013 | 0.016 | 0.031 |
-| rise_ps, fall_ps | 68.0, 62.9 | 83.8, 81.6 | 55.6, 52.1 |
-| min_pulse_pct | 49.37 | 49.20 | 49.54 |
-| power_uw, power_cell_uw | 973, 705 | 898, 654 | 1062, 768 |
-| start_ns | 2.8 | 47.4 | 2.4 |
+| band, vctrl_v | 3, 1.085 | 1, 1.042 | 6, 1.121 |
+| f_mhz | 999.3 | 999.5 | 999.9 |
+| duty_pct | 50.54 | 50.75 | 50.34 |
+| duty_min_pct to duty_max_pct | 50.49 to 50.59 | 50.69 to 50.86 | 50.34 to 50.40 |
+| duty_drift_pct | 0.005 | 0.002 | 0.003 |
+| rise_ps, fall_ps | 68.2, 63.5 | 84.0, 81.4 | 55.5, 52.1 |
+| min_pulse_pct | 49.36 | 49.14 | 49.59 |
+| power_uw, power_cell_uw | 974, 706 | 898, 654 | 1062, 768 |
+| start_ns | 2.1 | 27.2 | 2.2 |
 | pulses_in_reset, pulses_closed_release | 0, 0 | 0, 0 | 0, 0 |
-| CPU minutes | 17.9 | 14.1 | 18.0 |
+| CPU minutes | 12.8 | 8.9 | 10.5 |
 
-The bench is not part of `signoff run`, since no row reads it, and takes 14 to 18 CPU minutes a corner.
+The bench is not part of `signoff run`, since no row reads it, and takes 9 to 13 CPU minutes a corner.
 
-The ring's CKA duty in these runs is 41 to 44% across the band, and the pin stays within 0.1% of its 1 GHz
-value from VL to VH. The pin sits 0.4 to 0.8% above 50% because of the mux's residual rectification
-(about 0.35%), the OTA's systematic offset (about 3 mV, 0.2%) and the wave's overshoot (about 0.2%). Six
-mismatch samples (scratch, tt, 1 GHz, ideal 42% phases, seeds 1 to 6) kept it within 50.5 to 50.9%. Scratch
+In the earlier runs on the ring's schematic, CKA's duty was 41 to 44% across the band. The pin stays within
+0.1% of its 1 GHz value from VL to VH, and it sits 0.4 to 0.8% above 50% because of the mux's residual
+rectification (about 0.35%), the OTA's systematic offset (about 3 mV, 0.2%) and the wave's overshoot (about 0.2%). Six
+mismatch samples with the 0.9 pF integrator (scratch, tt, 1 GHz, ideal 42% phases, seeds 1 to 6) kept it within
+50.5 to 50.9%, and with the present one bench clkout's samples 1 and 2 at tt gave 50.76 and 50.83%. Scratch
 checks with the ring near 600 MHz (tt band 12, ss band 10, ff band 14, CKA 39 to 40%) gave 50.4 to 50.6%.
 
 At tt the power splits into 41 uW in the adjust stage, 68 uW in the restore stage, K, KB and the flip-flops,
@@ -197,6 +214,16 @@ about 0.46 mW and the pin stage is sized for 85 ps at ss. A smaller pin stage (2
   to 1.2 um and MA2, MA3 from 2/1 to 3/1.5 um, so that CKA from 36 to 52% corrects at 600 MHz and 1 GHz.
 - nf > 1 on the kit's fets hit a model bin that ngspice rejects without ngbehavior=hsa, so the wide devices use
   nf = 1 and mult.
+- The integrator was first 0.9 pF a side with CS at 0.1 pF, and the corrector took 0.3 to 0.5 us to settle.
+  Bench clkout spent nearly all its time waiting for it, and the ADC's integrator waited as long after every
+  reset. CI1 and CI2 went to a third (12 x 12 um), which raises the unity gain three times, while RS stayed at
+  200 kOhm for the match of the gated and enabled points. A third of CS (4 x 4 um) was not enough, because MI1's
+  gate and RS add about 30 fF that did not shrink. The sense pole then sat only twice above the new unity gain,
+  and a duty step's opposite swing grew from 10 to 21% of its first excursion. CS of 2 x 2 um brought the swing
+  back to 10%. In the scratch step runs a duty step at 1 GHz now settles in 65, 109 and 55 ns at tt, ss and ff,
+  against 207, 350 and 177 ns before, with the same swing past the final value (10, 12 and 8% before). Bench
+  clkout at tt needs 475 ns of simulated time instead of 1165 ns. The
+  bench outdrv holds went from 800 and 600 ns to 300 and 250 ns.
 - The flip-flops first had no reset. From the operating point with OUT_EN low the pin passed pulses before the
   ring had clocked OUT_EN through (286 ps at tt in loop_tr, 360 ps at ss and 580 and 210 ps at ff), and loop_tr
   had to set their state by an initial condition. The clear on RSTB replaced that (see Output gate and clear).
@@ -205,9 +232,13 @@ about 0.46 mW and the pin stage is sized for 85 ps at ss. A smaller pin stage (2
 
 - Power is about 0.97 mW at tt with the load, against the budget of 0.8 mW.
 - Asynchronous assertion of RSTB while the pin runs can cut the pulse in progress.
-- MH2 is a single PMOS passing VR, about VDD/2, with little overdrive at ss. start_ns is 47 ns at ss against
-  2 to 3 ns at tt and ff, which may come from VC not being held at VR there; it was not probed. A transmission
+- MH2 is a single PMOS passing VR, about VDD/2, with little overdrive at ss. start_ns is 27 ns at ss against
+  about 2 ns at tt, which may come from VC not being held at VR there; it was not probed. A transmission
   gate would hold VC at every corner.
+- When RSTB rises, the OTA's tail turns on and kicks VS down by about 95 mV and VR by about 50 mV (scratch run,
+  tt). With the smaller capacitance on VS the pin's duty then peaks at 53% at tt and 60% at ss within 30 ns
+  of the release (ideal CKA), where the 0.9 pF integrator gave 59.5% at ss. Balancing the kick on VS and VR
+  would shorten the start.
 - The slow N1 edge adds jitter to the pin outside the loop, which is not yet measured.
 - The 0.4 to 0.8% offset above 50% is systematic, and a trim of the VR divider could centre it.
 - The cell has no wire capacitance yet.
