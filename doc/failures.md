@@ -77,6 +77,12 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | gated and enabled VC 80 to 230 mV apart (scratch) | K's mean and crossing duty differ under load | a light copy of K averaged while gated |
 | the real ring's CKA duty 38 to 46%, outside the corrector's reach at 600 MHz (bench outdrv) | the stand-in phases were 46 to 54% | adjust stage re-centred: covers 36 to 52% |
 | nf > 1 refused in a scratch deck | without ngbehavior=hsa the kit's bins reject nf > 1 | nf = 1 with mult in outdrv (signoff's runs set hsa, so the ring's nf > 1 is simulated there) |
+| a duty step swung 21% past its final value, against 10% before, and settled only 1.75 times faster, with CI1 and CI2 at 12 x 12 and CS at 4 x 4 (scratch deck of outdrv with an ideal CKA, tt, 1 GHz) | about 30 fF on VS that does not shrink with CS (MI1's gate, RS's own capacitance) kept the sense pole only about twice the new unity gain | CS 2 x 2: 10.0% of swing and 65 ns of settling against 207 ns before (doc/blocks/outdrv.md) |
+
+## clkout
+| what failed | cause | fix |
+|---|---|---|
+| the outdrv fault was not caught in the .ci/run of commit 06dd71c: at ss bench clkout failed with "measure edge_a when(WHEN) : out of interval", so duty_corners had no value there and the fault's item did not go from pass to fail | with the corrector's feedback positive the pin stopped, the run's edge search failed and its error message failed the run; a stop that did not settle would have failed the bench as well | a stopped pin reads 0 or 100% over fixed windows, and the edge searches' own misses are dropped; a stop that does not settle is counted (rows duty_settled_corners and duty_settled) and ends the tour. The fault then read 100% at ss (doc/blocks/clkout.md) |
 
 ## loop (behavioural steps)
 | what failed | cause | fix |

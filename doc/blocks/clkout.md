@@ -92,61 +92,53 @@ VH, the frequency, the duty, both drifts and how long the stop was held.
 
 ## Results
 
-Bench clkout through `signoff sim`, each corner with `--samples 0 -j 1`, on the extracted ring (its layout and
-schematic unchanged since commit c66ddbb) and the schematics of outdrv and bias.
+Bench clkout through `signoff sim` with `--samples 0`, on the extracted ring (its layout and schematic
+unchanged since commit c66ddbb), outdrv's schematic with the faster corrector (commit 3597b6d) and bias's
+schematic. The tt run and the first three mismatch samples ran together (`--samples 3 -j 2`), ss and ff beside
+each other.
 
 | corner | bands | stops | pin frequency (MHz) | duty over the stops (%) | duty_pct | simulated (ns) | CPU min |
 |---|---|---|---|---|---|---|---|
-| tt | 3, 4 | 4 | 842.6 to 1133 | 50.50 to 50.60 | 50.60 | 1165 | 5.6 to 6.6 |
-| ss | 0, 1, 2 | 6 | 824.2 to 1309 | 50.63 to 51.02 | 51.02 | 1985 | 11.2 |
-| ff | 6, 7 | 4 | 869.2 to 1093 | 50.39 to 50.52 | 50.52 | 855 | 4.4 |
+| tt | 3, 4 | 4 | 842.6 to 1133 | 50.47 to 50.58 | 50.58 | 475 | 1.62 |
+| ss | 0, 1, 2 | 6 | 824.2 to 1309 | 50.64 to 50.98 | 50.98 | 885 | 3.85 |
+| ff | 6, 7 | 4 | 869.2 to 1093 | 50.35 to 50.46 | 50.46 | 365 | 1.60 |
 
-At tt the three runs gave the same figures. At ss band 0 runs 1001 MHz at VH, so it holds 1 GHz only within
-the search's widening, and the bench sweeps it as well. The duty is highest at VL at every corner, and the
-whole spread over VL to VH and the bands is 0.1 to 0.4 points.
+Every stop settled (unsettled_stops 0), most of them within 80 to 180 ns. At ss band 0 runs 1001 MHz at VH, so
+it holds 1 GHz only within the search's widening, and the bench sweeps it as well. The duty is highest at VL
+at every corner, and the whole spread over VL to VH and the bands is 0.1 to 0.35 points.
 
-The 30 mismatch samples at tt come from a CI run of commit a9854de, where `signoff run` ran them eight at a
-time beside the other benches; that run was stopped later, before its verdict. The same bench in a run of its
-own, `--samples 30 -j 1`, gave the same figures for the eight samples it finished before it too was stopped.
+| mismatch sample at tt | band | pin frequency (MHz) | duty (%) | simulated (ns) | CPU min |
+|---|---|---|---|---|---|
+| 1 | 3 | 996.1 | 50.76 | 165 | 0.63 |
+| 2 | 3 | 996.2 | 50.83 | 145 | 0.60 |
+| 3 | 3 | 996.3 | 50.73 | 155 | 0.62 |
 
-| figure over the 30 samples | value |
-|---|---|
-| duty_pct, lowest and highest | 50.32% (sample 27) to 51.02% (sample 19) |
-| lowest duty of any stop | 50.21% (sample 27) |
-| samples that also swept band 2 | 6 (samples 4, 7, 14, 16, 19 and 29), at 999.0 to 1002.3 MHz at VH |
-| CPU minutes a sample | 4.7 to 9.1, 6.3 on average (27 samples) |
+The other 27 samples are run by `signoff run` only, and the README names that run's figures. With the slower
+corrector and the whole tour in each sample (CI run of commit a9854de, stopped before its verdict), the 30
+samples gave duty_pct from 50.32% (sample 27) to 51.02% (sample 19) at 4.7 to 9.1 CPU minutes a sample.
 
-Every sample holds the row with at least 3.98 points to spare. In samples 9, 10 and 29 of that run the bench
-failed on the log check of its first pause (see Failures met). Their figures, 50.58, 50.72 and 50.83%, were
-measured by the bench's own procedures from that run's written waveforms after the fix. Sample 9, run again
-whole by the fixed bench with that run's header, cells and ngspice settings, gave 50.58% in 7.1 CPU minutes.
-
-The corrector's response at each change was read from the main run's waveform in windows of 10 ns. From the
-supply ramp, with OUT_EN open from the start, the pin's duty swings to 55.5% at tt and 65.6% at ss before it
-settles. A band step moves it by 0.9 to 1.8 points and the step from VH to VL by 2.6 (tt) to 3.7 (ss)
-points, and each response overshoots by up to 0.8 points on the way back.
+The corrector's response at each change was read from the main run's waveform in windows of 10 ns, with the
+slower corrector of commit c66ddbb. From the supply ramp, with OUT_EN open from the start, the pin's duty swung
+to 55.5% at tt and 65.6% at ss before it settled. A band step moved it by 0.9 to 1.8 points and the step from VH
+to VL by 2.6 (tt) to 3.7 (ss) points, and each response overshot by up to 0.8 points on the way back.
 
 ## Planted fault
 
 The planted fault wires outdrv's input pair the wrong way round, with VR on MI1 and VS on MI2, which a slip in
 the schematic's labels can do. The corrector's feedback then turns positive. On a copy of the project with
 the patch applied and outdrv netlisted again, the bench at tt settled at 23.1 to 33.7% over its four stops,
-so duty_corners fails, while an unpatched copy of the same tree gave 50.60%. At ss (the same kind of copy,
-`signoff sim ... clkout --corner ss --samples 0`, 9.6 CPU minutes) the pin stopped high at five of the six
-stops and ran at 85.3% at the sixth, so the bench printed 100%.
+so duty_corners fails, while an unpatched copy of the same tree gave 50.60%. At ss (the same kind of copy with
+the faster corrector, `signoff sim ... clkout --corner ss --samples 0`, 3.1 CPU minutes) the pin stopped high
+at five of the six stops and ran at 85.3% at the sixth, so the bench printed 100%.
 
 ## CPU time
 
-The bench takes 4.4 to 11.2 CPU minutes a run, against an aim of 0.3. Each stop must be held for 170 to 550 ns
-of simulated time before the corrector has settled, and the ring, outdrv and the load cost 0.29 to 0.39 CPU
-seconds a simulated nanosecond at the bench's steps of 15 to 18 ps. The search and the ladder add about 0.2
-CPU minutes. A sign-off run holds 30 samples at tt and one run at each corner, so the bench alone takes about
-220 core-minutes, and the planted fault reruns duty_corners at three corners.
-
-The bench spends its time waiting for outdrv's corrector, whose loop has about 2 MHz of bandwidth, rings,
-and starts with VS at 0 V after power-up. A corrector that settled several times faster would shorten the bench
-in proportion. Shorter holds were tried and measured a turn of a swing in place of the settled duty (see
-below).
+The bench takes 1.6 to 3.9 CPU minutes at a corner and about 0.6 a mismatch sample, at 0.25 to 0.26 CPU seconds
+a simulated nanosecond with KLU and steps of 15 to 20 ps. The search and the ladder add about 0.2 CPU minutes.
+A sign-off run holds 30 samples at tt and one run at each corner, about 26 core-minutes, and the planted fault
+reruns duty_corners at three corners (3.1 CPU minutes at ss, where the pin stops). Before outdrv's corrector
+was made 3.2 times faster, a stop needed 170 to 550 ns of simulated time to settle, and a sample with the whole
+tour took 4.7 to 9.1 CPU minutes.
 
 ## Failures met
 
@@ -167,8 +159,6 @@ drawn ring.
 
 ## Open items
 
-- The CPU time above is far over its aim, and with the samples the bench alone exceeds the sign-off run's
-  budget.
 - From power-up with OUT_EN open, the pin's duty stays above 60% at ss for about 100 ns, so its low pulses are
   narrower than 40% of a period. In the lock sequence OUT_EN stays low for at least 1 us after the bias
   powers up, longer than the 0.55 us the corrector took to settle here at ss, and the pin is gated meanwhile.
