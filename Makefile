@@ -80,7 +80,8 @@ model-tables: netlist kit
 loop: bench-loop_tr
 
 # The whole transistor settling run at one corner, three to four hours on one core: make loop-full CORNER=ss
-loop-full: netlist kit model
+loop-full: netlist kit model layout
+	signoff extract $(CONFIG) ring
 	tclsh benches/loop_tr.tcl full $(CORNER)
 
 # The gate bench's long supply ramps at one corner, outside CI: 1, 10 and 100 us, or the seconds in RAMPS.

@@ -47,13 +47,6 @@ namespace eval gate {
     # Long ramps of make gate-ramps, and the periods of pin after each ramp's opening
     variable long_ramps {1e-6 1e-5 1e-4}
     variable ramp_periods 20
-
-    # The specification's corners, as signoff writes their model sections
-    variable corners {
-        tt {process tt vdd 1.8 temp 27 rescap typical params nom}
-        ss {process ss vdd 1.71 temp 125 rescap high params high}
-        ff {process ff vdd 1.89 temp -40 rescap low params low}
-    }
 }
 
 proc gate::progress {text} {
@@ -783,51 +776,11 @@ proc gate::main {} {
 
 # ---- the long ramps (make gate-ramps) ----------------------------------------------------------------
 
-# Write a corner's model header, the cells' netlists and ngspice's start-up file into build/gate_ramps, and
-# point the bench's variables at them as signoff does for a bench
-# The ring is drawn, so its netlist is the one that `signoff extract` writes, as signoff simulates it.
+# Set up the long ramps' runs in build/gate_ramps on the extracted ring, as signoff simulates it
 proc gate::standalone_setup {corner} {
-    variable corners
-    if {![dict exists $corners $corner]} { error "no corner $corner (corners: [dict keys $corners])" }
-    dict with corners $corner {}
-    set dir [file join [spice::root] build gate_ramps $corner]
-    file mkdir $dir
-
-    # Model sections
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set kit [file join $pdk sky130A libs.tech combined]
-    set header "* $corner\n"
-    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        append header ".param $p\n"
-    }
-    foreach include [list continuous/parameters_fet_$process.spice continuous/parameters_res_$params.spice \
-        continuous/parameters_cap_$params.spice continuous/models_global.spice continuous/models_fet.spice \
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/res_${rescap}__cap_$rescap.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {
-        set path [file join $kit $include]
-        if {![file readable $path]} { error "kit model file missing: $path" }
-        append header ".include $path\n"
-    }
-    append header ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
-    set f [open [file join $dir header.spice] w]; puts -nonewline $f $header; close $f
-
-    # Cells, each without its closing .end
-    set cells "* The bench's cells, the ring extracted, for the long ramps\n"
-    foreach path {build/extracted/ring.spice build/div2.spice build/divc.spice build/outdrv.spice} {
-        set text [read [set f [open [spice::project_file $path]]]][close $f]
-        regsub -all -line {^\s*\.end\s*$} $text {} text
-        append cells "$text\n"
-    }
-    set f [open [file join $dir cells.spice] w]; puts -nonewline $f $cells; close $f
-
-    # Start-up file and variables
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $f
-    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER [file join $dir header.spice] \
-        SIGNOFF_NETLIST [file join $dir cells.spice] SPICE_USERINIT_DIR $dir SIGNOFF_CORNER $corner \
-        SIGNOFF_PROCESS $process SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
+    spice::standalone $corner [file join [spice::root] build gate_ramps $corner] \
+        "The bench's cells, the ring extracted, for the long ramps" \
+        {build/extracted/ring.spice build/div2.spice build/divc.spice build/outdrv.spice}
 }
 
 proc gate::ramps {lengths} {

@@ -25,13 +25,11 @@ namespace eval loop_tr {
     variable gate_load 2.1e-15
     variable run_b_offset 200e-12
     variable run_b_timing {release 1e-9 out_rstb 1 out_en 4}
-
-    # The specification's corners, as signoff writes their model sections
-    variable corners {
-        tt {process tt vdd 1.8 temp 27 rescap typical params nom}
-        ss {process ss vdd 1.71 temp 125 rescap high params high}
-        ff {process ff vdd 1.89 temp -40 rescap low params low}
-    }
+    variable ring_cells {ring div2 divc outdrv}
+    variable probe_step 25e-3
+    variable probe_least 8
+    variable probe_rounds 3
+    variable steps_per_cycle 50
 }
 
 proc loop_tr::progress {text} {
@@ -170,15 +168,55 @@ proc loop_tr::core_ports {} {
     return $ports
 }
 
-# Place pll_core with its ports joined by name
-proc loop_tr::core_instance {nets} {
-    set ports [core_ports]
+# Place pll_core, or another subcircuit with the ports given, with its ports joined by name
+proc loop_tr::core_instance {nets {ports ""} {cell pll_core}} {
+    if {$ports eq ""} { set ports [core_ports] }
     set line "xcore"
     foreach port $ports {
-        if {![dict exists $nets $port]} { error "pll_core has port $port, which the bench does not connect" }
+        if {![dict exists $nets $port]} { error "$cell has port $port, which the bench does not connect" }
         append line " [dict get $nets $port]"
     }
-    return "$line pll_core\n"
+    return "$line $cell\n"
+}
+
+# Give pll_core's instances of the ring and of the cells on its taps as a subcircuit, pll_core_ring
+# Its ports are the pll_core ports that those instances use, in pll_core's order. Returns the subcircuit's
+# text and its ports.
+proc loop_tr::ring_core {} {
+    set f [open [core_file]]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set ports {}
+    set kept {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "pll_core"} {
+            set inside 1
+            set ports [lmap p [lrange $words 2 end] {string toupper $p}]
+            continue
+        }
+        if {!$inside} { continue }
+        if {$first eq ".ends"} { set inside 2; break }
+        if {[string match x* $first] && [string tolower [lindex $words end]] in $loop_tr::ring_cells} {
+            lappend kept $words
+        }
+    }
+    if {$inside != 2} { error "no whole .subckt pll_core in [core_file]" }
+
+    # Check each tap cell is placed once, and collect the nets they use
+    set used {}
+    foreach cell $loop_tr::ring_cells {
+        set count [llength [lmap w $kept {expr {[string tolower [lindex $w end]] eq $cell ? 1 : [continue]}}]]
+        if {$count != 1} { error "pll_core places $count instances of $cell, where the ring probe needs one" }
+    }
+    foreach w $kept {
+        foreach net [lrange $w 1 end-1] { dict set used [string toupper $net] 1 }
+    }
+    set ports [lmap p $ports {expr {[dict exists $used $p] ? $p : [continue]}}]
+    set d ".subckt pll_core_ring [join $ports]\n"
+    foreach w $kept { append d "[join $w]\n" }
+    return [list "$d.ends pll_core_ring\n" $ports]
 }
 
 # Load the pin as the ADC does: 4 x clkbuf_4, each output into 10 fF, and 50 fF of wire
@@ -299,6 +337,12 @@ proc loop_tr::loop_deck {params vvp case ring} {
     # damp its swing.
     if {$ring ne "transistor"} { append d ".options method=gear\n" }
 
+    # Solve by KLU, and take the operating point by source stepping where Newton alone fails
+    # Under KLU, dynamic gmin stepping failed on run A's operating point at ff before true gmin stepping found
+    # it, and that message voids a run. Sparse 1.3 needed gmin stepping there too, and left the pfd's
+    # flip-flops at their mid-rail metastable point.
+    append d ".options klu gminsteps=0\n"
+
     # Set trtol back to 7. XSPICE lowers it to 1 for the whole circuit, which costs four times the time points.
     append d ".control\nset xtrtol=7\n"
     if {$until ne ""} {
@@ -328,12 +372,37 @@ proc loop_tr::after_ref {vdd cycles delay} {
     return "[expr {0.5 * $vdd}] * (1 + tanh((time - ($at)) / 25p))"
 }
 
+# Give the levels of the codes that the logic holds while locked, by pll_core port
+proc loop_tr::held_codes {band icp} {
+    variable ndiv
+    set vdd [spice::vdd]
+    set held [dict create PD 0 CP_EN $vdd VFORCE 0 VSEL1 0 VSEL0 0]
+    foreach k {2 1 0} { dict set held NSEL$k [expr {(($ndiv - 6) >> $k) & 1 ? $vdd : 0}] }
+    foreach k {4 3 2 1 0} { dict set held ICP$k [expr {($icp >> $k) & 1 ? $vdd : 0}] }
+    for {set k 18} {$k >= 0} {incr k -1} { dict set held BAND$k [expr {$k < $band ? $vdd : 0}] }
+    return $held
+}
+
+# Drive the held codes through the logic's output resistance, for the ports given
+# Returns the lines and the nets by port.
+proc loop_tr::held_lines {held ports} {
+    variable drive_ohms
+    set d ""
+    set nets {}
+    dict for {port value} $held {
+        if {$port ni $ports} { continue }
+        set net [string tolower $port]
+        append d "V$net ${net}_level 0 $value\nR$net ${net}_level $net $drive_ohms\n"
+        dict set nets $port $net
+    }
+    return [list $d $nets]
+}
+
 # Run B: pll_core on the nine cells, started in lock from its operating point
 # The codes are held at their LOCKED values, which the logic leaves unchanged for as long as lock holds.
 # DIV_RSTB's release starts the ring and the dividers. outdrv's clear and gate follow REF as the logic's do.
 proc loop_tr::run_b_deck {band icp vlock timing} {
     variable drive_ohms
-    variable ndiv
     set vdd [spice::vdd]
     set d "* loop_tr run B at [spice::corner]: pll_core on the nine cells, N 20, band $band, ICP $icp, started in lock\n"
     append d [spice::preamble]
@@ -345,16 +414,9 @@ proc loop_tr::run_b_deck {band icp vlock timing} {
     append d "Xrefbuf ref_source 0 0 bench bench ref sky130_fd_sc_hd__clkbuf_4\n"
 
     # Held codes
-    set nets [dict create REF ref FB fb CMP_HI cmp_hi CMP_LO cmp_lo CLKOUT clkout VCTRL vctrl VINT vint VDD vdd VSS 0]
-    set held [dict create PD 0 CP_EN $vdd VFORCE 0 VSEL1 0 VSEL0 0]
-    foreach k {2 1 0} { dict set held NSEL$k [expr {(($ndiv - 6) >> $k) & 1 ? $vdd : 0}] }
-    foreach k {4 3 2 1 0} { dict set held ICP$k [expr {($icp >> $k) & 1 ? $vdd : 0}] }
-    for {set k 18} {$k >= 0} {incr k -1} { dict set held BAND$k [expr {$k < $band ? $vdd : 0}] }
-    dict for {port value} $held {
-        set net [string tolower $port]
-        append d "V$net ${net}_level 0 $value\nR$net ${net}_level $net $drive_ohms\n"
-        dict set nets $port $net
-    }
+    lassign [held_lines [held_codes $band $icp] [core_ports]] lines nets
+    append d $lines
+    set nets [dict merge $nets {REF ref FB fb CMP_HI cmp_hi CMP_LO cmp_lo CLKOUT clkout VCTRL vctrl VINT vint VDD vdd VSS 0}]
 
     # Dividers' release, outdrv's clear and the gate
     set release [dict get $timing release]
@@ -374,6 +436,55 @@ proc loop_tr::run_b_deck {band icp vlock timing} {
     # Gmin stepping failed on this circuit at ff before true gmin stepping found the point, and that
     # message voids a run. Source stepping raises every source together, as a power-up does, and converges.
     append d ".nodeset v(cmp_hi)=0 v(cmp_lo)=0\n.options gminsteps=0\n"
+
+    # Solve by KLU, which takes the same time points as Sparse 1.3 for a seventh less CPU here
+    append d ".options klu\n"
+    return $d
+}
+
+# Plan the ring probe: VCTRL in plateaus, the first one long enough for the ring's start
+# Each later plateau settles for settle seconds after its step and then holds least + 2 ring periods. Returns
+# the PWL list, each plateau's window and the stop time.
+proc loop_tr::probe_schedule {volts {first 20e-9} {settle 1.5e-9}} {
+    variable probe_least
+    variable target
+    set hold [expr {$settle + ($probe_least + 2) / ($target * 0.98)}]
+    set pwl [list 0 [lindex $volts 0]]
+    set windows [list [list 0 $first]]
+    set t $first
+    foreach v [lrange $volts 1 end] {
+        lappend pwl $t [lindex $pwl end]
+        set t [expr {$t + 0.2e-9}]
+        lappend pwl $t $v
+        lappend windows [list [expr {$t + $settle}] [expr {$t + $hold}]]
+        set t [expr {$t + $hold}]
+    }
+    lappend pwl $t [lindex $volts end]
+
+    # Keep 50 steps a cycle up to 3% above the target
+    set step [format %.4g [expr {1.0 / ($target * 1.03 * $loop_tr::steps_per_cycle)}]]
+    return [dict create pwl $pwl windows $windows stop $t step $step]
+}
+
+# The ring probe: the ring, div2, divc and outdrv as pll_core places them, VCTRL from a source
+# The codes and DIV_RSTB's release are run B's. outdrv is held cleared, which keeps the pin low, so the pin's
+# load does not reach the ring and is left out.
+proc loop_tr::probe_deck {band icp schedule name} {
+    variable drive_ohms
+    set vdd [spice::vdd]
+    lassign [ring_core] subckt ports
+    set d "* loop_tr ring probe at [spice::corner]: ring, div2, divc and outdrv as in pll_core, band $band, VCTRL in plateaus\n"
+    append d [spice::preamble] $subckt
+    append d "Vvdd vdd 0 $vdd\nVvctrl vctrl 0 PWL([join [dict get $schedule pwl]])\n"
+    lassign [held_lines [dict merge [held_codes $band $icp] {OUT_EN 0 OUT_RSTB 0}] $ports] lines nets
+    append d $lines
+    append d "Vdiv_rstb div_rstb_level 0 PWL(0 0 1e-9 0 1.05e-9 $vdd)\nRdiv_rstb div_rstb_level div_rstb $drive_ohms\n"
+    set nets [dict merge $nets {DIV_RSTB div_rstb VCTRL vctrl FB fb CLKOUT clkout VDD vdd VSS 0}]
+    append d [core_instance $nets $ports pll_core_ring]
+    set step [dict get $schedule step]
+    append d ".options klu\n.tran $step [dict get $schedule stop] 0 $step\n.control\nsave v(xcore.cka)\nrun\n"
+    append d "set wr_singlescale\nset wr_vecnames\nwrdata [file join [spice::dir] $name.txt] v(xcore.cka)\n"
+    append d "echo PEWBAND_DONE\n.endc\n.end\n"
     return $d
 }
 
@@ -441,6 +552,90 @@ proc loop_tr::run_stopping {name deck} {
 }
 
 # ---- measurements ------------------------------------------------------------------------------------
+
+# Give CKA's mean period in each window, over an even count of whole periods
+# div2 loads CKA unequally on alternate cycles, so consecutive periods differ by about 0.4% and only an even
+# count is averaged. The first skip rising edges are the ring's start and are left out.
+proc loop_tr::window_periods {rises windows least {skip 4}} {
+    set previous -inf
+    foreach x $rises {
+        if {![measure::finite $x]} { error "window_periods: edge time is not a finite number: $x" }
+        if {$x <= $previous} { error "window_periods: edge times out of order at $x s" }
+        set previous $x
+    }
+    set rises [lrange $rises $skip end]
+    set out {}
+    foreach window $windows {
+        lassign $window from to
+        set r [lmap x $rises {expr {$x >= $from && $x <= $to ? $x : [continue]}}]
+        set n [expr {[llength $r] - 1}]
+        if {$n % 2} { incr n -1 }
+        if {$n < $least} {
+            error [format "window_periods: %d whole periods from %.2f to %.2f ns, fewer than %d" \
+                [expr {max($n, 0)}] [expr {$from * 1e9}] [expr {$to * 1e9}] $least]
+        }
+        lappend out [expr {([lindex $r $n] - [lindex $r 0]) / $n}]
+    }
+    return $out
+}
+
+# Find the VCTRL at which the ring's period is 1/target, from periods measured at some voltages
+# Inside the measured span the answer is the root of the quadratic through the points. Outside it, the line
+# through the two nearest points gives an estimate to probe around next. Returns a dict: volts, and inside (1
+# when the answer lies in the span).
+proc loop_tr::lock_point {volts periods target} {
+    if {[llength $volts] < 3 || [llength $volts] != [llength $periods]} {
+        error "lock_point: [llength $volts] voltages and [llength $periods] periods, where three or more pairs are needed"
+    }
+    foreach x [concat $volts $periods [list $target]] {
+        if {![measure::finite $x]} { error "lock_point: $x is not a finite number" }
+    }
+    if {!($target > 0)} { error "lock_point: the target is not a positive frequency: $target" }
+    set pairs [lsort -real -index 0 [lmap v $volts p $periods {list $v $p}]]
+    set volts [lmap p $pairs {lindex $p 0}]
+    set periods [lmap p $pairs {lindex $p 1}]
+    if {[llength [lsort -unique -real $volts]] != [llength $volts]} { error "lock_point: two points at one voltage" }
+
+    # Require one sense of tuning across the span
+    set sense 0
+    foreach a [lrange $periods 0 end-1] b [lrange $periods 1 end] {
+        set s [expr {$b > $a ? 1 : -1}]
+        if {$b == $a || ($sense && $s != $sense)} { error "lock_point: the period is not monotonic in VCTRL: $periods" }
+        set sense $s
+    }
+
+    # Extrapolate outside the span from its nearer end
+    set want [expr {1.0 / $target}]
+    set below [expr {($want - [lindex $periods 0]) * $sense < 0}]
+    set above [expr {($want - [lindex $periods end]) * $sense > 0}]
+    if {$below || $above} {
+        set i [expr {$below ? 0 : [llength $volts] - 2}]
+        lassign [lrange $volts $i $i+1] v0 v1
+        lassign [lrange $periods $i $i+1] p0 p1
+        return [dict create volts [expr {$v0 + ($want - $p0) * ($v1 - $v0) / ($p1 - $p0)}] inside 0]
+    }
+
+    # Bisect the quadratic inside the bracketing pair of points, in volts from the span's middle
+    set centre [expr {0.5 * ([lindex $volts 0] + [lindex $volts end])}]
+    lassign [fit::quadratic [lmap v $volts {expr {$v - $centre}}] $periods] c0 c1 c2
+    for {set i 0} {$i < [llength $volts] - 1} {incr i} {
+        if {([lindex $periods $i] - $want) * ([lindex $periods $i+1] - $want) <= 0} { break }
+    }
+    set low [expr {[lindex $volts $i] - $centre}]
+    set high [expr {[lindex $volts $i+1] - $centre}]
+    set f_low [expr {$c0 + $c1 * $low + $c2 * $low * $low - $want}]
+    set f_high [expr {$c0 + $c1 * $high + $c2 * $high * $high - $want}]
+    if {$f_low * $f_high > 0} {
+        error [format "lock_point: the quadratic through the points misses the target between %.4f and %.4f V" \
+            [expr {$low + $centre}] [expr {$high + $centre}]]
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {0.5 * ($low + $high)}]
+        set f_mid [expr {$c0 + $c1 * $mid + $c2 * $mid * $mid - $want}]
+        if {$f_mid * $f_low > 0} { set low $mid; set f_low $f_mid } else { set high $mid }
+    }
+    return [dict create volts [expr {$centre + 0.5 * ($low + $high)}] inside 1]
+}
 
 # Take the step response from the loop's close: every FB edge from tclose to tend, paired with its REF edge
 # Returns a dict: times and errors of those edges (error > 0: FB lags), init (the first edge's error), peak (the
@@ -685,6 +880,47 @@ proc loop_tr::logic_run {params vvp case ring name what {least ""}} {
     return [dict create step $step times $times stop $stop fb $efb wave $wave]
 }
 
+# Measure the extracted ring's 1 GHz voltage as it sits in pll_core
+# VCTRL steps through the ring fit's 1 GHz voltage and probe_step either side. When 1 GHz lies outside those
+# points, the next probe centres on the estimate.
+proc loop_tr::ring_probe {params band icp} {
+    variable target
+    variable probe_step
+    variable probe_rounds
+    variable probe_least
+    variable steps_per_cycle
+    set vdd [spice::vdd]
+    set fitted [model::lock_voltage $params $band $target]
+    set centre $fitted
+    for {set round 1} {$round <= $probe_rounds} {incr round} {
+        set volts [list $centre [expr {$centre - $probe_step}] [expr {$centre + $probe_step}]]
+        set schedule [probe_schedule $volts]
+        set name ring_probe_$round
+        set started [spice::cpu_seconds]
+        spice::run $name [probe_deck $band $icp $schedule $name]
+        set wave [measure::read_wrdata [file join [spice::dir] $name.txt] {v(xcore.cka)} [dict get $schedule stop]]
+        set rises [measure::times [measure::edges [dict get $wave time] [dict get $wave v(xcore.cka)] $vdd] rise]
+        set periods [window_periods $rises [dict get $schedule windows] $probe_least]
+
+        # Refuse fewer than 50 time steps a cycle
+        foreach period $periods {
+            if {$period / [dict get $schedule step] < $steps_per_cycle} {
+                error [format "ring probe: %.1f time steps a cycle, fewer than %d" [expr {$period / [dict get $schedule step]}] $steps_per_cycle]
+            }
+        }
+
+        # Stop inside the points, else centre the next probe on the estimate
+        set found [lock_point $volts $periods $target]
+        progress [format "ring probe %d: CKA at %s MHz for VCTRL %s V, so 1 GHz at %.4f V%s (%.1f CPU s)" $round \
+            [join [lmap p $periods {format %.2f [expr {1e-6 / $p}]}] {, }] [join [lmap v $volts {format %.4f $v}] {, }] \
+            [dict get $found volts] [expr {[dict get $found inside] ? "" : ", outside the points"}] \
+            [expr {[spice::cpu_seconds] - $started}]]
+        if {[dict get $found inside]} { return [dict create volts [dict get $found volts] fitted $fitted] }
+        set centre [dict get $found volts]
+    }
+    error "ring probe: 1 GHz still outside the probed points after $probe_rounds probes"
+}
+
 # Run B and measure it: counts, the correction, the pin while OUT_EN is open, and the power
 proc loop_tr::run_b {params band icp} {
     variable target
@@ -692,10 +928,11 @@ proc loop_tr::run_b {params band icp} {
     variable run_b_offset
     variable run_b_timing
     set vdd [spice::vdd]
-    set vlock [model::lock_voltage $params $band $target]
+    set preset [ring_probe $params $band $icp]
+    set vlock [dict get $preset volts]
     set kvco [model::kvco $params $band $vlock]
-    progress [format "run B: pll_core on the nine cells, VCTRL and VINT preset to %.4f V, REF %.0f ps after FB's first edge" \
-        $vlock [expr {$run_b_offset * 1e12}]]
+    progress [format "run B: pll_core on the nine cells, VCTRL and VINT preset to %.4f V (the ring fit's %.4f V), REF %.0f ps after FB's first edge" \
+        $vlock [dict get $preset fitted] [expr {$run_b_offset * 1e12}]]
     lassign [run_b_control $run_b_offset 400e-9 run_b] control vectors
     set result [run_pausing run_b "[run_b_deck $band $icp $vlock $run_b_timing]$control" 2]
     set stop [spice::result [dict get $result log] stop_time]
@@ -716,8 +953,8 @@ proc loop_tr::run_b {params band icp} {
     set count_errors [llength [lmap n $counts {expr {$n == 2 * $ndiv ? [continue] : $n}}]]
 
     # Check the correction's sign on the phase error and on VINT
-    # VINT holds VCTRL's mean. VCTRL itself carries the pump's pulses and the kick of the ring's start, which
-    # lifts it by some 15 mV in these cycles whatever the pump does.
+    # VINT holds VCTRL's mean. VCTRL itself carries the pump's pulses and its recovery from the ring's start,
+    # which lifts it by 15 to 20 mV over these cycles whatever the pump does.
     set errors [measure::phase_errors $tref $tfb]
     set first [lindex $errors 0]
     set phase_change [expr {[lindex $errors end] - $first}]
@@ -743,6 +980,7 @@ proc loop_tr::run_b {params band icp} {
         $counts [expr {$first * 1e12}] [expr {[lindex $errors end] * 1e12}] [expr {$change(vint) * 1e3}] \
         [expr {$change(vctrl) * 1e3}] [expr {$open * 1e9}] [dict get $result cpu_s]]
     return [dict create count_errors $count_errors sign $sign first $first phase_change $phase_change \
+        preset_shift [expr {$vlock - [dict get $preset fitted]}] \
         vint_change $change(vint) vctrl_change $change(vctrl) min_pulse [measure::min_pulse_pct $pin [expr {1.0 / $target}]] \
         closed_edges [llength $shut] power $power]
 }
@@ -777,6 +1015,7 @@ proc loop_tr::main {} {
     # Run B
     set b [run_b $params $band $icp]
     progress "run B: ten reference cycles on the nine cells, started in lock"
+    spice::figure preset_shift_mv [expr {[dict get $b preset_shift] * 1e3}]
     spice::figure count_errors [dict get $b count_errors] %d
     spice::figure correction_sign [dict get $b sign] %d
     spice::figure phase_change_ps [expr {[dict get $b phase_change] * 1e12}]
@@ -790,49 +1029,13 @@ proc loop_tr::main {} {
 
 # ---- the whole transistor settling run (make loop-full) ----------------------------------------------
 
-# Write a corner's model header, the nine cells' netlists and ngspice's start-up file into build/loop_full, and
-# point the bench's variables at them as signoff does for a bench
+# Set up the whole run in build/loop_full on the nine cells, the ring extracted as signoff simulates it
 proc loop_tr::full_setup {corner} {
-    variable corners
-    if {![dict exists $corners $corner]} { error "no corner $corner (corners: [dict keys $corners])" }
-    dict with corners $corner {}
-    set dir [file join [spice::root] build loop_full $corner]
-    file mkdir $dir
-
-    # Model sections
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set kit [file join $pdk sky130A libs.tech combined]
-    set header "* $corner\n"
-    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} { append header ".param $p\n" }
-    foreach include [list continuous/parameters_fet_$process.spice continuous/parameters_res_$params.spice \
-        continuous/parameters_cap_$params.spice continuous/models_global.spice continuous/models_fet.spice \
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/res_${rescap}__cap_$rescap.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {
-        set path [file join $kit $include]
-        if {![file readable $path]} { error "kit model file missing: $path" }
-        append header ".include $path\n"
-    }
-    append header ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
-    set f [open [file join $dir header.spice] w]; puts -nonewline $f $header; close $f
-
-    # Cells, each without its closing .end
-    set cells "* The nine cells of build/, for the whole transistor loop\n"
-    foreach cell {pfd cp lpf ring div2 divc wcmp bias outdrv} {
-        set text [read [set f [open [spice::project_file build/$cell.spice]]]][close $f]
-        regsub -all -line {^\s*\.end\s*$} $text {} text
-        append cells "$text\n"
-    }
-    set f [open [file join $dir cells.spice] w]; puts -nonewline $f $cells; close $f
-
-    # Start-up file and variables
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    puts $f "osdi '[spice::project_file build/model/ring.osdi]'"
-    close $f
-    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER [file join $dir header.spice] \
-        SIGNOFF_NETLIST [file join $dir cells.spice] SPICE_USERINIT_DIR $dir SIGNOFF_CORNER $corner \
-        SIGNOFF_PROCESS $process SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
+    spice::standalone $corner [file join [spice::root] build loop_full $corner] \
+        "The nine cells, the ring extracted, for the whole transistor loop" \
+        [lmap cell {pfd cp lpf ring div2 divc wcmp bias outdrv} {
+            expr {$cell eq "ring" ? "build/extracted/ring.spice" : "build/$cell.spice"}
+        }] {build/model/ring.osdi}
 }
 
 proc loop_tr::full {} {

@@ -139,4 +139,94 @@ test mean-backwards "time going back is refused" -body {
     loop_tr::time_mean {0 0.6 0.5 1} {0 1 1 0} 0 1
 } -returnCodes error -match glob -result "*time goes back*"
 
+puts "loop_tr measurement tests: ring probe circuit"
+
+test ring-core "the probe keeps pll_core's ring, div2, divc and outdrv and only the ports they use" -body {
+    lassign [loop_tr::ring_core] text ports
+    set cells [lsort [lmap line [split $text \n] {expr {[string match x* $line] ? [lindex $line end] : [continue]}}]]
+    list $cells [expr {"VCTRL" in $ports && "DIV_RSTB" in $ports && "FB" in $ports}] \
+        [expr {"REF" in $ports || "VINT" in $ports || "CP_EN" in $ports}]
+} -result {{div2 divc outdrv ring} 1 0}
+
+puts "loop_tr measurement tests: ring probe periods"
+
+# CKA alternating 0.996 and 1.004 ns from 6 ns, as div2's unequal load leaves it
+set rises {}
+set t 6e-9
+for {set k 0} {$k < 40} {incr k} { lappend rises $t; set t [expr {$t + ($k % 2 ? 1.004e-9 : 0.996e-9)}] }
+
+test window-even "an even count of alternating periods gives their mean exactly" -body {
+    set p [loop_tr::window_periods $rises {{0 20e-9} {20.5e-9 33e-9}} 8]
+    list [near [lindex $p 0] 1e-9 1e-18] [near [lindex $p 1] 1e-9 1e-18]
+} -result {1 1}
+
+test window-skip "the ring's first four edges are left out of the first window" -body {
+    set start [lreplace $rises 1 3 6.2e-9 6.5e-9 6.9e-9]
+    near [lindex [loop_tr::window_periods $start {{0 20e-9}} 8] 0] 1e-9 1e-18
+} -result 1
+
+test window-odd "an odd count of periods drops its last one" -body {
+    set slow [lmap x $rises {expr {$x < 16.5e-9 ? $x : $x + 1e-9}}]
+    near [lindex [loop_tr::window_periods $slow {{9e-9 18e-9}} 2] 0] 1e-9 1e-18
+} -result 1
+
+test window-few "a window with fewer whole periods than asked is refused" -body {
+    loop_tr::window_periods $rises {{0 20e-9} {30e-9 34e-9}} 8
+} -returnCodes error -match glob -result "*fewer than 8*"
+
+test window-garbled "an edge that is not a number is refused" -body {
+    loop_tr::window_periods [lreplace $rises 9 9 nan] {{0 20e-9}} 8
+} -returnCodes error -match glob -result "*not a finite number*"
+
+test window-order "edges out of order are refused" -body {
+    loop_tr::window_periods [lreplace $rises 9 10 [lindex $rises 10] [lindex $rises 9]] {{0 20e-9}} 8
+} -returnCodes error -match glob -result "*out of order*"
+
+puts "loop_tr measurement tests: ring probe lock point"
+
+# A ring slowing with VCTRL: T = 1 ns + 0.37 ns/V (v - 1.08 V) + 0.1 ns/V^2 (v - 1.08 V)^2
+proc ring_period {v} { return [expr {1e-9 + 0.37e-9 * ($v - 1.08) + 0.1e-9 * ($v - 1.08) ** 2}] }
+set volts {1.055 1.08 1.105}
+
+test lock-known "periods from a known quadratic give its 1 GHz voltage" -body {
+    set found [loop_tr::lock_point $volts [lmap v $volts {ring_period $v}] 1e9]
+    list [near [dict get $found volts] 1.08 1e-9] [dict get $found inside]
+} -result {1 1}
+
+test lock-between "a target between the points gives the quadratic's root" -body {
+    # 1 / 1.005 ns lies at 1.0934645 V on the quadratic, and at 1.0934228 V on the line from 1.08 to 1.105 V
+    set found [loop_tr::lock_point $volts [lmap v $volts {ring_period $v}] [expr {1.0 / 1.005e-9}]]
+    near [dict get $found volts] 1.0934645 1e-7
+} -result 1
+
+test lock-order "the points in any order give the same voltage" -body {
+    set forward [dict get [loop_tr::lock_point $volts [lmap v $volts {ring_period $v}] 1.002e9] volts]
+    set shuffled {1.105 1.055 1.08}
+    set backward [dict get [loop_tr::lock_point $shuffled [lmap v $shuffled {ring_period $v}] 1.002e9] volts]
+    near $forward $backward 1e-12
+} -result 1
+
+test lock-sense "a ring that speeds up with VCTRL gives its root as well" -body {
+    set found [loop_tr::lock_point $volts [lmap v $volts {ring_period [expr {2.16 - $v}]}] 1e9]
+    near [dict get $found volts] 1.08 1e-9
+} -result 1
+
+test lock-outside "a target beyond the points gives the line through the nearer two, marked outside" -body {
+    # 1.055 V gives 0.9908125 ns and 1.08 V gives 1 ns, so 0.98 ns lies 29.4 mV below 1.055 V on their line
+    set found [loop_tr::lock_point $volts [lmap v $volts {ring_period $v}] [expr {1.0 / 0.98e-9}]]
+    list [dict get $found inside] [near [dict get $found volts] [expr {1.055 - 0.0108125 * 0.025 / 0.0091875}] 1e-9]
+} -result {0 1}
+
+test lock-double "a target twice the ring's frequency is outside the points, not a root" -body {
+    dict get [loop_tr::lock_point $volts [lmap v $volts {ring_period $v}] 2e9] inside
+} -result 0
+
+test lock-nonmonotonic "a period that falls and rises again is refused" -body {
+    loop_tr::lock_point $volts {1.0e-9 0.99e-9 1.01e-9} 1e9
+} -returnCodes error -match glob -result "*not monotonic*"
+
+test lock-garbled "a period that is not a number, or two points, are refused" -body {
+    list [catch {loop_tr::lock_point $volts {1e-9 inf 1.01e-9} 1e9}] [catch {loop_tr::lock_point {1.0 1.1} {1e-9 1.1e-9} 1e9}]
+} -result {1 1}
+
 cleanupTests

@@ -38,6 +38,15 @@ namespace eval spice {
     }
 }
 
+# The specification's corners, as signoff writes their model sections, for runs outside signoff
+namespace eval spice {
+    variable corners {
+        tt {process tt vdd 1.8 temp 27 rescap typical params nom}
+        ss {process ss vdd 1.71 temp 125 rescap high params high}
+        ff {process ff vdd 1.89 temp -40 rescap low params low}
+    }
+}
+
 # Read a signoff variable
 proc spice::need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -165,4 +174,52 @@ proc spice::cpu_seconds {} {
 proc spice::figure {name value {fmt %.4g}} {
     if {![finite $value]} { error "figure $name is not a finite number: $value" }
     puts [format "%s = $fmt" $name $value]
+}
+
+# Set up a run outside signoff (make loop-full, make gate-ramps) as signoff does for a bench
+# Writes the corner's model header, the listed netlists (paths in the project, each without its closing .end)
+# and ngspice's start-up file into dir, and points the bench's variables at them. The drawn ring's netlist is
+# build/extracted/ring.spice, which `signoff extract` writes.
+proc spice::standalone {corner dir title paths {osdi {}}} {
+    variable corners
+    if {![dict exists $corners $corner]} { error "no corner $corner (corners: [dict keys $corners])" }
+    dict with corners $corner {}
+    file mkdir $dir
+
+    # model sections
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set kit [file join $pdk sky130A libs.tech combined]
+    set header "* $corner\n"
+    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        append header ".param $p\n"
+    }
+    foreach include [list continuous/parameters_fet_$process.spice continuous/parameters_res_$params.spice \
+        continuous/parameters_cap_$params.spice continuous/models_global.spice continuous/models_fet.spice \
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${rescap}__cap_$rescap.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {
+        set path [file join $kit $include]
+        if {![file readable $path]} { error "kit model file missing: $path" }
+        append header ".include $path\n"
+    }
+    append header ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
+    set f [open [file join $dir header.spice] w]; puts -nonewline $f $header; close $f
+
+    # cells
+    set cells "* $title\n"
+    foreach path $paths {
+        set text [read [set f [open [project_file $path]]]][close $f]
+        regsub -all -line {^\s*\.end\s*$} $text {} text
+        append cells "$text\n"
+    }
+    set f [open [file join $dir cells.spice] w]; puts -nonewline $f $cells; close $f
+
+    # start-up file and variables
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    foreach library $osdi { puts $f "osdi '[project_file $library]'" }
+    close $f
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER [file join $dir header.spice] \
+        SIGNOFF_NETLIST [file join $dir cells.spice] SPICE_USERINIT_DIR $dir SIGNOFF_CORNER $corner \
+        SIGNOFF_PROCESS $process SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
 }
