@@ -144,7 +144,8 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | on the extracted ring with K 358, run A's residual phase error 115 ps at tt and 298 ps at ss, model_agreement 22.3% at tt (loop_tr, commit c66ddbb) | three causes, found in order. The lower loop gain slowed the tail that the filter's zero leaves (time constant ~1 us), so 55 cycles of hold ended inside it. Run A then settled to a static offset of -82 ps at tt (run A rerun with 250 cycles of hold, scratch), although pfd and cp with REF and FB together need only ~35 ps to cancel their charge a cycle: trap at trtol 7 with 4 ns steps integrated that charge at twice its value (-2.0 against -1.0 fC at 1.09 V, scratch deck of pfd, cp, lpf and wcmp). The model had no such charge at all | run A holds LOCKED for 200 cycles before it stops; run A is integrated by gear (-34.5 ps at tt, scratch rerun, at about the CPU time of trap at trtol 3); the fit measures the charge a lock cycle (fit::lock_charge) and the model adds what its tables leave out |
 | first diagnosis of that offset: the cp follower's error, scaled by four (40 uA tails) | the offset did not move (82.2 ps at tt, 118.8 ps at ss, loop_tr with trap at trtol 7), since it was numerical | the scaled follower is kept: the cp bench's lock-pulse charge falls by a fifth at 1.3 V (doc/blocks/cp.md) |
 | fit::lock_charge's first version gave -2.6 fC a cycle at VM, tt, against -0.88 fC with 10 ps steps (loop_tr's fit, scratch reruns of its deck) | trap with 50 ps steps, the same numerical charge as run A's | gear with 10 ps steps at most, within 4% of trap with 10 ps steps |
-| run B's correction_sign 0 at tt and ss on the extracted ring (loop_tr, tree of commit 280a79a), 1 at ff | run B starts at the ring fit's 1 GHz voltage, whose fit residual rose from 0.48% to 1 to 1.9% of the period with the new ring; FB drifted by 511 ps (tt) and 896 ps (ss) in ten cycles from a start 200 ps off, passing through zero, so VINT's net change had the other sign | open: the preset is to come from the extracted ring's own frequency at VCTRL (signoff/pending, run_b_correction) |
+| run B's correction_sign 0 at tt and ss on the extracted ring (loop_tr, tree of commit 280a79a), 1 at ff | run B starts at the ring fit's 1 GHz voltage, whose fit residual rose from 0.48% to 1 to 1.9% of the period with the new ring; FB drifted by 511 ps (tt) and 896 ps (ss) in ten cycles from a start 200 ps off, passing through zero, so VINT's net change had the other sign | run B is preset from the 1 GHz voltage that a probe of pll_core's own ring, div2, divc and outdrv measures in the same bench run (three VCTRL plateaus, a quadratic through their mean periods): the ring fit's voltage left the ring 0.30% (tt), 0.73% (ss) and 0.05% (ff) slow. correction_sign 1 at every corner, with the error moving from -282 to -338 ps towards -21 to -77 ps (loop_tr, `signoff sim` at each corner) |
+| run A at ff stopped on "gmin stepping failed" (loop_tr with KLU, first ff run) | under KLU, Newton and dynamic gmin stepping failed on the operating point before true gmin stepping found it, and the message voids the run; the sparse solver had needed dynamic gmin stepping there too, and had left the pfd's flip-flops at a mid-rail point | gminsteps=0 in run A and the whole run, as in run B, so that source stepping takes over: the operating point agrees with the sparse solver's within 3 uV at tt and ss and leaves the pfd cleared at ff (scratch operating-point decks) |
 
 ## CI time
 | what failed | cause | fix |
