@@ -34,7 +34,8 @@ proc loop::main {} {
     set starts {}
     foreach ndiv $ndivs {
         foreach band $bands {
-            set r [model::run_case $params $vvp [dict create name start_n[expr {2 * $ndiv}]_b$band ndiv $ndiv start_band $band]]
+            set case [dict create name start_n[expr {2 * $ndiv}]_b$band ndiv $ndiv start_band $band vint_only 1]
+            set r [model::run_case $params $vvp $case]
             dict set starts [list $ndiv $band] $r
             if {[dict get $r locked]} {
                 set what "locked at [format %.2f [dict get $r lock_us]] us in band [dict get $r band], code [dict get $r icp]"
@@ -98,10 +99,17 @@ proc loop::main {} {
             [tcl::mathfunc::min {*}$widths] [tcl::mathfunc::max {*}$widths] [tcl::mathfunc::min {*}$peaks] \
             [tcl::mathfunc::max {*}$peaks] [dict get $l search_gain] [dict get $l search_code]]
     }
+
+    # Evaluate each final band and code once
+    set evaluated [dict create]
     dict for {key r} $starts {
         lassign $key ndiv band
         if {![dict get $r locked]} { continue }
-        set l [model::loop_at $params $ndiv [dict get $r band] [dict get $r icp]]
+        set point [list $ndiv [dict get $r band] [dict get $r icp]]
+        if {![dict exists $evaluated $point]} {
+            dict set evaluated $point [model::loop_at $params {*}$point]
+        }
+        set l [dict get $evaluated $point]
         lappend responses [list [dict get $l bandwidth] [dict get $l peaking] \
             "N [expr {2 * $ndiv}] from band $band, locked in band [dict get $r band] at code [dict get $r icp]"]
     }

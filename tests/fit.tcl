@@ -326,6 +326,52 @@ test start-sign "a start that settles on the wrong side gives nothing" -body {
     fit::pump_start_delay start [lmap x $starting {list [lindex $x 0] [expr {-[lindex $x 1]}]}] 400e-9
 } -result {}
 
+test span-known "code 31 from 140 ns drawn through codes 1 and 11 starts over 800 ns" -body {
+    near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 46e-9}} 31] 800e-9 1e-9
+} -result 1
+
+test span-longer-side "the longer side sets the span, whichever side it is" -body {
+    list [near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 100e-9}} 31] 1.6e-6 1e-9] \
+        [near [fit::span_for_delay {1 {up 6e-9 dn 5e-9} 11 {up 100e-9 dn 50e-9}} 31] 1.6e-6 1e-9]
+} -result {1 1}
+
+test span-highest "the line runs through the two highest codes: falling from code 4 to 11, it keeps the first span" -body {
+    near [fit::span_for_delay {11 {up 50e-9 dn 46e-9} 1 {up 5e-9 dn 6e-9} 4 {up 500e-9 dn 500e-9}} 31] 400e-9 1e-9
+} -result 1
+
+test span-below "a code that does not lie above the others is refused" -body {
+    fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 46e-9}} 11
+} -returnCodes error -match glob -result "*does not lie above codes 1 and 11*"
+
+test span-short "a short delay keeps the first span" -body {
+    near [fit::span_for_delay {1 {up 1e-9 dn 1e-9} 11 {up 10e-9 dn 10e-9}} 15] 400e-9 1e-9
+} -result 1
+
+test span-longest "a long delay stops at the longest span" -body {
+    near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 500e-9 dn 460e-9}} 31] 3.2e-6 1e-9
+} -result 1
+
+test span-one-code "one code gives no line" -body {
+    fit::span_for_delay {11 {up 50e-9 dn 46e-9}} 31
+} -returnCodes error -match glob -result "*needs the delays of two codes*"
+
+test span-garbled "a delay that is not a number is refused" -body {
+    fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 5O-9 dn 46e-9}} 31
+} -returnCodes error -match glob -result "*is not a finite number: 5O-9*"
+
+test lock-settled "two cycles within 1% pass, and so do two within 1 aC of zero" -body {
+    list [fit::lock_settled a -8.847e-16 -8.8471e-16] [fit::lock_settled a 4e-19 -5e-19]
+} -result {{} {}}
+
+test lock-unsettled "two cycles 2% apart are refused in either order" -body {
+    set out {}
+    foreach {early late} {-2.32e-16 -2.276e-16 -2.276e-16 -2.32e-16} {
+        set code [catch {fit::lock_settled "lock charge at VL" $early $late} message]
+        lappend out [expr {$code == 1 && [string match "*lock charge at VL*has not settled*" $message]}]
+    }
+    set out
+} -result {1 1}
+
 test exp-flat "a run that never moves has no time constant" -body {
     fit::exp_tau {0 1e-9 2e-9} {0.3 0.3 0.3} 0.3 0.3
 } -returnCodes error -match glob -result "*no step*"

@@ -325,6 +325,17 @@ test deck-stop "the waveform is written as simulated, to the stop, and the opera
     list [regexp {linearize} $d] [string match "*\n.nodeset v(vint)=$rest v(vctrl)=$rest *" $d]
 } -result {0 1}
 
+test deck-table "the table holds VINT and VCTRL, or VINT alone with vint_only, and saves what it writes" -body {
+    set out {}
+    foreach flag {0 1} {
+        set d [model::deck $table host.vvp [dict merge $case [dict create vint_only $flag]]]
+        regexp {\nsave ([^\n]*)\n} $d -> saved
+        regexp {\nwrdata \S+ ([^\n]*)\n} $d -> written
+        lappend out $saved $written
+    }
+    list {*}$out [model::table_vectors $case]
+} -result {{v(vint) v(vctrl) v(done)} {v(vint) v(vctrl)} {v(vint) v(done)} v(vint) {v(vint) v(vctrl)}}
+
 test deck-rest "VINT leaks to the measured rest level, not to ground" -body {
     set p $table
     dict set p rest 0.777

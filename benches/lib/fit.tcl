@@ -17,9 +17,12 @@ namespace eval fit {
     variable pump_delay_span 400e-9
     variable pump_delay_settled_pct 1.0
     variable pump_delay_rounds 4
+    variable pump_delay_headroom 4.0
     variable steps_per_cycle 50
     variable start 6e-9
-    variable lock_cycles 4
+    variable lock_cycles 3
+    variable lock_settled_pct 1.0
+    variable lock_settled_floor 1e-18
     variable netlist_cache {}
 }
 
@@ -176,8 +179,11 @@ proc fit::instance {name cell nets} {
     return "$line $cell\n"
 }
 
+# Open a deck with the corner's models, the cells and the kit's buffer
+# KLU gives the same waveforms as the default solver (CKA's edges within 2e-18 s over a band-0 sweep, the lock
+# charge to ten digits) in 4 to 14% less CPU time. No fit deck runs .noise, which KLU breaks.
 proc fit::deck_head {title} {
-    return "* model fit: $title\n[spice::preamble].include [spice::project_file build/kit/clkbuf_4.spice]\n"
+    return "* model fit: $title\n[spice::preamble].include [spice::project_file build/kit/clkbuf_4.spice]\n.options klu\n"
 }
 
 proc fit::control {body} {
@@ -710,7 +716,9 @@ proc fit::pump_start_delay {what samples span} {
 # more units the code selects. A cycle's net charge over the settled charge is the fraction delivered at its
 # pulses, and the delay is the time at which that fraction first reaches one half. The fraction can overshoot
 # for a while before it settles, so no measure of lost charge is taken. A code still recovering at the end of
-# its run is run again over twice the span, up to pump_delay_rounds runs.
+# its run is run again over twice the span, up to pump_delay_rounds doublings of pump_delay_span.
+# The highest code runs last and alone, over a span from the delays of the two codes below it (span_for_delay),
+# because code 31 never settled within pump_delay_span and its first run was thrown away.
 proc fit::pump_delay {ladder reset {codes {}}} {
     variable pump_delay_span
     variable pump_delay_rounds
@@ -718,38 +726,74 @@ proc fit::pump_delay {ladder reset {codes {}}} {
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 1 || $code > 31} { error "pump code $code is not 1 to 31" }
     }
+    set codes [lsort -integer -unique $codes]
     set vm [dict get $ladder vm]
+    set longest [expr {$pump_delay_span * 2 ** ($pump_delay_rounds - 1)}]
     set out [dict create]
-    set pending $codes
-    set span $pump_delay_span
-    for {set round 1} {[llength $pending]} {incr round} {
-        progress [format "pump start, codes %s, %.0f ns after CP_EN rises" [join $pending {, }] [expr {$span * 1e9}]]
-        set name [expr {$round == 1 ? "fit_pump_start" : "fit_pump_start_$round"}]
-        set runs [pump_start_run $name $vm $reset $pending $span]
-        set unsettled {}
-        foreach code $pending {
-            set delays [dict create]
-            foreach side {up dn} {
-                set delay [pump_start_delay "pump start, code $code $side" [dict get $runs $code $side] $span]
-                if {$delay eq ""} { break }
-                dict set delays $side $delay
+    set count 0
+
+    # Split off the highest code when two codes below it give its span
+    set batches [list $codes]
+    if {[llength $codes] >= 3} { set batches [list [lrange $codes 0 end-1] [lrange $codes end end]] }
+    foreach batch $batches {
+        set span $pump_delay_span
+        if {[dict size $out] >= 2} { set span [span_for_delay $out [lindex $batch 0]] }
+        set pending $batch
+        while {[llength $pending]} {
+            progress [format "pump start, codes %s, %.0f ns after CP_EN rises" [join $pending {, }] [expr {$span * 1e9}]]
+            incr count
+            set name [expr {$count == 1 ? "fit_pump_start" : "fit_pump_start_$count"}]
+            set runs [pump_start_run $name $vm $reset $pending $span]
+            set unsettled {}
+            foreach code $pending {
+                set delays [dict create]
+                foreach side {up dn} {
+                    set delay [pump_start_delay "pump start, code $code $side" [dict get $runs $code $side] $span]
+                    if {$delay eq ""} { break }
+                    dict set delays $side $delay
+                }
+                if {[dict size $delays] < 2} {
+                    lappend unsettled $code
+                    continue
+                }
+                dict set out $code $delays
+                progress [format "pump start, code %d: UP after %.1f ns, DN after %.1f ns" $code \
+                    [expr {[dict get $delays up] * 1e9}] [expr {[dict get $delays dn] * 1e9}]]
             }
-            if {[dict size $delays] < 2} {
-                lappend unsettled $code
-                continue
+            if {[llength $unsettled] && $span >= $longest * (1.0 - 1e-9)} {
+                error [format "pump start: codes %s have not recovered within %.0f ns of CP_EN's rise" \
+                    [join $unsettled {, }] [expr {$span * 1e9}]]
             }
-            dict set out $code $delays
-            progress [format "pump start, code %d: UP after %.1f ns, DN after %.1f ns" $code \
-                [expr {[dict get $delays up] * 1e9}] [expr {[dict get $delays dn] * 1e9}]]
+            set pending $unsettled
+            set span [expr {min(2.0 * $span, $longest)}]
         }
-        if {[llength $unsettled] && $round == $pump_delay_rounds} {
-            error [format "pump start: codes %s have not recovered within %.0f ns of CP_EN's rise" \
-                [join $unsettled {, }] [expr {$span * 1e9}]]
-        }
-        set pending $unsettled
-        set span [expr {2.0 * $span}]
     }
     return [dict create pump_delay $out]
+}
+
+# Give a code's first span from the line through the delays of the two highest codes measured
+# The span is pump_delay_span doubled, at most pump_delay_rounds - 1 times, until it holds pump_delay_headroom
+# times the longer side's delay, so that the two quarters the settling check compares start at twice the delay.
+# At tt code 31 settles within 480 ns against 156 ns, and the line through codes 1 and 11 gives it 138 ns.
+proc fit::span_for_delay {delays code} {
+    variable pump_delay_span
+    variable pump_delay_rounds
+    variable pump_delay_headroom
+    set known [lsort -integer [dict keys $delays]]
+    if {[llength $known] < 2} { error "pump start: a span for code $code needs the delays of two codes" }
+    lassign [lrange $known end-1 end] low high
+    if {$code <= $high} { error "pump start: code $code does not lie above codes $low and $high" }
+    set reach 0.0
+    foreach side {up dn} {
+        set a [need_finite "pump delay" [dict get $delays $low $side]]
+        set b [need_finite "pump delay" [dict get $delays $high $side]]
+        set reach [expr {max($reach, $b + ($b - $a) * double($code - $high) / ($high - $low))}]
+    }
+    set span $pump_delay_span
+    for {set k 1} {$k < $pump_delay_rounds && $span < $pump_delay_headroom * $reach} {incr k} {
+        set span [expr {2.0 * $span}]
+    }
+    return $span
 }
 
 # ---- filter ----------------------------------------------------------------------------------------
@@ -809,7 +853,10 @@ proc fit::filter {ladder {gates 0.3e-12}} {
     }
     append deck ".nodeset [join $nodeset]\n.ic [join $ic]\n.options method=trap\n"
     set vectors {v(vint_vm) v(vint_vta) v(vint_vtb) v(vforce_vm) v(vm) v(vta) v(vtb)}
-    set body "tran 0.1n $tstop 0 0.1n\nwrdata [wave fit_force] [join $vectors]\n"
+
+    # Resample every 0.1 ns, so that the fit of TAU sees even samples. Steps of up to 0.5 ns move TAU by 0.1%
+    # and the ends by under 0.1 uV against fixed 0.1 ns steps, in a third of the time.
+    set body "tran 0.1n $tstop 0 0.5n\nlinearize [join $vectors]\nwrdata [wave fit_force] [join $vectors]\n"
     spice::run fit_force "$deck[control $body]"
 
     # Check each start and end, keep where VINT ends against its tap, then fit the step to VM
@@ -996,8 +1043,10 @@ proc fit::pfd {ladder} {
 # Measure the net charge that the pfd and pump put into VCTRL each reference cycle with REF and FB together
 # The model's pump, made of the DC tables and the reset pulse, shares none of the switches' charge or the
 # follower's error, which set a static phase offset of up to ~100 ps at a high lock voltage. Each run holds
-# VCTRL at a ladder tap, and the charge is taken over the last two of four cycles. The runs use gear with 10 ps
-# steps at most: trap with 50 ps steps gave three times the charge (-2.6 against -0.88 fC at VM, tt).
+# VCTRL at a ladder tap for three cycles. The first only wakes the cells (2% off the others at tt), the last two
+# must agree within lock_settled_pct, and their mean is the charge a cycle. The runs use gear with 10 ps steps
+# at most: trap with 50 ps steps gave three times the charge (-2.6 against -0.88 fC at VM, tt), and gear with
+# 50 ps steps more than twice it at VL.
 proc fit::lock_charge {ladder code} {
     variable lock_cycles
     set vdd [spice::vdd]
@@ -1014,6 +1063,7 @@ proc fit::lock_charge {ladder code} {
     append deck [instance XC cp $nets]
     append deck ".options method=gear\n"
     set tstop [expr {2e-9 + $lock_cycles * $period}]
+    set middle [expr {$tstop - $period}]
     set from [expr {$tstop - 2 * $period}]
     set body ""
     foreach tap $taps {
@@ -1022,15 +1072,31 @@ proc fit::lock_charge {ladder code} {
     }
     spice::run fit_lock "$deck[control $body]"
 
+    # Check that the last two cycles agree, then average them
     set volts {}
     set charges {}
     foreach tap $taps {
         set w [measure::read_wrdata [wave fit_lock_$tap] {i(vc)} $tstop]
+        set t [dict get $w time]
+        set i [dict get $w i(vc)]
+        set early [need_finite "lock charge at $tap" [integral $t $i $from $middle]]
+        set late [need_finite "lock charge at $tap" [integral $t $i $middle [lindex $t end]]]
+        lock_settled "lock charge at [string toupper $tap]" $early $late
         lappend volts [dict get $ladder $tap]
-        lappend charges [need_finite "lock charge at $tap" \
-            [expr {[integral [dict get $w time] [dict get $w i(vc)] $from $tstop] / 2.0}]]
+        lappend charges [expr {0.5 * ($early + $late)}]
     }
     return [dict create lock_charge [dict create code $code volts $volts charge $charges]]
+}
+
+# Refuse two cycles' charges that differ by more than lock_settled_pct of the larger, or lock_settled_floor
+proc fit::lock_settled {what early late} {
+    variable lock_settled_pct
+    variable lock_settled_floor
+    set allowed [expr {max($lock_settled_floor, 0.01 * $lock_settled_pct * max(abs($early), abs($late)))}]
+    if {!(abs($late - $early) <= $allowed)} {
+        error [format "%s: the last two cycles carry %.4g and %.4g C, which differ by more than %.4g C: the pump has not settled" \
+            $what $early $late $allowed]
+    }
 }
 
 # ---- all of it -------------------------------------------------------------------------------------
@@ -1053,20 +1119,33 @@ proc fit::measure {args} {
     }
 
     set model [dict create corner [spice::corner] vdd [spice::vdd] temp [spice::temp]]
-    set ladder [ladder]
+    set spent {}
+    set ladder [timed spent ladder {ladder}]
     dict set model ladder $ladder
-    set gates [ring_gates $ladder]
-    set model [dict merge $model $gates [comparators $ladder] [filter $ladder [dict get $gates ring_gates]] [rest] \
-        [pfd $ladder] [pump $codes]]
+    set gates [timed spent "ring gates" {ring_gates $ladder}]
+    set model [dict merge $model $gates [timed spent comparators {comparators $ladder}] \
+        [timed spent filter {filter $ladder [dict get $gates ring_gates]}] [timed spent rest {rest}] \
+        [timed spent pfd {pfd $ladder}] [timed spent pump {pump $codes}]]
 
     # Time the pump's start at the lowest, middle and highest measured codes, between which the delay is near
     # linear in the code (5.9, 55 and 168 ns at codes 1, 11 and 31 at tt, 109 ns at code 20)
     set measured [lsort -integer [dict keys [dict get $model pump]]]
-    set delay_codes [lsort -integer -unique [list [lindex $measured 0] [lindex $measured [expr {[llength $measured] / 2}]] \
-        [lindex $measured end]]]
-    return [dict merge $model [pump_delay $ladder [dict get $model pfd reset] $delay_codes] \
-        [lock_charge $ladder [lindex $measured [expr {[llength $measured] / 2}]]] \
-        [ring $ladder [lsort -integer -unique $bands]]]
+    set middle [lindex $measured [expr {[llength $measured] / 2}]]
+    set delay_codes [lsort -integer -unique [list [lindex $measured 0] $middle [lindex $measured end]]]
+    set model [dict merge $model [timed spent "pump start" {pump_delay $ladder [dict get $model pfd reset] $delay_codes}] \
+        [timed spent "lock charge" {lock_charge $ladder $middle}] \
+        [timed spent ring {ring $ladder [lsort -integer -unique $bands]}]]
+    progress "CPU seconds by step: [join $spent {, }]"
+    return $model
+}
+
+# Run a step of the fit and add its CPU seconds, with its label, to a list in the caller
+proc fit::timed {list label script} {
+    upvar 1 $list spent
+    set started [spice::cpu_seconds]
+    set result [uplevel 1 $script]
+    lappend spent [format "%s %.1f" $label [expr {[spice::cpu_seconds] - $started}]]
+    return $result
 }
 
 # ---- the table -------------------------------------------------------------------------------------

@@ -444,8 +444,8 @@ proc model::bits {prefix high {low 0}} {
 
 
 # One run's deck. The case is a dict of name, ndiv (the NDIV register, N / 2), start_band and optionally
-# force_band, force_icp, tstop, hold, run_on, ref_step and clocks (Loop model, Running a case). Unless run_on is
-# set, the run stops once lock has held for hold cycles, on a failure, or at tstop.
+# force_band, force_icp, tstop, hold, run_on, ref_step, clocks and vint_only (Loop model, Running a case).
+# Unless run_on is set, the run stops once lock has held for hold cycles, on a failure, or at tstop.
 proc model::deck {params vvp case} {
     variable fref; variable release; variable tstop; variable hold; variable grid; variable max_step
     variable pump_edge; variable logic_edge; variable logic_delay; variable bias_start
@@ -576,16 +576,24 @@ proc model::deck {params vvp case} {
     set name [dict get $case name]
     set watched [concat locked done out_en search_fail cal_fail cp_en vforce vsel1 vsel0 div_rstb [bits state 3] \
         [bits band 4] [bits icp 4]]
-    append d ".control\nsave v(vint) v(vctrl) v(done)\n"
+    set vectors [table_vectors $case]
+    append d ".control\nsave [join $vectors] v(done)\n"
     if {![dict exists $case run_on] || ![dict get $case run_on]} { append d "stop when v(done) > $half\n" }
     append d "run\n[report_lines $name $watched]"
     if {[dict exists $case clocks] && [dict get $case clocks]} {
         append d "eprint d_ref d_fb > [file join [spice::dir] $name.clocks]\n"
     }
     append d "set wr_singlescale\nset wr_vecnames\n"
-    append d "wrdata [file join [spice::dir] $name.txt] v(vint) v(vctrl)\n"
+    append d "wrdata [file join [spice::dir] $name.txt] [join $vectors]\n"
     append d "echo PEWBAND_DONE\n.endc\n.end\n"
     return $d
+}
+
+# The vectors of a run's table: VINT and VCTRL, or VINT alone with vint_only set
+# run_case reads VINT alone, and a table of one vector reads in three quarters of the time.
+proc model::table_vectors {case} {
+    if {[dict exists $case vint_only] && [dict get $case vint_only]} { return {v(vint)} }
+    return {v(vint) v(vctrl)}
 }
 
 # Give the .control lines that echo where a run stopped and print its digital nets to NAME.events
@@ -748,7 +756,7 @@ proc model::run_case {params vvp case} {
     # The table ends where the run stopped. ngspice echoes that time to six digits, so the table's own last
     # time is taken, once it agrees with the echo to that precision.
     set table [file join [spice::dir] $name.txt]
-    set wave [measure::read_wrdata $table {v(vint) v(vctrl)} [expr {$reported * (1.0 - 1e-5)}]]
+    set wave [measure::read_wrdata $table [table_vectors $case] [expr {$reported * (1.0 - 1e-5)}]]
     set stop [lindex [dict get $wave time] end]
     if {abs($stop - $reported) > 1e-5 * $reported} {
         error "$name.txt ends at $stop s, but the run stopped at $reported s"

@@ -15,7 +15,7 @@ low), so the tables reach both ends of the specification's temperature range.
 
 ```
 source benches/lib/fit.tcl
-set model [fit::measure]                          ;# in a command bench: 5 to 6 CPU minutes
+set model [fit::measure]                          ;# in a command bench: 4 to 5 CPU minutes
 set model [fit::read_table tests/cases/model_ss.txt]
 fit::frequency $model 3 0.95                      ;# Hz
 fit::kvco $model 3 0.95                           ;# Hz/V, negative
@@ -134,6 +134,7 @@ CASE` writes the deck, runs it and measures it. CASE is a dict:
 | run_on | optional, 1: run to tstop, not to done |
 | ref_step | optional, {AT SHIFT}: the reference moves SHIFT seconds earlier (later if negative) over the four half-periods from its first edge at or after AT, each shortened (lengthened) by SHIFT / 4; d_osc takes its control at its edges, so the bump spans exactly those edges |
 | clocks | optional, 1: return every rising edge of REF and FB (ref_rise, fb_rise) |
+| vint_only | optional, 1: the run's table (NAME.txt) holds VINT alone, which run_case reads in three quarters of the time; by default it holds VINT and VCTRL |
 
 The result holds locked, lock_us (from power-on release at 0.2 us to the last rise of `locked`, or to the end
 of a run that did not lock), band and icp at the end, search_code (the code in the last SEARCH), trim_band and
@@ -243,8 +244,9 @@ From `make model-tables`, bench model_fit at each corner, cells as schematics (n
 
 ## How each parameter is measured
 
-Every deck includes the corner's model sections and the cells from signoff, runs on one thread and ends
-with a marker that spice::run checks. REF, FB and VFORCE come from a kit clkbuf_4 driven by a source with
+Every deck includes the corner's model sections and the cells from signoff, runs on one thread, solves with
+KLU (the same waveforms as the default solver in 4 to 14% less CPU time) and ends with a marker that
+spice::run checks. REF, FB and VFORCE come from a kit clkbuf_4 driven by a source with
 100 ps edges, and each comparator output drives a clkbuf_4 input. Codes that stay constant during a
 measurement (BAND, ICP, UP or DN held on) are sources. Any failed run, missing measure, value that is not a
 finite number or check that fails raises an error, and nothing returns a default.
@@ -295,7 +297,9 @@ the lpf on one bias cell have VSEL at 00, 01 and 10. In each, VINT and VCTRL sta
 condition on the top-level nets), VFORCE rises at 20 ns, and VINT is pulled to VM, VTA or VTB through the
 lpf's buffer. The comparators load VINT and a 0.3 pF capacitor stands for the ring's gates on VCTRL. TAU is
 the time constant of an exponential fitted to ln(1 - x) over the part of the step to VM between 10 and 90%.
-Each offset is the mean of VINT less the mean of its tap over the last 20 ns of the 250 ns run. The run fails
+Each offset is the mean of VINT less the mean of its tap over the last 20 ns of the 250 ns run. The run takes
+steps of up to 0.5 ns and is resampled every 0.1 ns before the fit. Against fixed 0.1 ns steps this moved TAU
+by 0.1% (15.11 to 15.09 ns at tt) and the offsets by under 0.1 uV, in a third of the CPU time. The run fails
 unless every VINT starts within 20 mV of 0.3 V and ends within 30 mV of its tap.
 
 **Ring gates.** The ring runs as in its sweep, in band 8, with VCTRL held by a source at VM and moved 20 mV
@@ -312,9 +316,13 @@ DN. Each cycle's net charge, integrated through the source from 1 ns before its 
 next, is divided by the settled charge, the mean over the last quarter of the run. The delay is the time from
 CP_EN's rise at which that fraction first reaches one half, interpolated between cycles from none at the rise.
 The fraction can overshoot for a while before it settles (up to twice the settled charge at code 31, on the
-side that recovers first), so no measure of the charge lost is taken. The run spans 400 ns. A code whose
-mean charge over the last quarter differs from that over the quarter before by more than 1%, or is not
-positive, is run again over twice the span, up to four runs (3.2 us), and the fit fails after that.
+side that recovers first), so no measure of the charge lost is taken. The lower codes run together over
+400 ns. A code whose mean charge over the last quarter differs from that over the quarter before by more than
+1%, or is not positive, is run again over twice the span, up to 3.2 us, and the fit fails after that. The
+highest code runs alone after them, because code 31 never settled within 400 ns and its first run was thrown
+away. Its first span is 400 ns doubled until it holds four times its delay drawn on a line through the two
+codes below it (138 ns at tt, so 800 ns), which starts the two quarters that the check compares at twice the
+delay.
 
 **Comparators.** One wcmp instance watches a VINT that ramps at 10 mV/us from VH - 0.15 V to VH + 0.03 V and
 back, a second one a VINT that ramps from VL + 0.15 V to VL - 0.03 V and back, both on one bias cell. TRIP
@@ -331,9 +339,11 @@ whole DN pulse, and RESET_PULSE is the shortest of the four widths at VDD/2.
 
 **Lock charge.** The pfd and the cp at the middle measured code, fed from the bias cell, get REF and FB from
 one source through two kit buffers, 50 MHz with 100 ps edges, so that they pulse together every cycle. VCTRL is
-held by a source at VL, VM and VH in turn, and the charge into that source over the last two of four cycles,
-halved, is the charge a cycle. The runs use gear with steps of 10 ps at most. Trap with 50 ps steps gave three
-times the charge, which is the numerical error that also put a false offset into loop_tr's run A.
+held by a source at VL, VM and VH in turn for three cycles. The first cycle only wakes the cells and carries
+about 2% more charge than the others at tt. The charges into the source over the second and third cycles must
+agree within 1% (or 1 aC), else the fit fails, and their mean is the charge a cycle. The runs use gear with
+steps of 10 ps at most. Trap with 50 ps steps gave three times the charge, which is the numerical error that
+also put a false offset into loop_tr's run A, and gear with 50 ps steps gave more than twice it at VL.
 
 ## Loop bench
 
@@ -399,3 +409,33 @@ As a check of the model against its own linear loop, a run of `model::run_case` 
 code 12 forced, the reference moved 1.5 ns earlier once locked) gave a phase error whose extreme was -164 ps
 at 0.34 us after the step. The linear loop gives -133 ps at 0.36 us, and the two agree within 2 ps from
 1.6 us on (about -32 ps there). The agreement with the transistors is row model_agreement, from bench loop_tr.
+
+### CPU time
+
+The fit takes nearly 60% of the bench's CPU time, the 85 cold starts the rest and the linear loop a few seconds.
+`fit::measure` prints its CPU seconds by step when it ends, and each cold start prints its own. From
+`signoff sim` of bench loop at each corner on a copy of the tree, on the extracted ring, with the machine shared
+by other runs:
+
+| step | tt | ss | ff |
+|---|---|---|---|
+| ring probe and sweep, 17 bands at 6 points (s) | 141.2 | 115.6 | 128.5 |
+| lock charge (s) | 42.2 | 32.5 | 29.3 |
+| pump start (s) | 32.8 | 26.0 | 23.2 |
+| ring gates (s) | 21.6 | 19.2 | 20.4 |
+| comparators (s) | 11.5 | 11.3 | 9.2 |
+| filter, pfd, pump, ladder and rest (s) | 16.4 | 15.3 | 18.6 |
+| the whole fit (min) | 4.4 | 3.7 | 3.8 |
+| 85 cold starts (s) | 176 | 155 | 152 |
+| cpu_min | 7.71 | 6.55 | 6.63 |
+
+The same cold starts took 150 to 184 s in other runs, so these figures move by about 15% with the machine's
+load.
+
+The ring's sweep is set by the rule of 50 steps a cycle, the two whole periods that each plateau must hold
+and the 17 bands, and each step costs about four Newton iterations of some 180 transistors (ring, div2 and
+outdrv). A cold start takes 1.8 to 2.1 s, and most of its time points come from the closed loop. Each edge of
+the pump's 50 ps ramps is a breakpoint, after which ngspice restarts with a step of a few picoseconds and
+doubles it back to 4 ns, so a closed-loop reference cycle takes about 20 points against 5 with the loop open.
+d_cosim advances Icarus at every accepted point, and in a run profiled without taskset the switches to the
+logic's thread took about 40% of the time.

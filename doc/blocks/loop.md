@@ -108,21 +108,55 @@ A settled to a static offset of -82 ps at tt where the cells need about -35 ps. 
 gives -34.5 ps. The model carries the same charge a lock cycle, measured by the fit (doc/model.md, lock
 charge), so that both settle to the same offset.
 
+Every transistor run of the bench is solved by KLU, which takes the same time points as Sparse 1.3 for 23%
+less CPU in run A and 14% less in run B (run A's deck and the first 60 ns of run B's at tt, each run under both
+solvers one after the other). The operating point is
+taken by source stepping wherever Newton alone fails, as in run B. Under KLU, gmin stepping failed on run A's
+operating point at ff, and Sparse 1.3 had needed gmin stepping there too and had left the pfd's flip-flops at
+their metastable mid-rail point (UP and DN at 1.36 V).
+
 ## Run B
 
 Run B holds the codes at their LOCKED values with constant sources: the logic changes none of its outputs
 while lock holds, so ten locked cycles need no logic. VCTRL and VINT are preset (`.ic` on pll_core's ports) to
-the transistor ring's 1 GHz point from this corner's fit. From the operating point, DIV_RSTB rises at 1 ns,
-which starts the ring and the dividers. The run pauses at FB's first rising edge and starts REF 200 ps after
-it, through a clkbuf_4, so FB leads by about 300 ps at the pfd. OUT_RSTB rises 0.3 ns after REF's second edge,
-as the logic's reset synchroniser releases it, and OUT_EN opens 0.3 ns after REF's fifth edge, once outdrv's
-duty corrector has settled. The run stops one nanosecond after REF's eleventh edge. The pin drives four
-clkbuf_4 inputs, each into 10 fF, and 50 fF of wire.
+the voltage at which the extracted ring runs at 1 GHz in pll_core, which the ring probe below measures in the
+same bench run. From the operating point, DIV_RSTB rises at 1 ns, which starts the ring and the dividers. The
+run pauses at FB's first rising edge and starts REF 200 ps after it, through a clkbuf_4, so FB leads by about
+300 ps at the pfd. OUT_RSTB rises 0.3 ns after REF's second edge, as the logic's reset synchroniser releases
+it, and OUT_EN opens 0.3 ns after REF's fifth edge, once outdrv's duty corrector has settled. The run stops one
+nanosecond after REF's eleventh edge. The pin drives four clkbuf_4 inputs, each into 10 fF, and 50 fF of wire.
 
-The correction is judged on VINT, which holds VCTRL's mean. VCTRL itself carries the pump's pulses and the
-kick of the ring's start, which lifts it by some 15 mV over these cycles whatever the pump does. With FB
-leading, the loop must raise VINT (Kvco is negative) and the phase error must grow towards zero. The ring's
-start pulls VINT and the phase the other way, so a correction of the right sign is the pump's own.
+### The preset
+
+The ring fit is a quadratic over the whole tuning range, and at the lock point it misses the extracted ring by
+0.05 to 0.73% of the frequency. Started there, FB drifted by 0.5 to 0.9 ns over the ten cycles, which is more
+than the correction, and the error passed through zero. The ring probe therefore measures the preset
+directly. It simulates pll_core's own instances of ring, div2, divc and outdrv, taken from
+blocks/pll_core.spice, with run B's codes, DIV_RSTB released at 1 ns and outdrv held cleared, so the ring sees
+the loads it has in run B. VCTRL comes from a source in three plateaus: the ring fit's 1 GHz voltage and 25 mV
+either side. On each plateau the bench takes CKA's mean period over at least eight whole periods, an even
+count, because div2 loads alternate cycles unequally. The quadratic through the three points gives the
+voltage for a 1 ns period. When 1 GHz lies outside the plateaus, the next probe is centred on the estimate
+from the nearer two points, and the bench stops after three probes. The mean of two consecutive periods on a
+plateau stays within 0.1 ps of the plateau's mean, so the preset leaves the ring within a few tens of ppm of
+1 GHz, which is under 10 ps of drift over the ten cycles. The probe costs under a tenth of run B's CPU time,
+because it carries about half of pll_core's transistors for a fifth of run B's length.
+
+### The correction
+
+The ring's start pulls VCTRL down by about 20 mV. It recovers through R with a time constant of about 35 ns
+(R times C2 and the ring's gates), and draws 0.3 to 0.6 mV from C1 as it does. For the first two cycles after REF starts the ring therefore runs fast, and
+FB's lead grows by 30 to 130 ps before the pump turns it. Both effects oppose the correction that a leading FB
+asks for.
+
+correction_sign is 1 when both of these hold:
+- VINT moves the way the first error asks, so its mean over the last reference cycle less its value at FB's
+  first edge, times the first error and Kvco, is positive (with FB leading and Kvco negative, VINT must rise);
+- the phase error moves towards zero, so the last error less the first has the opposite sign to the first.
+
+VINT is C1's voltage, which over these cycles only the pump's net charge can move in the correcting direction.
+VCTRL is not used, because it carries the pump's pulses and the relaxation of the start's kick. With the
+ring's own drift under 10 ps and the start's effects against it, a right sign on both is the pump's own.
 
 ## Figures
 
@@ -135,6 +169,7 @@ start pulls VINT and the phase the other way, so a correction of the right sign 
 | lock_us_tr | A | power-on release to LOCKED | - |
 | band, icp | all | the forced band and code | - |
 | model_error_pct | model, A | the larger of the relative differences, model against run A, of the peak \|FB - REF\| after the close and of the settling time to 100 ps, with the model given run A's step at the close | model_agreement <= 20 |
+| preset_shift_mv | probe | run B's preset less the ring fit's 1 GHz voltage | - |
 | count_errors | B | FB periods in the ten cycles whose count of CKA periods is not 20 | - |
 | correction_sign | B | 1 when VINT and the phase error both move the way the first error asks, else 0 | - |
 | phase_change_ps, vint_change_mv, vctrl_change_mv | B | the last error less the first, and VINT's and VCTRL's mean over the last reference cycle less their value at FB's first edge | - |
@@ -149,34 +184,46 @@ so the comparison takes its peak and its settling time. The measurement procedur
 
 ## Results
 
-Each figure names its run. The runs are bench loop_tr through `signoff sim` on a copy of
-signoff/pewband.toml, on the tree of commit 280a79a at tt and ss and with the step match that iterates (commit
-a9854de) at ff, on the extracted ring and the other cells' schematics. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C
-high), ff (1.89 V, -40 C, R and C low).
+Each figure names its run. The runs are bench loop_tr through `signoff sim signoff/pewband.toml`, on the tree
+of commit 3597b6d with this revision's loop_tr bench and the fit and model of the same working tree, on the
+extracted ring and the other cells' schematics. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high),
+ff (1.89 V, -40 C, R and C low).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band | 3 | 1 | 6 | fit |
 | pump code | 11 | 9 | 14 | fit |
-| phase_error_ps | 25 | 64.5 | 21.8 | A |
-| freq_error_ppm | 0.0183 | 18.2 | 0.0607 | A |
-| init_error_ps | -3564 | -6715 | 4036 | A |
-| settle_us | 3.5 | 4.78 | 2.44 | A |
+| phase_error_ps | 24.9 | 64.3 | 21.7 | A |
+| freq_error_ppm | 0.420 | 19.0 | 0.132 | A |
+| init_error_ps | -3486 | -6301 | 3387 | A |
+| settle_us | 3.48 | 4.80 | 2.42 | A |
 | lock_us_tr | 5.27 | 5.27 | 5.27 | A |
-| model_error_pct | 4.58 | 2.51 | 0.825 | model against A |
+| model_error_pct | 4.03 | 2.50 | 0.832 | model against A |
+| preset_shift_mv | -8.03 | -14.5 | -1.71 | probe |
 | count_errors | 0 | 0 | 0 | B |
-| correction_sign | 0 | 0 | 1 | B |
-| phase_change_ps | 511.4 | 896.2 | 258.3 | B |
-| vint_change_mv | -0.26 | -0.778 | 0.657 | B |
-| vctrl_change_mv | 11 | 3.04 | 14.5 | B |
-| min_pulse_pct | 47.9 | 48.0 | 49.2 | B |
+| correction_sign | 1 | 1 | 1 | B |
+| phase_change_ps | 229.4 | 316.9 | 205.3 | B |
+| vint_change_mv | 0.487 | 0.369 | 0.827 | B |
+| vctrl_change_mv | 19.3 | 18.8 | 16.0 | B |
+| min_pulse_pct | 49.3 | 48.9 | 49.4 | B |
 | closed_pin_edges | 0 | 0 | 0 | B |
-| power_mw | 3.32 | 2.79 | 4.07 | B |
-| cpu_min | 15.1 | 14.1 | 16.6 | all |
+| power_mw | 3.32 | 2.80 | 4.07 | B |
+| cpu_min | 9.29 | 10.0 | 9.94 | all |
 
-Run A settles to a static offset of about -35 ps at tt, the pump's charge a lock cycle at VCTRL 1.09 V, and
+The ring probe found the extracted ring at 997.0, 992.7 and 999.5 MHz at the ring fit's 1 GHz voltage at tt,
+ss and ff. From the measured preset, FB's error moves from -282 to -338 ps at the first edge towards zero in
+every corner, after the start's push of 30 to 130 ps, and ends between -21 and -77 ps.
+
+The residual phase and frequency errors resolve to about 4 ps and 5 ppm, and the step at the close to about a
+ring period. Run A's deck at tt gave 25.2 ps and 0.9 ppm under Sparse 1.3 and 28.7 ps and 4.8 ppm under KLU,
+because the tail's last small step falls on the first edges of the held window. The step at the close moved by
+50 to 75 ps between the two solvers at tt, since the ring's phase at the dividers' release follows VCTRL's
+numerical history over two microseconds, and the model is matched to run A's own step in either case.
+
+Run A settles to a static offset of about -25 ps at tt, the pump's charge a lock cycle at VCTRL 1.09 V, and
 the model, which carries that charge, settles to the same. The plot doc/plots/loop_lock_tt.png shows both at
-tt, drawn by benches/loop_plot.tcl from the same run at tt.
+tt, drawn by benches/loop_plot.tcl from the bench's run at tt on the tree of commit 280a79a, and `make plots`
+redraws it.
 
 The first run on the extracted ring (commit c66ddbb, trap at trtol 7, 55 cycles of hold) gave 115 and 298 ps of
 residual error at tt and ss and 22.3% of disagreement at tt; doc/failures.md (Transistor loop) has how each
