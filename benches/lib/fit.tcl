@@ -855,7 +855,7 @@ proc fit::filter {ladder {gates 0.3e-12}} {
     set vectors {v(vint_vm) v(vint_vta) v(vint_vtb) v(vforce_vm) v(vm) v(vta) v(vtb)}
 
     # Resample every 0.1 ns, so that the fit of TAU sees even samples. Steps of up to 0.5 ns move TAU by 0.1%
-    # and the ends by under 0.1 uV against fixed 0.1 ns steps, in a third of the time.
+    # and the ends by under 0.1 uV against fixed 0.1 ns steps, in under half the time.
     set body "tran 0.1n $tstop 0 0.5n\nlinearize [join $vectors]\nwrdata [wave fit_force] [join $vectors]\n"
     spice::run fit_force "$deck[control $body]"
 

@@ -299,7 +299,7 @@ lpf's buffer. The comparators load VINT and a 0.3 pF capacitor stands for the ri
 the time constant of an exponential fitted to ln(1 - x) over the part of the step to VM between 10 and 90%.
 Each offset is the mean of VINT less the mean of its tap over the last 20 ns of the 250 ns run. The run takes
 steps of up to 0.5 ns and is resampled every 0.1 ns before the fit. Against fixed 0.1 ns steps this moved TAU
-by 0.1% (15.11 to 15.09 ns at tt) and the offsets by under 0.1 uV, in a third of the CPU time. The run fails
+by 0.1% (15.11 to 15.09 ns at tt) and the offsets by under 0.1 uV, in under half the CPU time. The run fails
 unless every VINT starts within 20 mV of 0.3 V and ends within 30 mV of its tap.
 
 **Ring gates.** The ring runs as in its sweep, in band 8, with VCTRL held by a source at VM and moved 20 mV
@@ -412,29 +412,28 @@ at 0.34 us after the step. The linear loop gives -133 ps at 0.36 us, and the two
 
 ### CPU time
 
-The fit takes nearly 60% of the bench's CPU time, the 85 cold starts the rest and the linear loop a few seconds.
+The fit takes about half of the bench's CPU time, the 85 cold starts the rest and the linear loop a few seconds.
 `fit::measure` prints its CPU seconds by step when it ends, and each cold start prints its own. From
-`signoff sim` of bench loop at each corner on a copy of the tree, on the extracted ring, with the machine shared
-by other runs:
+`signoff sim` of bench loop at each corner on a copy of the tree, on the extracted ring:
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| ring probe and sweep, 17 bands at 6 points (s) | 141.2 | 115.6 | 128.5 |
-| lock charge (s) | 42.2 | 32.5 | 29.3 |
-| pump start (s) | 32.8 | 26.0 | 23.2 |
-| ring gates (s) | 21.6 | 19.2 | 20.4 |
-| comparators (s) | 11.5 | 11.3 | 9.2 |
-| filter, pfd, pump, ladder and rest (s) | 16.4 | 15.3 | 18.6 |
-| the whole fit (min) | 4.4 | 3.7 | 3.8 |
-| 85 cold starts (s) | 176 | 155 | 152 |
-| cpu_min | 7.71 | 6.55 | 6.63 |
+| ring probe and sweep, 17 bands at 6 points (s) | 122.4 | 137.4 | 119.3 |
+| lock charge (s) | 29.1 | 29.8 | 30.7 |
+| pump start (s) | 20.2 | 22.5 | 25.4 |
+| ring gates (s) | 15.1 | 21.9 | 19.5 |
+| comparators (s) | 8.7 | 16.8 | 8.8 |
+| filter, pfd, pump, ladder and rest (s) | 12.1 | 15.3 | 18.8 |
+| the whole fit (min) | 3.5 | 4.1 | 3.7 |
+| 85 cold starts (s) | 202 | 176 | 172 |
+| cpu_min | 7.24 | 7.32 | 6.91 |
 
-The same cold starts took 150 to 184 s in other runs, so these figures move by about 15% with the machine's
-load.
+The same decks took 20 to 30% more or less CPU time in other runs, with the machine's other cores busy or
+idle (the cold starts 150 to 218 s), so a figure here is good to about a quarter.
 
 The ring's sweep is set by the rule of 50 steps a cycle, the two whole periods that each plateau must hold
 and the 17 bands, and each step costs about four Newton iterations of some 180 transistors (ring, div2 and
-outdrv). A cold start takes 1.8 to 2.1 s, and most of its time points come from the closed loop. Each edge of
+outdrv). A cold start takes 1.8 to 2.6 s, and most of its time points come from the closed loop. Each edge of
 the pump's 50 ps ramps is a breakpoint, after which ngspice restarts with a step of a few picoseconds and
 doubles it back to 4 ns, so a closed-loop reference cycle takes about 20 points against 5 with the loop open.
 d_cosim advances Icarus at every accepted point, and in a run profiled without taskset the switches to the
