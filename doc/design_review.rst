@@ -77,7 +77,8 @@ Review of the plan
      - high
      - outdrv's continuous duty corrector holds the pin's duty
      - outdrv bench at tt, ss and ff; clkout bench on the extracted ring, VL to VH in every band that holds
-       1 GHz, at every corner and over 30 mismatch samples (rows duty and duty_corners)
+       1 GHz at every corner (row duty_corners), and at 1 GHz in 30 mismatch samples (row duty); every point
+       held until the corrector has settled (rows duty_settled_corners and duty_settled)
      - shown
    * - R8
      - lock time about 37.6 us, and about 50 us after the fixes of R3 and R4
@@ -190,15 +191,15 @@ Review of the first transistor cut
      - high
      - the specification's two runs in CI (settling run with the fitted oscillator and dividers, ten
        reference cycles on transistors alone); the whole transistor settling run as a make target
-     - CPU minutes of each bench in the README; loop_tr 12 to 17 CPU minutes a corner with a 60-minute
-       time-out; the whole transistor run is `make loop-full`
+     - CPU minutes of each bench in the README; loop_tr 9.3 to 10 CPU minutes a corner with a 60-minute
+       time-out; the whole transistor run is `make loop-full`, on the extracted ring
      - shown
    * - T6
      - the measurement library took non-finite values, a last row cut mid-number, logs with ngspice's
        interruption messages, and a phase error paired with a reference edge any distance away
      - medium
      - each refused, with a test for each
-     - tests/run.tcl (98 tests); each refusal was removed in a scratch copy of the library, and its tests
+     - tests/run.tcl (105 tests); each refusal was removed in a scratch copy of the library, and its tests
        then failed
      - shown
    * - T7
