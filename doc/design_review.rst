@@ -199,8 +199,8 @@ Review of the first transistor cut
        interruption messages, and a phase error paired with a reference edge any distance away
      - medium
      - each refused, with a test for each
-     - tests/run.tcl (105 tests); each refusal was removed in a scratch copy of the library, and its tests
-       then failed
+     - tests/run.tcl (105 tests); each refusal of the library's first 98 tests was removed in a scratch
+       copy of the library, and its tests then failed; the time mean's seven tests were not tried that way
      - shown
    * - T7
      - the review table was docs/review.md, where the specification names doc/design_review.rst
