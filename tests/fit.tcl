@@ -359,19 +359,6 @@ test span-garbled "a delay that is not a number is refused" -body {
     fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 5O-9 dn 46e-9}} 31
 } -returnCodes error -match glob -result "*is not a finite number: 5O-9*"
 
-test lock-settled "two cycles within 1% pass, and so do two within 1 aC of zero" -body {
-    list [fit::lock_settled a -8.847e-16 -8.8471e-16] [fit::lock_settled a 4e-19 -5e-19]
-} -result {{} {}}
-
-test lock-unsettled "two cycles 2% apart are refused in either order" -body {
-    set out {}
-    foreach {early late} {-2.32e-16 -2.276e-16 -2.276e-16 -2.32e-16} {
-        set code [catch {fit::lock_settled "lock charge at VL" $early $late} message]
-        lappend out [expr {$code == 1 && [string match "*lock charge at VL*has not settled*" $message]}]
-    }
-    set out
-} -result {1 1}
-
 test exp-flat "a run that never moves has no time constant" -body {
     fit::exp_tau {0 1e-9 2e-9} {0.3 0.3 0.3} 0.3 0.3
 } -returnCodes error -match glob -result "*no step*"

@@ -339,10 +339,8 @@ whole DN pulse, and RESET_PULSE is the shortest of the four widths at VDD/2.
 
 **Lock charge.** The pfd and the cp at the middle measured code, fed from the bias cell, get REF and FB from
 one source through two kit buffers, 50 MHz with 100 ps edges, so that they pulse together every cycle. VCTRL is
-held by a source at VL, VM and VH in turn for three cycles. The first cycle only wakes the cells and carries
-about 2% more charge than the others at tt. The charges into the source over the second and third cycles must
-agree within 1% (or 1 aC), else the fit fails, and their mean is the charge a cycle. The runs use gear with
-steps of 10 ps at most. Trap with 50 ps steps gave three times the charge, which is the numerical error that
+held by a source at VL, VM and VH in turn, and the charge into that source over the last two of four cycles,
+halved, is the charge a cycle. The runs use gear with steps of 10 ps at most. Trap with 50 ps steps gave three times the charge, which is the numerical error that
 also put a false offset into loop_tr's run A, and gear with 50 ps steps gave more than twice it at VL.
 
 ## Loop bench
