@@ -684,31 +684,6 @@ proc loop_tr::agreement {model run} {
     return $out
 }
 
-# Take the time-mean of a waveform over t0..t1, by trapezoids on the simulator's points
-proc loop_tr::time_mean {t v t0 t1} {
-    if {!($t1 > $t0)} { error "time_mean: the window $t0 to $t1 is empty" }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "time_mean: the window $t0 to $t1 lies outside the run" }
-    set sum 0.0
-    set previous_t ""
-    foreach x $t y $v {
-        if {![measure::finite $x] || ![measure::finite $y]} { error "time_mean: a sample is not a finite number: $x $y" }
-        if {$previous_t ne ""} {
-            if {$x < $previous_t} { error "time_mean: time goes back at $x s" }
-            set a [expr {max($previous_t, $t0)}]
-            set b [expr {min($x, $t1)}]
-            if {$b > $a} {
-                set slope [expr {$x > $previous_t ? ($y - $previous_v) / ($x - $previous_t) : 0.0}]
-                set ya [expr {$previous_v + $slope * ($a - $previous_t)}]
-                set yb [expr {$previous_v + $slope * ($b - $previous_t)}]
-                set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
-            }
-        }
-        set previous_t $x
-        set previous_v $y
-    }
-    return [expr {$sum / ($t1 - $t0)}]
-}
-
 # Count the CKA periods in each FB period: one count for each pair of FB rising edges
 proc loop_tr::cycle_counts {tfb tcka} {
     foreach list [list $tfb $tcka] {
@@ -961,7 +936,7 @@ proc loop_tr::run_b {params band icp} {
     set cycle [list [lindex $tref 9] [lindex $tref 10]]
     foreach node {vint vctrl} {
         set start [fit::value_at $t [dict get $wave v($node)] [lindex $tfb 0]]
-        set change($node) [expr {[time_mean $t [dict get $wave v($node)] {*}$cycle] - $start}]
+        set change($node) [expr {[measure::time_mean $t [dict get $wave v($node)] {*}$cycle] - $start}]
     }
     set sign [expr {$change(vint) * $first * $kvco > 0 && $phase_change * $first < 0 ? 1 : 0}]
 
@@ -974,7 +949,7 @@ proc loop_tr::run_b {params band icp} {
     if {[llength $pin] < 4} { error "run B: [llength $pin] pin edges while OUT_EN is open" }
     set from [lindex $tref 5]
     if {$from < $open} { error "run B: OUT_EN opens at $open s, after the power window starts at $from s" }
-    set power [expr {-[time_mean $t [dict get $wave i(vvdd)] $from [lindex $tref 10]] * $vdd * 1e3}]
+    set power [expr {-[measure::time_mean $t [dict get $wave i(vvdd)] $from [lindex $tref 10]] * $vdd * 1e3}]
     if {!($power > 0)} { error "run B: the supply power is not positive: $power mW" }
     progress [format "run B: counts %s, phase error %.0f to %.0f ps, VINT %+.3f mV, VCTRL %+.2f mV, pin open from %.1f ns (%.1f CPU s)" \
         $counts [expr {$first * 1e12}] [expr {[lindex $errors end] * 1e12}] [expr {$change(vint) * 1e3}] \
@@ -1063,7 +1038,7 @@ proc loop_tr::full {} {
     set pin [measure::edges $t [dict get $wave v(clkout)] $vdd]
     set shut [lmap e $pin {expr {[lindex $e 0] < $open ? $e : [continue]}}]
     set pin [lmap e $pin {expr {[lindex $e 0] >= $open ? $e : [continue]}}]
-    set power [expr {-[time_mean $t [dict get $wave i(vvdd)] [expr {$stop - $loop_tr::hold_window}] $stop] * $vdd * 1e3}]
+    set power [expr {-[measure::time_mean $t [dict get $wave i(vvdd)] [expr {$stop - $loop_tr::hold_window}] $stop] * $vdd * 1e3}]
 
     # Print the figures
     progress "whole transistor run: the settling run"

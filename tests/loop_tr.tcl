@@ -112,33 +112,6 @@ test counts-garbled "a CKA edge that is not a number is refused" -body {
     loop_tr::cycle_counts $tdiv [lreplace $tcka 7 7 1.#INF]
 } -returnCodes error -match glob -result "*not a finite number*"
 
-puts "loop_tr measurement tests: time mean"
-
-test mean-ramp "a ramp v = t averages to the window's midpoint" -body {
-    near [loop_tr::time_mean {0 1} {0 1} 0.2 0.6] 0.4 1e-12
-} -result 1
-
-test mean-square "a 25% square wave of 2 V averages to 0.5 V over whole periods" -body {
-    set t {}; set v {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend t [expr {$k}] [expr {$k + 0.25}] [expr {$k + 0.25 + 1e-9}] [expr {$k + 1 - 1e-9}]
-        lappend v 2.0 2.0 0.0 0.0
-    }
-    near [loop_tr::time_mean $t $v 0 3] 0.5 1e-6
-} -result 1
-
-test mean-outside "a window outside the samples is refused" -body {
-    loop_tr::time_mean {0 1} {0 1} 0.5 1.5
-} -returnCodes error -match glob -result "*outside the run*"
-
-test mean-garbled "a sample that is not a number is refused" -body {
-    loop_tr::time_mean {0 0.5 1} {0 nan 1} 0 1
-} -returnCodes error -match glob -result "*not a finite number*"
-
-test mean-backwards "time going back is refused" -body {
-    loop_tr::time_mean {0 0.6 0.5 1} {0 1 1 0} 0 1
-} -returnCodes error -match glob -result "*time goes back*"
-
 puts "loop_tr measurement tests: ring probe circuit"
 
 test ring-core "the probe keeps pll_core's ring, div2, divc and outdrv and only the ports they use" -body {
