@@ -41,9 +41,8 @@ doc/design_review.rst.
 ## Results
 
 Each figure names its run: a bench of signoff/pewband.toml or signoff/ring.toml. Where the run column names
-only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit a9854de,
-a fresh clone with an empty HOME); that run was stopped before its last benches, and the others name their own
-run on a tree of this revision's history. "Extracted" marks a run on the drawn ring's
+only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit 8d7ae60,
+a fresh clone with an empty HOME); the others name their own run. "Extracted" marks a run on the drawn ring's
 extracted netlist with the other cells' schematics, "schematic" a run on schematics alone, and "model" a
 figure of the loop model, whose parameters the same bench has just measured on the cells. The block rows (cp,
 pfd, lpf, wcmp, bias, outdrv) come from `make bench-NAME CORNER=c` on the first cut's ring, since no row reads
@@ -53,34 +52,36 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 
 | figure | row and limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, last band at VH (MHz) | range_low <= 600 | 405.3 | 325 | 534.2 | ring; extracted |
-| highest frequency, band 0 at VL (MHz) | range_high >= 1000 | 1634 | 1315 | 2089 | ring; extracted |
+| lowest frequency, last band at VH (MHz) | range_low <= 600 | 405.1 | 324.7 | 533.9 | ring; extracted |
+| highest frequency, band 0 at VL (MHz) | range_high >= 1000 | 1633 | 1314 | 2089 | ring; extracted |
 | the ring alone, band 0 at VL (MHz) | ring_range_high >= 1000 (signoff/ring.toml) | 1635 | 1316 | 2091 | ring top; extracted |
 | least band overlap (%) | band_overlap >= 30 | 45.9 | 46.6 | 47.6 | ring; extracted |
-| 1 GHz inside band 0, share of span (%; over 100: an inner band) | end_guard_high >= 30 | 162.8 | 102.4 | 220 | ring; extracted |
-| 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 550.8 | 921.6 | 141 | ring; extracted |
-| least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 71.7 | 72.6 | 69.5 | ring; extracted |
-| Kvco at 1 GHz (MHz/V) | - | -379.7 | -511 | -270.5 | ring; extracted |
-| divider margin over the ring's fastest (a bisection's lower bound) | divider_margin >= 1.2 | 3.08 | 3.15 | 2.74 | dividers; extracted |
+| 1 GHz inside band 0, share of span (%; over 100: an inner band) | end_guard_high >= 30 | 162.8 | 102.4 | 220.1 | ring; extracted |
+| 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 551.2 | 922.1 | 141.6 | ring; extracted |
+| least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 71.6 | 72.5 | 69.4 | ring; extracted |
+| Kvco at 1 GHz (MHz/V) | - | -379.6 | -510.8 | -270.9 | ring; extracted |
+| divider margin over the ring's fastest (highest passing point of a 487.5 MHz grid) | divider_margin >= 1.2 | 3.08 | 3.15 | 2.74 | dividers; extracted |
 | worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 32.3 | 34.5 | 32.9 | loop; model |
 | least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 1.69 | 2.34 | 1.44 | loop; model |
 | greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.73 | 3.64 | 2.12 | loop; model |
 | greatest peaking after trim (dB) | peaking <= 2 | 0.896 | 0.939 | 1.24 | loop; model |
-| loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.25 | 2 | 0.916 | loop; model |
+| loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.25 | 2.00 | 0.916 | loop; model |
 | VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 0 | 0.458 | 0 | loop; model |
-| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 25 | 64.5 | 21.8 | loop_tr run A; extracted, ring and dividers fitted |
-| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 0.0183 | 18.2 | 0.0607 | loop_tr run A; extracted, ring and dividers fitted |
-| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 4.58 | 2.51 | 0.825 | loop_tr; model and run A |
+| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 24.9 | 64.3 | 21.6 | loop_tr run A; extracted, ring and dividers fitted |
+| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 0.42 | 19.0 | 0.26 | loop_tr run A; extracted, ring and dividers fitted |
+| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 4.03 | 2.50 | 0.839 | loop_tr; model and run A |
 | FB count errors in ten locked cycles | - | 0 | 0 | 0 | loop_tr run B; extracted, all nine |
-| correction of the right sign in ten locked cycles (1: yes) | - | 0 | 0 | 1 | loop_tr run B; extracted, all nine |
-| narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 47.9 | 48.0 | 49.2 | loop_tr run B; extracted, all nine |
-| supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.79 | 4.07 | loop_tr run B; extracted, all nine |
-| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.60 | 51.02 (`signoff sim` on the tree of a5d9ca0) | 50.52 | clkout; extracted |
-| the same over 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.32 to 51.02 (27 of the 30 samples; samples 9, 10 and 29 stopped on the bench's log filter, fixed since, and read 50.58, 50.72 and 50.83% from that run's waveforms) | | | clkout; extracted, mismatch |
-| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.41 | 48.36 | 49.35 (`make bench-gate` on the tree of a5d9ca0) | gate; extracted |
+| correction of the right sign in ten locked cycles (1: yes) | - | 1 | 1 | 1 | loop_tr run B; extracted, all nine |
+| run B's preset less the ring fit's 1 GHz voltage (mV) | - | -8.0 | -14.5 | -1.7 | loop_tr ring probe; extracted, in pll_core |
+| narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.9 | 49.4 | loop_tr run B; extracted, all nine |
+| supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.80 | 4.07 | loop_tr run B; extracted, all nine |
+| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.98 | 50.46 | clkout; extracted |
+| the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.89 | | | clkout; extracted, mismatch |
+| clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | clkout; extracted |
+| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.27 | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
 | loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.29 | | | logic (Icarus, no corner) |
-| pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring |
+| pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring and the first corrector |
 | pump up / down at code 11 (uA); mismatch 0.45..1.35 V (%) | - | 27.3 / 27.1; 2.25 | 28.4 / 28.2; 3.53 | 28.3 / 27.9; 2.77 | cp; schematic |
 | PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
 | filter R (kOhm), C1 (pF); force settling to 5% (ns) | - | 20.0, 50.1; 47.4 | 23.9, 56.2; 62.6 | 16.8, 44.3; 35.7 | lpf; schematic |
@@ -110,39 +111,42 @@ to 2.7 CPU hours at tt, and it has not been run on the drawn ring; doc/blocks/lo
 
 ## CPU time
 
-Each bench's CPU minutes a corner, one thread a run, from its own cpu_min figure in the run that Results
-names for it: the `.ci/run` for ring, loop and clkout's samples, where signoff ran eight runs at a time on the
-machine's eight cores, and single-bench runs beside a few others for loop_tr, gate, clkout's corners and logic.
-CPU time grows when the cores are shared, by a fifth to a half here.
+Each bench's CPU minutes a corner, one thread a run, from its own cpu_min figure in the `.ci/run` of commit
+8d7ae60, where signoff ran eight runs at a time on the machine's eight cores. CPU time grows when the cores are
+shared, by a fifth to a third here against the same bench run alone, and for its first 15 minutes this run
+shared the machine with one more loop bench.
 
 | bench | tt | ss | ff | rows |
 |---|---|---|---|---|
-| ring (signoff/ring.toml, top mode) | 0.274 | 0.248 | 0.263 | ring_range_high |
-| ring | 7.78 | 8.26 | 8.78 | range, overlap, end guards, Kvco window |
-| dividers | 8.51 | 8.54 | 9.00 | divider_margin |
-| loop | 10.4 | 10.3 | 10.8 | lock_time, bandwidth_low, bandwidth_high, peaking |
-| loop_tr | 15.1 | 14.1 | 16.6 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
-| clkout | 7.5 | 11.2 (tree of a5d9ca0) | 5.61 | duty_corners; duty takes 30 more runs at tt, 4.7 to 9.1 CPU minutes each (27 runs read) |
-| gate | 7.12 | 6.48 | 6.68 (tree of a5d9ca0) | pulse_gate |
-| logic | 0.533 | | | logic_bench, logic_reset, ref_loss (no corner) |
+| ring (signoff/ring.toml, top mode) | 0.269 | 0.261 | 0.244 | ring_range_high |
+| ring | 1.97 | 1.96 | 2.15 | range, overlap, end guards, Kvco window |
+| dividers | 4.29 | 3.80 | 4.20 | divider_margin |
+| loop | 8.79 | 8.77 | 9.54 | lock_time, bandwidth_low, bandwidth_high, peaking |
+| loop_tr | 12.3 | 11.4 | 14.4 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
+| clkout | 2.68 | 5.30 | 2.29 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.82 to 1.13 CPU minutes each (29.1 in all) |
+| gate | 5.61 | 5.29 | 5.96 | pulse_gate |
+| logic | 0.671 | | | logic_bench, logic_reset, ref_loss (no corner) |
 
-The faults rerun the loop bench and clkout at each corner and the logic bench once, and signoff/ring.toml's
-layout fault reruns its LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not
-run by `signoff run`. By these figures the whole sign-off run takes about 430 core-minutes, most of it
-clkout's 30 mismatch samples, against the 120 that a two-core machine allows; that stands on signoff/pending
-(ci_core_minutes) with its reason.
+These add up to about 141 core-minutes. The faults rerun the loop bench at each corner (36.8 core-minutes with
+the pump fault), clkout at each corner (11.1) and the logic bench once (0.7), and signoff/ring.toml's layout
+fault reruns its LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not run by
+`signoff run`. The whole `.ci/run` took 11,451 CPU seconds, about 190 core-minutes, against the 120 that a
+two-core machine allows, down from about 430 before the changes listed in doc/failures.md (CI time); that
+stands on signoff/pending (ci_core_minutes). On the machine alone, the same commit's benches take a fifth to a
+third less.
 
-The `.ci/run` of this revision (commit a9854de, a fresh clone with an empty HOME and a lower-case path) built
-every netlist, the model and the layout, passed the rtl lint and the measurement tests (run 98, fit 58, model
-50, loop_tr 21, clkout 37 and gate 29 tests; clkout has 40 since), passed `signoff run signoff/ring.toml` (SIGNOFF PASS) and had
-finished benches ring, loop and dividers at every corner, logic, gate at tt and ss, clkout at tt and ff and 27 of
-clkout's 30 samples by its 44th minute (dividers by its 55th), when it was stopped at the end of the working session. Its other benches, the faults and the verdict were not
-reached. The last full CI run, on commit ef62732 before the ring was drawn, took 39 min 40 s and ended SIGNOFF
-OPEN.
+## CI
+
+`.ci/run` from a fresh clone of commit 8d7ae60, with an empty HOME and a lower-case path, built every netlist,
+the model and the layout, passed the rtl lint and the measurement tests (run 105, ring 25, dividers 10, fit 66,
+model 51, loop_tr 36, clkout 51 and gate 29 tests), ended `signoff run signoff/ring.toml` with SIGNOFF PASS and
+`signoff run signoff/pewband.toml` with SIGNOFF OPEN (everything that failed stands on signoff/pending, and
+all three faults were caught), and exited 0 after 50 min 16 s. The commits after it change docs, the pending
+list's wording and one shared procedure (loop_tr takes measure::time_mean, the same code, whose tests pass).
 
 ## Commands
 
-The main job, the loop at tt with the logic acting, through bench loop_tr (about 14 minutes on one
+The main job, the loop at tt with the logic acting, through bench loop_tr (about 10 minutes on one
 core):
 
     make loop
@@ -160,11 +164,11 @@ Other targets:
 | `make rtl-lint` | the rtl through Icarus (-g2012), Yosys (read_slang) and Verilator --lint-only; any warning fails |
 | `make model` | compiles model/ring.va with OpenVAF |
 | `make model-tables` | bench model_fit at tt, ss and ff, copied to tests/cases/model_CORNER.txt for the logic bench |
-| `make loop-full CORNER=c` | the whole transistor settling run, hours on one core, into build/loop_full/c |
+| `make loop-full CORNER=c` | the whole transistor settling run on the extracted ring, hours on one core, into build/loop_full/c |
 | `make plots` | the committed PNG plots of doc/plots, from fresh runs at tt |
 | `make layout` | the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds (about a second) |
 | `make layout-plot` | doc/plots/ring_layout.png from the layout, through KLayout's Python module ($PYTHON_EXE) |
-| `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps, outside CI (a 10 us ramp takes 30 CPU minutes) |
+| `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps on the extracted ring, outside CI (a 10 us ramp takes 30 CPU minutes) |
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
@@ -175,9 +179,9 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). Th
 against cells/ring.sch, capacitance extraction, the ring's one row and the layout fault) and
 `signoff run signoff/pewband.toml` (kind models), which simulates every bench at the three corners on the
 extracted ring and the other cells' schematics, runs the planted faults and holds each figure to the locked
-limits. Only a run whose last line is SIGNOFF PASS is signed off. The last
-verdict reached, on commit ef62732, was SIGNOFF OPEN: everything that failed stood on signoff/pending, with
-its reason. This revision's `.ci/run` was stopped before its verdict (CPU time).
+limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit 8d7ae60, was
+SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pewband.toml: everything that failed stands
+on signoff/pending, with its reason.
 
 ## Budgets changed with data
 
