@@ -105,6 +105,10 @@ logic's timeline in case 4 and each part's CPU seconds.
 
 ## Results
 
+With outdrv's faster corrector (commit 3597b6d), the `.ci/run` of commit 8d7ae60 gave min_pulse_pct 49.13% at
+tt, 48.86% at ss and 49.27% at ff, in 5.3 to 6.0 CPU minutes a corner on a shared machine. The tables below come
+from the earlier corrector.
+
 Bench gate at tt and ff through `signoff sim signoff/pewband.toml gate --corner c --samples 0`, on the cells of
 revision 06dd71c (unchanged since a9854de): the drawn ring extracted by signoff (one ring netlist at all three
 corners) and the schematics of div2, divc and outdrv. The ss column comes from the same bench script run
