@@ -53,6 +53,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | bench stopped with "truncated waveform" on the VCTRL = 0 run | a stop time overwritten by another run | its own variables |
 | band 0 at VL only 1209 MHz at ss with the wire-load estimates (bench ring, first cut): an extracted ring at 0.8x of bare would miss 1 GHz (review T1) | inverters at L 0.3 were loaded mainly by the next stage's gates, so width bought no speed | inverters at L 0.2 and half the width (MP 11, MN 5.5), MR 30 um, C_C 3 x 3, units 3.5 x 3.5: 1446 MHz at ss with the same estimates, fmin 549 MHz at ff, overlap >= 48.9%, local Kvco >= 60.8% (bench ring, commit 0c55bbe; a scratch sweep of widths, L 0.15 to 0.3 and unit sizes chose it) |
 | extraction moved the ring against the schematic with its wire-load estimates (bench ring, sizes of commit 0c55bbe, extracted at de4cd3f): band 0 at VL 1446 to 1362 MHz at ss (0.94x) and 2264 to 2160 MHz at ff (0.95x), but the last band at VH 548.5 to 562.3 MHz at ff (1.03x, faster), so fmin missed review R3's 560 MHz | the drawn nodes carry 25.5 to 28.9 fF against the 18 fF estimated, which slows band 0. Why the last band sped up was not traced: the drawn switches carry the schematic's junction areas, and a unit's node 2.8 to 3 fF against 1 fF estimated | inverters 5% narrower (MP 10.4, MN 5.2): fmin 534.2 MHz at ff, band 0 at VL 1316 MHz at ss (bench ring ff and ring.toml's bench at ss, commit c66ddbb, extracted) |
+| the ring bench's settling allowance came out as 0 when the tuning curve held whole numbers (found by tests/ring.tcl) | Tcl's integer division | double() in the allowance |
 
 ## dividers
 | what failed | cause | fix |
@@ -111,6 +112,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | the model's frequency step at the close about 7% too large (loop_tr, tt) | the lpf buffer leaves VINT 3.6 mV below VM at tt, while the model forced VINT to the tap | fit::filter measures the forced end against VTA, VM and VTB, and the model forces to tap plus offset |
 | run A's error grew from 2.5 to 3.5 ns after the close, the model's did not (loop_tr, tt) | CP_EN low pulls every unit's gate to its rail, and when it rises the selected gates share charge with VBN and VBP: the pump delivers nothing for 40 to 55 ns at code 11 | fit::pump_delay measures the delay per code and side, and the model's pump waits for it after CP_EN rises; the cp cell keeps the delay (open in doc/blocks/cp.md) |
 | the pump fault (tests/faults/cp_reference_mirror.patch) was not caught in the .ci/run of commit 12d1fac: at ff the loop bench stopped in the fit, "the last two cycles carry 6.423e-17 and 6.683e-17 C" | the lock charge had been cut to three cycles with a check that the last two agree within 1%, and with a quarter of the pump current they differed by 4% at VL, so the bench gave no value and bandwidth_low could not fail | the lock charge is taken over the last two of four cycles, as before the cut |
+| the lock charge's window was refused by fit::integral with three cycles (scratch run at tt) | 2e-9 + 3 x 20e-9 rounds to 6.200000000000001e-8, past the table's last written time | the charge is integrated to the table's own last time |
 
 ## Logic bench and rtl
 | what failed | cause | fix |
