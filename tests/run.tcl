@@ -364,6 +364,26 @@ test result-nonfinite "a RESULT that is not finite fails in every spelling" -bod
     refusals {spice::result "RESULT fosc @\n" fosc} $::nonfinite "RESULT fosc is not a finite number*"
 } -result [lrepeat 16 1]
 
+test host-path-below "a file below the working folder is named from it" -body {
+    spice::host_path /work/p/build/signoff/pewband/spec/loop/tt/host.vvp /work/p
+} -result build/signoff/pewband/spec/loop/tt/host.vvp
+
+test host-path-beside "a file beside the working folder is named through its parent" -body {
+    spice::host_path /work/run/host.vvp /work/p
+} -result ../run/host.vvp
+
+test host-path-capitals-above "capitals above the working folder do not reach the path" -body {
+    spice::host_path /work/Team/p/build/host.vvp /work/Team/p
+} -result build/host.vvp
+
+test host-path-capitals "a path that keeps a capital is refused, since ngspice would lower it" -body {
+    list [catch {spice::host_path /work/p/Build/host.vvp /work/p} message] [string match "*holds capitals*" $message]
+} -result {1 1}
+
+test host-path-itself "the working folder itself is no file" -body {
+    catch {spice::host_path /work/p /work/p}
+} -result 1
+
 test figure-nan "a figure that is not a number is never printed" -body {
     spice::figure fmax_mhz nan
 } -returnCodes error -match glob -result "*not a finite number*"

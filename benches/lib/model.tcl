@@ -296,7 +296,7 @@ proc model::compile {} {
     if {[catch {exec iverilog -g2012 -o $vvp -s pewband_host {*}$sources 2>@1} message]} {
         error "iverilog failed on the model's logic: $message"
     }
-    return $vvp
+    return [spice::host_path $vvp]
 }
 
 # Give the reference's rate control for a case: 1, or a phase step {AT SHIFT} that moves REF by SHIFT

@@ -61,6 +61,29 @@ proc spice::vdd {} { return [need SIGNOFF_VDD] }
 proc spice::temp {} { return [need SIGNOFF_TEMP] }
 proc spice::corner {} { return [need SIGNOFF_CORNER] }
 
+# Name a file by its path from ngspice's working folder, for an argument that ngspice reads as a string
+# ngspice lowers the case of a model's string parameters, such as d_cosim's sim_args, so an absolute path
+# through a folder with capitals names a file that is not there. The path from the working folder stays
+# inside the project, whose own folders are lower case, and any capital left in it is refused.
+proc spice::host_path {path {from ""}} {
+    if {$from eq ""} { set from [pwd] }
+    set target [file split [file normalize $path]]
+    set base [file split [file normalize $from]]
+    set common 0
+    while {$common < [llength $base] && $common < [llength $target] &&
+           [lindex $base $common] eq [lindex $target $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $base] - $common}] ..]
+    lappend parts {*}[lrange $target $common end]
+    if {![llength $parts]} { error "host path $path names the working folder itself" }
+    set relative [file join {*}$parts]
+    if {$relative ne [string tolower $relative]} {
+        error "host path $relative holds capitals, which ngspice lowers in a model's strings: run from a folder above it with a lower-case path"
+    }
+    return $relative
+}
+
 # Name the mismatch sample of this run, or nothing for the corner's nominal run
 proc spice::sample {} {
     need SIGNOFF_CORNER
