@@ -126,7 +126,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 ## Loop model (ngspice with d_cosim)
 | what failed | cause | fix |
 |---|---|---|
-| every cold start of bench loop ran without its logic in a .ci/run from a folder with capitals in its path ("Unable to open input file", the host's path in lower case) | ngspice lowers the case of the .model line, sim_args included | open: the runs were repeated from a lower-case path; the host's path is to be given so that case cannot change it |
+| every cold start of bench loop ran without its logic in a .ci/run from a folder with capitals in its path ("Unable to open input file", the host's path in lower case) | ngspice lowers the case of the .model line, sim_args included | model::compile names the host by its path from ngspice's working folder (spice::host_path), which stays inside the project's lower-case folders and is refused if a capital is left; bench gate ran from /work/scratch/CosimCase/p at tt with its loss run in d_cosim and gave the CI's figures (min_pulse_pct 49.13) |
 | the logic's outputs shifted by one bit in ngspice | d_cosim only warns when the deck lists a different count of nets than the host's vector, and maps from the MSB | model::check_cosim refuses the warning; out_rstb is the host's 29th bit |
 | a 32-bit output port hung the run | the Icarus shim of d_cosim holds a port in one 32-bit word | the host keeps its output at 29 bits |
 | a cold start's CPU time doubled when ngspice and the logic's thread ran on different cores | every d_cosim exchange switches between the two threads | ngspice runs under taskset on one core, where the switches cost half as much |
