@@ -102,6 +102,7 @@ test: netlist kit model layout rtl-lint
 	tclsh tests/loop_tr.tcl
 	tclsh tests/clkout.tcl
 	tclsh tests/gate.tcl
+	tclsh tests/pump.tcl
 	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -128,3 +128,14 @@ copies the table it writes behind a first line that names the generator, the ben
 | file | content |
 |---|---|
 | model_tt.txt, model_ss.txt, model_ff.txt | ladder taps, comparator levels and delays, filter R, C1 and C2, force time constant, PFD reset pulse, pump current per code over VCTRL, ring frequency per band over VCTRL and its period fit (doc/model.md) |
+
+## Spur tables
+
+gen_spur.tcl (`tclsh tests/cases/gen_spur.tcl`) writes these for tests/pump.tcl. VCTRL carries 2 mV at 50 MHz
+and 0.5 mV at 100 MHz on a drift of 50 uV a period, sampled every 100 ps and every 10 ps near each rising REF edge.
+
+| file | content | the tests expect |
+|---|---|---|
+| spur_tone.txt | REF, VCTRL, VINT and the pump's sense current to 50 ns | 2 mV and 0.5 mV, 50 uV of drift and 0.04 fC a cycle; -41.94 dBc through 400 MHz/V |
+| spur_tone_cut.txt | the same table cut in its last row, with no final newline | refused |
+| spur_tone_garbled.txt | one middle row's exponents garbled (E-x) | refused: not a finite number |
