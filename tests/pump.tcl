@@ -127,5 +127,11 @@ test trim-reversed "a ring faster at VTB than at VTA gives no code" -body {
     pump::trim_code 956.1e6 1099.1e6
 } -returnCodes error -match glob -result "*give no code*"
 
+set failed $::tcltest::numTests(Failed)
+set total $::tcltest::numTests(Total)
 cleanupTests
-if {$::tcltest::numTests(Failed) > 0} { exit 1 }
+if {$failed > 0 || $total == 0} {
+    puts "pump tests: $failed of $total failed"
+    exit 1
+}
+puts "pump tests: all $total passed"
