@@ -75,6 +75,7 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | run B's preset less the ring fit's 1 GHz voltage (mV) | - | -8.0 | -14.5 | -1.7 | loop_tr ring probe; extracted, in pll_core |
 | narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.9 | 49.4 | loop_tr run B; extracted, all nine |
 | supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.80 | 4.07 | loop_tr run B; extracted, all nine |
+| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -86.2 | pump, `signoff sim` at each corner on commit e36b09b; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
 | pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.98 | 50.46 | clkout; extracted |
 | the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.89 | | | clkout; extracted, mismatch |
 | clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | clkout; extracted |
@@ -126,6 +127,7 @@ shared the machine with one more loop bench.
 | clkout | 2.68 | 5.30 | 2.29 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.82 to 1.13 CPU minutes each (29.1 in all) |
 | gate | 5.61 | 5.29 | 5.96 | pulse_gate |
 | logic | 0.671 | | | logic_bench, logic_reset, ref_loss (no corner) |
+| pump (alone on a shared machine, `signoff sim` of commit e36b09b, not yet in a .ci/run) | 1.04 | 1.04 | 1.10 | ref_spur |
 
 These add up to about 141 core-minutes. The faults rerun the loop bench at each corner (36.8 core-minutes with
 the pump fault), clkout at each corner (11.1) and the logic bench once (0.7), and signoff/ring.toml's layout
