@@ -60,7 +60,7 @@ bench-%: $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch)) kit model
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # The committed plots, each from a fresh bench run at tt (gnuplot).
-plots: doc/plots/ring_tuning_tt.png doc/plots/loop_lock_tt.png
+plots: doc/plots/ring_tuning_tt.png doc/plots/loop_lock_tt.png doc/plots/phase_noise_tt.png
 doc/plots/ring_tuning_tt.png: cells/ring.sch cells/bias.sch benches/ring.tcl benches/ring_plot.tcl
 	$(MAKE) bench-ring CORNER=tt
 	tclsh benches/ring_plot.tcl build/signoff/pewband.sim.ring/spec/ring/tt/tuning.dat
@@ -71,6 +71,14 @@ doc/plots/ring_tuning_tt.png: cells/ring.sch cells/bias.sch benches/ring.tcl ben
 doc/plots/loop_lock_tt.png: benches/loop_tr.tcl benches/loop_plot.tcl blocks/pll_core.spice $(patsubst %,cells/%.sch,$(CELLS))
 	-$(MAKE) bench-loop_tr CORNER=tt
 	tclsh benches/loop_plot.tcl $@ build/loop_full/tt build/signoff/pewband.sim.loop_tr/spec/loop_tr/tt
+
+# The phase noise by source at tt from a fresh noise bench run. A failed row makes signoff sim exit non-zero,
+# so its status is ignored here, and the plot reads the run's own table, which signoff removes before each run.
+.PHONY: noise-plot
+noise-plot: doc/plots/phase_noise_tt.png
+doc/plots/phase_noise_tt.png: benches/noise.tcl benches/noise_budget.py benches/noise_plot.tcl $(patsubst %,cells/%.sch,$(CELLS))
+	-$(MAKE) bench-noise CORNER=tt
+	tclsh benches/noise_plot.tcl build/signoff/pewband.sim.noise/spec/noise/tt/phase_noise.dat $@
 
 # The loop model's parameter tables in tests/cases, one bench model_fit run a corner (about 3 CPU minutes each).
 model-tables: netlist kit
@@ -103,6 +111,8 @@ test: netlist kit model layout rtl-lint
 	tclsh tests/clkout.tcl
 	tclsh tests/gate.tcl
 	tclsh tests/pump.tcl
+	tclsh tests/noise.tcl
+	$${PYTHON_EXE:-python3} tests/noise.py
 	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending: what is not met or not built yet ----"

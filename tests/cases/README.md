@@ -139,3 +139,9 @@ and 0.5 mV at 100 MHz on a drift of 50 uV a period, sampled every 100 ps and eve
 | spur_tone.txt | REF, VCTRL, VINT and the pump's sense current to 50 ns | 2 mV and 0.5 mV, 50 uV of drift and 0.04 fC a cycle; -41.94 dBc through 400 MHz/V |
 | spur_tone_cut.txt | the same table cut in its last row, with no final newline | refused |
 | spur_tone_garbled.txt | one middle row's exponents garbled (E-x) | refused: not a finite number |
+
+## Noise tables
+
+gen_noise.py (`python3 tests/cases/gen_noise.py`) writes noise_tables.txt for tests/noise.py and
+tests/noise.tcl: an ISF of 2e12 + 4e12 sin(2 pi x) rad/C, white ring noise of 1e-22 A^2/Hz, and flat pump,
+filter and bias spectra, whose jitter the tests work out in closed form.
