@@ -76,6 +76,8 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.9 | 49.4 | loop_tr run B; extracted, all nine |
 | supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.80 | 4.07 | loop_tr run B; extracted, all nine |
 | reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -86.2 | pump, `signoff sim` at each corner on commit e36b09b; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | jitter <= 10 (tt); jitter_stretch <= 8 | 2.54 | 3.22 | 2.33 | noise, `signoff sim` at each corner of the bench of commit e4ab6fc; extracted ring, estimate |
+| free-running ring L(1 MHz), estimate (dBc/Hz) | - | -101.5 | -100.1 | -102.1 | noise, the same runs; extracted ring, estimate |
 | pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.98 | 50.46 | clkout; extracted |
 | the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.89 | | | clkout; extracted, mismatch |
 | clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | clkout; extracted |
@@ -95,8 +97,9 @@ runs, are in doc/blocks/ (ring, ring_layout, dividers, outdrv, clkout, gate, loo
 fitted parameters at each corner). The lock transient at tt is doc/plots/loop_lock_tt.png, the ring's tuning
 curves at tt doc/plots/ring_tuning_tt.png and the drawn ring doc/plots/ring_layout.png.
 
-Not built yet, and so not measured: jitter (the noise budget), ref_spur (the pump bench) and the flow's rows.
-signoff/pending holds each with its reason, with the parts not built yet and the gate bench's 100 us ramp.
+Not built yet, and so not measured: the flow's rows. signoff/pending holds them with their reason, with the
+parts not built yet and the gate bench's 100 us ramp. The noise budget is doc/blocks/noise.md, with the phase
+noise by source at tt in doc/plots/phase_noise_tt.png, and the pump bench is doc/blocks/pump.md.
 
 ## The transistor loop
 
@@ -127,6 +130,7 @@ shared the machine with one more loop bench.
 | clkout | 2.68 | 5.30 | 2.29 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.82 to 1.13 CPU minutes each (29.1 in all) |
 | gate | 5.61 | 5.29 | 5.96 | pulse_gate |
 | logic | 0.671 | | | logic_bench, logic_reset, ref_loss (no corner) |
+| noise (the same kind of run, commit e4ab6fc) | 3.31 | 3.47 | 3.48 | jitter, jitter_stretch |
 | pump (alone on a shared machine, `signoff sim` of commit e36b09b, not yet in a .ci/run) | 1.04 | 1.04 | 1.10 | ref_spur |
 
 These add up to about 141 core-minutes. The faults rerun the loop bench at each corner (36.8 core-minutes with
@@ -168,6 +172,7 @@ Other targets:
 | `make model-tables` | bench model_fit at tt, ss and ff, copied to tests/cases/model_CORNER.txt for the logic bench |
 | `make loop-full CORNER=c` | the whole transistor settling run on the extracted ring, hours on one core, into build/loop_full/c |
 | `make plots` | the committed PNG plots of doc/plots, from fresh runs at tt |
+| `make noise-plot` | doc/plots/phase_noise_tt.png, the phase noise by source, from a fresh noise bench run at tt (gnuplot) |
 | `make layout` | the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds (about a second) |
 | `make layout-plot` | doc/plots/ring_layout.png from the layout, through KLayout's Python module ($PYTHON_EXE) |
 | `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps on the extracted ring, outside CI (a 10 us ramp takes 30 CPU minutes) |
