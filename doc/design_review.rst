@@ -92,7 +92,9 @@ Review of the plan
      - medium
      - ring budget of -94.5 dBc/Hz at 1 MHz, L = 0.3 um in the ring
      - noise bench, jitter by source
-     - open (noise budget)
+     - shown (estimate): the free-running ring at -101.5 dBc/Hz at 1 MHz and 2.54 ps from 10 kHz to 25 MHz
+       at tt, 3.22 ps at ss and 2.33 ps at ff (bench noise of commit e4ab6fc, `signoff sim` at each corner;
+       doc/blocks/noise.md)
    * - R10
      - ff, -40 C: near VL the tuning NMOS has little overdrive, so the local slope is a third of the secant
      - medium
