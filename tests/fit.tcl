@@ -326,17 +326,17 @@ test start-sign "a start that settles on the wrong side gives nothing" -body {
     fit::pump_start_delay start [lmap x $starting {list [lindex $x 0] [expr {-[lindex $x 1]}]}] 400e-9
 } -result {}
 
-test span-known "code 31 from 140 ns drawn through codes 1 and 11 starts over 800 ns" -body {
-    near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 46e-9}} 31] 800e-9 1e-9
+test span-known "code 31 from 140 ns drawn through codes 1 and 11 starts over 560 ns" -body {
+    near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 46e-9}} 31] 560e-9 1e-9
 } -result 1
 
 test span-longer-side "the longer side sets the span, whichever side it is" -body {
-    list [near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 100e-9}} 31] 1.6e-6 1e-9] \
-        [near [fit::span_for_delay {1 {up 6e-9 dn 5e-9} 11 {up 100e-9 dn 50e-9}} 31] 1.6e-6 1e-9]
+    list [near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 100e-9}} 31] 1.2e-6 1e-9] \
+        [near [fit::span_for_delay {1 {up 6e-9 dn 5e-9} 11 {up 100e-9 dn 50e-9}} 31] 1.2e-6 1e-9]
 } -result {1 1}
 
 test span-highest "the line runs through the two highest codes: falling from code 4 to 11, it keeps the first span" -body {
-    near [fit::span_for_delay {11 {up 50e-9 dn 46e-9} 1 {up 5e-9 dn 6e-9} 4 {up 500e-9 dn 500e-9}} 31] 400e-9 1e-9
+    near [fit::span_for_delay {11 {up 50e-9 dn 46e-9} 1 {up 5e-9 dn 6e-9} 4 {up 500e-9 dn 500e-9}} 31] 320e-9 1e-9
 } -result 1
 
 test span-below "a code that does not lie above the others is refused" -body {
@@ -344,8 +344,23 @@ test span-below "a code that does not lie above the others is refused" -body {
 } -returnCodes error -match glob -result "*does not lie above codes 1 and 11*"
 
 test span-short "a short delay keeps the first span" -body {
-    near [fit::span_for_delay {1 {up 1e-9 dn 1e-9} 11 {up 10e-9 dn 10e-9}} 15] 400e-9 1e-9
+    near [fit::span_for_delay {1 {up 1e-9 dn 1e-9} 11 {up 10e-9 dn 10e-9}} 15] 320e-9 1e-9
 } -result 1
+
+test span-whole-periods "the span is the least multiple of four reference periods that holds four delays" -body {
+    list [near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 50e-9 dn 46e-9}} 21] 400e-9 1e-9] \
+        [near [fit::span_for_delay {1 {up 0 dn 0} 11 {up 90e-9 dn 0}} 21] 720e-9 1e-9]
+} -result {1 1}
+
+test span-quarters "every span is a multiple of four reference periods, so that no cycle lies on a quarter's bound" -body {
+    set out {}
+    foreach high {12e-9 33e-9 50e-9 71e-9 99e-9 130e-9} {
+        set span [fit::span_for_delay [list 1 {up 5e-9 dn 5e-9} 11 [list up $high dn $high]] 31]
+        set units [expr {$span / 80e-9}]
+        lappend out [expr {abs($units - round($units)) < 1e-9}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
 
 test span-longest "a long delay stops at the longest span" -body {
     near [fit::span_for_delay {1 {up 5e-9 dn 6e-9} 11 {up 500e-9 dn 460e-9}} 31] 3.2e-6 1e-9

@@ -14,9 +14,9 @@ namespace eval fit {
     variable pump_delay_period 20e-9
     variable pump_delay_error 2e-9
     variable pump_delay_lead 10e-9
-    variable pump_delay_span 400e-9
+    variable pump_delay_span 320e-9
+    variable pump_delay_longest 3200e-9
     variable pump_delay_settled_pct 1.0
-    variable pump_delay_rounds 4
     variable pump_delay_headroom 4.0
     variable steps_per_cycle 50
     variable start 6e-9
@@ -714,19 +714,21 @@ proc fit::pump_start_delay {what samples span} {
 # more units the code selects. A cycle's net charge over the settled charge is the fraction delivered at its
 # pulses, and the delay is the time at which that fraction first reaches one half. The fraction can overshoot
 # for a while before it settles, so no measure of lost charge is taken. A code still recovering at the end of
-# its run is run again over twice the span, up to pump_delay_rounds doublings of pump_delay_span.
+# its run is run again over twice the span, up to pump_delay_longest.
 # The highest code runs last and alone, over a span from the delays of the two codes below it (span_for_delay),
-# because code 31 never settled within pump_delay_span and its first run was thrown away.
+# because code 31 never settled within pump_delay_span and its first run was thrown away. Codes 1 and 11
+# settle within the first span of 320 ns at every corner (the .ci/run of commit a9565e3, its waveforms
+# integrated again over shorter spans).
 proc fit::pump_delay {ladder reset {codes {}}} {
     variable pump_delay_span
-    variable pump_delay_rounds
+    variable pump_delay_longest
     if {![llength $codes]} { set codes $fit::codes }
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 1 || $code > 31} { error "pump code $code is not 1 to 31" }
     }
     set codes [lsort -integer -unique $codes]
     set vm [dict get $ladder vm]
-    set longest [expr {$pump_delay_span * 2 ** ($pump_delay_rounds - 1)}]
+    set longest $pump_delay_longest
     set out [dict create]
     set count 0
 
@@ -770,13 +772,17 @@ proc fit::pump_delay {ladder reset {codes {}}} {
 }
 
 # Give a code's first span from the line through the delays of the two highest codes measured
-# The span is pump_delay_span doubled, at most pump_delay_rounds - 1 times, until it holds pump_delay_headroom
-# times the longer side's delay, so that the two quarters the settling check compares start at twice the delay.
-# At tt code 31 settles within 480 ns against 156 ns, and the line through codes 1 and 11 gives it 138 ns.
+# The span is the least multiple of four reference periods that holds pump_delay_headroom times the longer
+# side's delay, so that the two quarters the settling check compares start at twice the delay. It is at least
+# pump_delay_span and at most pump_delay_longest. At tt code 31 settles within 480 ns against 156 ns, and the
+# line through codes 1 and 11 gives it 138 ns, so a span of 560 ns.
+# A span of four periods' multiple keeps every cycle off the quarters' bounds. With 280 ns the cycle at 210 ns
+# fell into the third or the last quarter by the rounding of its time, and the check found too few cycles.
 proc fit::span_for_delay {delays code} {
     variable pump_delay_span
-    variable pump_delay_rounds
+    variable pump_delay_longest
     variable pump_delay_headroom
+    variable pump_delay_period
     set known [lsort -integer [dict keys $delays]]
     if {[llength $known] < 2} { error "pump start: a span for code $code needs the delays of two codes" }
     lassign [lrange $known end-1 end] low high
@@ -787,11 +793,9 @@ proc fit::span_for_delay {delays code} {
         set b [need_finite "pump delay" [dict get $delays $high $side]]
         set reach [expr {max($reach, $b + ($b - $a) * double($code - $high) / ($high - $low))}]
     }
-    set span $pump_delay_span
-    for {set k 1} {$k < $pump_delay_rounds && $span < $pump_delay_headroom * $reach} {incr k} {
-        set span [expr {2.0 * $span}]
-    }
-    return $span
+    set unit [expr {4.0 * $pump_delay_period}]
+    set span [expr {$unit * ceil($pump_delay_headroom * $reach / $unit - 1e-9)}]
+    return [expr {min(max($span, $pump_delay_span), $pump_delay_longest)}]
 }
 
 # ---- filter ----------------------------------------------------------------------------------------
