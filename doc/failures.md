@@ -113,6 +113,9 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | run A's error grew from 2.5 to 3.5 ns after the close, the model's did not (loop_tr, tt) | CP_EN low pulls every unit's gate to its rail, and when it rises the selected gates share charge with VBN and VBP: the pump delivers nothing for 40 to 55 ns at code 11 | fit::pump_delay measures the delay per code and side, and the model's pump waits for it after CP_EN rises; the cp cell keeps the delay (open in doc/blocks/cp.md) |
 | the pump fault (tests/faults/cp_reference_mirror.patch) was not caught in the .ci/run of commit 12d1fac: at ff the loop bench stopped in the fit, "the last two cycles carry 6.423e-17 and 6.683e-17 C" | the lock charge had been cut to three cycles with a check that the last two agree within 1%, and with a quarter of the pump current they differed by 4% at VL, so the bench gave no value and bandwidth_low could not fail | the lock charge is taken over the last two of four cycles, as before the cut |
 | the lock charge's window was refused by fit::integral with three cycles (scratch run at tt) | 2e-9 + 3 x 20e-9 rounds to 6.200000000000001e-8, past the table's last written time | the charge is integrated to the table's own last time |
+| bench loop at tt stopped in the fit: "pump start, code 1 up: 4 and 2 cycles in the last two quarters of the run" (a first span of 280 ns, scratch) | a cycle at 210 ns lay exactly on the three-quarter bound, and rounding put it in the third quarter | pump-start spans are whole multiples of four reference periods (first span 320 ns), so no cycle lies on a quarter's bound; fit test span-quarters |
+| tried and kept out: the ring sweep with two bands a run (9 runs, not 17) | the second band runs at the first band's finer step, which costs what its start saved (ring step 131.4 against 131.0 CPU s at tt), and odd bands' fits moved by up to 0.02% in T0 | one band a run |
+| tried and kept out: the ring's gate capacitance at 28 ps steps in place of 20 | the capacitance moved from 0.147 to 0.160 pF (9%) for 11% less CPU (scratch) | 20 ps steps |
 
 ## Logic bench and rtl
 | what failed | cause | fix |
@@ -149,6 +152,22 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | fit::lock_charge's first version gave -2.6 fC a cycle at VM, tt, against -0.88 fC with 10 ps steps (loop_tr's fit, scratch reruns of its deck) | trap with 50 ps steps, the same numerical charge as run A's | gear with 10 ps steps at most, within 4% of trap with 10 ps steps |
 | run B's correction_sign 0 at tt and ss on the extracted ring (loop_tr, tree of commit 280a79a), 1 at ff | run B starts at the ring fit's 1 GHz voltage, whose fit residual rose from 0.48% to 1 to 1.9% of the period with the new ring; FB drifted by 511 ps (tt) and 896 ps (ss) in ten cycles from a start 200 ps off, passing through zero, so VINT's net change had the other sign | run B is preset from the 1 GHz voltage that a probe of pll_core's own ring, div2, divc and outdrv measures in the same bench run (three VCTRL plateaus, a quadratic through their mean periods): the ring fit's voltage left the ring 0.30% (tt), 0.73% (ss) and 0.05% (ff) slow. correction_sign 1 at every corner, with the error moving from -282 to -338 ps towards -21 to -77 ps (loop_tr, `signoff sim` at each corner) |
 | run A at ff stopped on "gmin stepping failed" (loop_tr with KLU, first ff run) | under KLU, Newton and dynamic gmin stepping failed on the operating point before true gmin stepping found it, and the message voids the run; the sparse solver had needed dynamic gmin stepping there too, and had left the pfd's flip-flops at a mid-rail point | gminsteps=0 in run A and the whole run, as in run B, so that source stepping takes over: the operating point agrees with the sparse solver's within 3 uV at tt and ss and leaves the pfd cleared at ff (scratch operating-point decks) |
+
+## pump (bench pump)
+| what failed | cause | fix |
+|---|---|---|
+| with trap and 100 ps steps the held charge a cycle drifted from -0.36 to -0.63 fC and rang on the held node, against -0.97 fC with 10 ps steps throughout (scratch, tt) | the pfd's edges were not resolved | gear with trtol=1 and 100 ps steps: -0.99 fC, 1.8 CPU s a cycle against 9 |
+| at ff the 50 MHz ripple changed by 374% between the last two cycles, so the settling check stopped the bench | the operating point left DN on, and the first cycle put 9 fC into the filter, which took longer than the run to recover | a node set of the pfd's outputs in their reset state, and operating points by source stepping (gminsteps=0), since the node set then brought a gmin-stepping failure at ff |
+
+## noise (bench noise)
+| what failed | cause | fix |
+|---|---|---|
+| "kick 35: 1 and 1 crossings" (first run at tt) | the double-charge kicks began 2.1 periods after the last single kick, so one window held a single crossing | they begin 111 periods after the first kick |
+| ISF linearity read 42.6% and stopped the bench (second run at tt) | the kick runs' 5 ps step made the ring 0.15% faster than the probe's 1 GHz, so 36 kicks covered 1.17 cycles | a short free run at the kick step sets the period the kicks are planned on, and linearity is compared at the measured phase (1.4%) |
+| the loop's .noise deck needed gmin stepping at ff, whose message voids a run | its held copies started from 0 V bias | a first operating point reads the bias nets, the noise deck holds them from the start, and operating points use source stepping |
+| the pump's jitter read 1.39 ps at tt in a first budget | the pump's whole on-state noise was scaled by its on-share d (0.011), which overstates the slow noise of sources that run all the time by 1/d | slow noise passes as d squared and white noise as d, as for the ring: 0.70 ps |
+| crossings paired by their index in a window were misaligned when one moved across the window's edge (test offset-sign) | index pairing | each crossing is paired with the nearest one of the same direction within a quarter of the spacing |
+| the steady-current check of the ISF's mean was up to 44% off with 0.5 uA | a period change under 0.2 ps, lost in the time step's error | 10 uA each way agrees with the ISF within 2.4% at tt |
 
 ## CI time
 | what failed | cause | fix |
