@@ -112,6 +112,7 @@ test: netlist kit model layout rtl-lint
 	tclsh tests/gate.tcl
 	tclsh tests/pump.tcl
 	tclsh tests/noise.tcl
+	tclsh tests/flow.tcl
 	$${PYTHON_EXE:-python3} tests/noise.py
 	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
@@ -133,6 +134,12 @@ rtl-lint: rtl/files.f $(RTL_FILES)
 	@verilator --lint-only -Wall --top-module pewband_ctrl -f rtl/files.f >build/rtl/verilator.log 2>&1; \
 	  status=$$?; cat build/rtl/verilator.log; test $$status -eq 0 && ! grep -q '%Warning\|%Error' build/rtl/verilator.log
 	@echo "rtl-lint: clean"
+
+# The control logic through the stock OpenROAD flow under FLOW_HOME, as bench flow runs it, into build/flow.
+# signoff loads the configuration's netlists and model before any bench, so they are built first.
+.PHONY: flow
+flow: netlist kit model layout
+	signoff sim $(CONFIG) flow --corner tt
 
 # The drawn ring: Magic runs layout/ring.tcl on the kit's device generators and writes build/layout/ring.gds,
 # which signoff/ring.toml names. The log is checked for the script's closing line, because Magic exits 0 when

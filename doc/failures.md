@@ -169,6 +169,13 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | crossings paired by their index in a window were misaligned when one moved across the window's edge (test offset-sign) | index pairing | each crossing is paired with the nearest one of the same direction within a quarter of the spacing |
 | the steady-current check of the ISF's mean was up to 44% off with 0.5 uA | a period change under 0.2 ps, lost in the time step's error | 10 uA each way agrees with the ISF within 2.4% at tt |
 
+## Logic flow (bench flow)
+| what failed | cause | fix |
+|---|---|---|
+| logic_setup_slow missed by 1.29 ns at the slow corner (bench flow, first run) | ref_watch's late detector samples on FB's rising edge and compares on its falling edge, and divc holds FB high for one CK2 cycle (0.9 ns at the ring's fastest, 2.0 ns in lock at 1 GHz); the path needs about 2.2 ns at ss_100C_1v60 | open (pending): FB's duty or the detector must change, with the logic bench rerun against ref_loss; a compare a whole FB period after the sample lets the flag come about four FB periods after the last edge, past the limit once DN slows FB |
+| signoff refused to run bench flow before build/model/ring.osdi existed | signoff loads the configuration's netlists and model before any bench | make flow depends on netlist, kit, model and layout |
+| detailed routing took 27 of the flow's 37 CPU minutes | it starts near 1750 violations, mostly met1 shorts and spacing, and stalls near 990 for two passes before reaching 0 on the sixth | open (pending ci_core_minutes) |
+
 ## CI time
 | what failed | cause | fix |
 |---|---|---|

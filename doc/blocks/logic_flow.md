@@ -1,0 +1,107 @@
+# logic_flow: the control logic through the stock OpenROAD flow
+
+The control logic (rtl/, top pewband_ctrl) is taken from SystemVerilog to a routed sky130hd block by the stock
+OpenROAD flow under $FLOW_HOME. The project adds only a configuration, the constraints and two hooks in flow/,
+and nothing that the flow writes is committed. You run it with
+
+    make flow
+
+which runs the command bench `flow` through signoff. The bench starts from an empty build/flow/, runs the
+flow's `finish` and `drc` targets on one thread, reads the reports and prints the figures below.
+
+## Files
+
+| file | content |
+|---|---|
+| flow/config.mk | the design, the slow and fast corners, the hooks, one thread |
+| flow/pewband_ctrl.sdc | clocks, derates, drive and load, port budgets and the clock crossings |
+| flow/post_cts.tcl | after the clock tree: the constraints read again, then timing repair and legalisation |
+| flow/final.tcl | after extraction: slack at each corner, electrical and antenna violations, area and power, written to reports/.../pewband_figures.rpt |
+| benches/flow.tcl | the command bench |
+| tests/flow.tcl | tests of the report readers on the files in tests/cases |
+
+Synthesis reads the sources through yosys' read_slang, in the order of rtl/files.f.
+
+## Clocks
+
+| clock | port | period | high time | reason |
+|---|---|---|---|---|
+| clk_ref | clk_ref | 20 ns | 10 ns | the 50 MHz reference |
+| fb | fb | 5 ns | 0.9 ns | four times the reference, above the 184 MHz that the ring's rail at ff gives at N = 12. divc holds FB high for one CK2 cycle, which is 0.9 ns at that rail |
+
+The two clocks are asynchronous. The logic crosses between them only through its two-flop synchronisers and
+the Gray-coded reference count that ref_watch samples on FB. Every path between the two clocks is held to
+5 ns, one fb period, with the clock latencies left out, and has no hold check. The asynchronous inputs rst_n,
+cmp_hi and cmp_lo enter through synchronisers and carry the same bound.
+
+Both edges of fb are used. ref_watch's late detector samples the reference count on FB's rising edge and
+compares it on the falling edge, so those paths have only the high time of fb.
+
+## Ports
+
+The register port (reg_addr, reg_wdata, reg_we, reg_rdata) and every output except cp_en and ref_lost are
+budgeted against clk_ref with 4 ns outside the block (20% of the period) and 0 ns for hold. cp_en and ref_lost
+carry the FB-domain loss flag and are budgeted against fb with 1 ns. The budgets count from the mean arrival
+of the clock at the registers (`at_mean_arrival` of signoff's sdc.tcl), so the constraints are read again after
+the clock tree is built, and timing is repaired only then (SKIP_CTS_REPAIR_TIMING with the post_cts.tcl hook).
+Every input is driven by an inv_2 and every output carries 20 fF.
+
+## Corners and derate
+
+The flow times and repairs two corners in one session (CORNERS = slow fast), with a hold margin of 50 ps.
+
+| corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+No Liberty of the kit reaches 125 C, and the slow corner's 1.60 V lies 0.11 V below the specification's lowest
+supply. Cell and net delays are derated by 5%, late by 1.05 and early by 0.95, at both corners. Parasitics
+come from the flow's own extraction of the routed block.
+
+## Figures
+
+| figure | meaning | row and limit |
+|---|---|---|
+| violations | detailed routing DRC, KLayout DRC of the final GDS, antenna, and max slew, capacitance and fanout at both corners | logic_routed, at most 0 |
+| setup_slack_slow_ns, hold_slack_slow_ns | worst setup and hold slack at the slow corner, recovery and removal included | logic_setup_slow, logic_hold_slow, at least 0 |
+| setup_slack_fast_ns, hold_slack_fast_ns | the same at the fast corner | logic_setup_fast, logic_hold_fast, at least 0 |
+| cell_area_um2, cell_count | every cell but tap and filler cells | for the datasheet |
+| power_slow_mw, power_fast_mw | the flow's power estimate with fb at 50 MHz, as in lock | for the datasheet |
+| cpu_min | CPU minutes of the bench and the flow it ran | |
+
+The bench stops with an error, and prints no figure, when the flow fails, or when a report is missing, cut
+short or holds a line that is not a plain number under a known name.
+
+## Results
+Bench flow through `make flow`, on the RTL of commit a9565e3 with the files above. One run took 37.3 CPU
+minutes and 37.4 minutes of wall time on one thread, of which detailed routing took 27 minutes and the pin
+access of global routing 5.
+
+| figure | value | row |
+|---|---|---|
+| violations | 0 (routing, KLayout DRC, antenna, slew, capacitance and fanout each 0) | logic_routed, met |
+| setup_slack_slow_ns | -1.289 | logic_setup_slow, missed |
+| hold_slack_slow_ns | 0.247 | logic_hold_slow, met |
+| setup_slack_fast_ns | 0.224 | logic_setup_fast, met |
+| hold_slack_fast_ns | 0.101 | logic_hold_fast, met |
+| cell_area_um2 | 29804 | |
+| cell_count | 3169 | |
+| power_slow_mw, power_fast_mw | 2.08, 3.02 | |
+
+The router starts from 1750 violations, mostly met1 shorts and spacing, holds about 990 through its second
+pass and reaches 0 in the sixth. Power is the flow's vectorless estimate at its default activity.
+
+### The late detector's half cycle
+
+Every setup path that misses at the slow corner runs from ref_watch's rising-edge sample (sample_rise) to the
+falling-edge registers of the late detector (last_rise, gap_fall, good_fall, lost_fall). The worst of them,
+sample_rise to lost_fall, takes 0.88 ns from clock to output in dfrtp_1 at ss_100C_1v60, 0.90 ns through XNOR2,
+NAND2, O22AI and AND2, and 0.36 ns of setup, which is about 2.2 ns of high time in all. Even the bare register
+to register path to last_rise misses by 0.64 ns. The fast corner meets the same paths with 0.22 ns to spare.
+
+The miss is not confined to the fastest FB. Timed in the same routed block with fb at 50 MHz and high for 2.0 ns,
+which is FB in lock at N = 20 (one CK2 cycle of a 1 GHz ring), the slow corner's worst setup slack is still
+-0.19 ns on sample_rise to lost_fall. The late detector therefore needs a longer high phase of FB than divc
+gives, or a structure that has no logic between the two edges of FB. The constraints keep the 0.9 ns high time
+of the fastest FB.
