@@ -84,7 +84,7 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.27 | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
 | loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.29 | | | logic (Icarus, no corner) |
-| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner), `signoff sim` of the bench of this commit's parent on a clone |
+| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner), `signoff sim` of the bench as committed in f491f65 |
 | worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0 (missed); logic_hold_slow >= 0 | -1.289 / 0.247 | | | flow, the same run |
 | worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 0.224 / 0.101 | | | flow, the same run |
 | pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring and the first corrector |
