@@ -17,6 +17,7 @@ namespace eval clkout {
     variable band_start 5e-9       ;# band code applied once the ring runs in band 0
     variable search_settle 1e-9
     variable search_window 3e-9
+    variable reach_margin 0.01     ;# a sample's search goes on to the next code while one period is this close
     variable main_loads {cka 15f ckb 5f ckc 5f}
     variable search_loads {cka 25f ckb 5f ckc 5f}
     variable window 20e-9          ;# two of them, of whole cycles, end every point
@@ -190,8 +191,9 @@ proc clkout::farthest {duties} {
 # can hide behind a pause. The first pause's doAnalyses line repeats the last error message of the run, which
 # is the operating point's first failed attempt when gmin or source stepping then found the point (seen in
 # mismatch samples at tt). That line is taken as the pause's own only after a note that the stepping completed.
-# The deck's three edge searches fail on a pin that has stopped, and start from values that fail its test, so
-# their own message is dropped too.
+# The main deck's three edge searches fail on a pin that has stopped, and start from values that fail its test,
+# and a sample search's two fail on a code too slow for one period in its window, which then ends the climb,
+# so their own message is dropped too.
 proc clkout::pauses {text} {
     set lines [split $text \n]
     set kept {}
@@ -330,6 +332,115 @@ proc clkout::search {vl vh} {
         dict set freqs $code $end [window_frequency $rises $t0 $t1]
     }
     return $freqs
+}
+
+# Search a mismatch sample's ring at VL from code 0 up until a code falls short, then back to code 0 at VH
+# Each code adds a capacitor, so every code above one that falls short at VL falls short as well, and
+# holding_bands picks from the codes measured what it would pick from all 20. The run decides from a single
+# period with a margin of reach_margin, and the last code's own measurement is checked to fall short.
+# Returns a dict code -> {vl {kind f} vh {kind f}}.
+proc clkout::sample_search {vl vh} {
+    variable codes; variable band_start; variable search_settle; variable search_window; variable search_loads
+    variable vctrl_edge; variable target; variable edge; variable drive; variable guard; variable reach_margin
+    set vdd [spice::vdd]
+    set dwell [expr {$search_settle + $search_window}]
+    set tstop [expr {$band_start + 2 * $codes * $dwell + $vctrl_edge + $dwell}]
+    set step [expr {1e-6 / $target / 50.0}]
+    set fn [file join [spice::dir] search.dat]
+
+    set d "* clkout bench: band search of a mismatch sample, the ring alone\n[spice::preamble]"
+    append d [ring_lines $search_loads]
+
+    # band code and VCTRL, each from level a to level b from time t
+    append d "Vcode_a code_a 0 0\nVcode_b code_b 0 0\nVcode_t code_t 0 [n $band_start]\n"
+    append d "Bcode code 0 V = v(code_a) + (v(code_b) - v(code_a)) * min(max((time - v(code_t)) / [n $edge], 0), 1)\n"
+    for {set k [expr {$codes - 2}]} {$k >= 0} {incr k -1} {
+        append d "Bband$k band${k}_source 0 V = $vdd * min(max(v(code) - $k, 0), 1)\nRband$k band${k}_source band$k $drive\n"
+    }
+    append d "Vvctrl_a vctrl_a 0 $vl\nVvctrl_b vctrl_b 0 $vh\nVvctrl_t vctrl_t 0 [n $tstop]\n"
+    append d "Bvctrl vctrl_source 0 V = v(vctrl_a) + (v(vctrl_b) - v(vctrl_a)) * min(max((time - v(vctrl_t)) / [n $vctrl_edge], 0), 1)\n"
+    append d "Rvctrl vctrl_source vctrl $drive\n"
+    append d ".options method=trap klu\n"
+
+    # control: at the end of each window take the next code, or turn to VH
+    append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(cka)\n"
+    append d "let band_now = 0\nlet turn = 0\nlet pauses = 0\nlet w = [n $search_window]\nlet dwell = [n $dwell]\n"
+    append d "let reach_hz = [n [expr {1e6 * $target / (1.0 + $guard + $reach_margin)}]]\n"
+    append d "let t_start = [n $band_start]\necho \"RESULT window 0 0 \$&t_start\"\nlet t_next = t_start + dwell\n"
+    append d "stop when time > \$&t_next\ntran [n $step] [n $tstop] 0 [n $step]\n"
+    append d "while turn lt 2\n"
+    append d "  let t_now = time\[length(time) - 1\]\n"
+    append d "  if t_now gt [n [expr {$tstop * 0.999999}]]\n    echo \"RESULT ran_out\"\n    break\n  end\n"
+    append d "  let pauses = pauses + 1\n"
+    append d "  if turn lt 0.5\n"
+    append d "    let t_a = t_now - w\n    let edge_a = -1\n    let edge_b = -2\n"
+    append d "    meas tran edge_a when v(cka)=[n [expr {$vdd / 2.0}]] rise=1 td=\$&t_a\n"
+    append d "    meas tran edge_b when v(cka)=[n [expr {$vdd / 2.0}]] rise=2 td=\$&t_a\n"
+    append d "    let reaches = 0\n"
+    append d "    if (edge_a gt 0) & (edge_b gt edge_a)\n      let reaches = (1 / (edge_b - edge_a)) ge reach_hz\n    end\n"
+    append d "    if (reaches gt 0.5) & (band_now lt [expr {$codes - 1}])\n"
+    append d "      alter vcode_a dc = \$&band_now\n      let band_now = band_now + 1\n      alter vcode_b dc = \$&band_now\n"
+    append d "      alter vcode_t dc = \$&t_now\n      let t_start = t_now\n"
+    append d "    else\n      alter vvctrl_t dc = \$&t_now\n      let t_start = t_now + [n $vctrl_edge]\n      let turn = 1\n    end\n"
+    append d "  else\n"
+    append d "    if band_now gt 0\n"
+    append d "      alter vcode_a dc = \$&band_now\n      let band_now = band_now - 1\n      alter vcode_b dc = \$&band_now\n"
+    append d "      alter vcode_t dc = \$&t_now\n      let t_start = t_now\n"
+    append d "    else\n      let turn = 2\n    end\n"
+    append d "  end\n"
+    append d "  if turn lt 2\n    echo \"RESULT window \$&band_now \$&turn \$&t_start\"\n    let t_next = t_start + dwell\n"
+    append d "    delete all\n    stop when time > \$&t_next\n    resume\n  end\nend\n"
+    append d "echo \"RESULT pauses \$&pauses\"\nwrdata $fn v(cka)\necho PEWBAND_DONE\n.endc\n.end\n"
+
+    set log [run_pausing clkout_search $d]
+    if {[regexp -line {^RESULT ran_out} $log]} { error "the search reached its stop time before code 0 at VH" }
+    set windows [search_windows $log $search_settle $dwell]
+    set t_end [lindex $windows end end]
+    progress "search: codes 0 to [expr {[llength $windows] / 2 - 1}] at VL [format %.4f $vl] V and back at VH\
+        [format %.4f $vh] V, the ring alone, [format %.0f [expr {$t_end * 1e9}]] ns"
+    set w [measure::read_wrdata $fn {v(cka)} $t_end]
+    set rises [measure::times [measure::edges [dict get $w time] [dict get $w v(cka)] $vdd] rise]
+    set freqs [dict create]
+    foreach window $windows {
+        lassign $window code end t0 t1
+        dict set freqs $code $end [window_frequency $rises $t0 $t1]
+    }
+    search_reach $freqs $codes $target $guard
+    return $freqs
+}
+
+# Read the sample search's windows from its log: {code end t0 t1} in run order
+# The codes must run from 0 up at VL and back down to 0 at VH, each once at each end.
+proc clkout::search_windows {log settle dwell} {
+    set out {}
+    set order {}
+    set ends {}
+    foreach {- code turn t_start} [regexp -all -line -inline {^RESULT window (\S+) (\S+) (\S+)\s*$} $log] {
+        if {![measure::finite $t_start]} { error "search window of code $code starts at $t_start" }
+        set code [expr {int($code)}]
+        set end [expr {int($turn) ? "vh" : "vl"}]
+        lappend out [list $code $end [expr {$t_start + $settle}] [expr {$t_start + $dwell}]]
+        lappend order $code
+        lappend ends $end
+    }
+    set count [expr {[llength $order] / 2}]
+    set up {}
+    for {set code 0} {$code < $count} {incr code} { lappend up $code }
+    if {![llength $order] || $order ne [concat $up [lreverse $up]]
+        || $ends ne [concat [lrepeat $count vl] [lrepeat $count vh]]} {
+        error "the search's windows are out of order: [join [lmap c $order e $ends {list $c $e}] {, }]"
+    }
+    return $out
+}
+
+# Check that the sample search went far enough: its last code at VL falls short of the target
+proc clkout::search_reach {freqs codes target guard} {
+    set last [tcl::mathfunc::max {*}[dict keys $freqs]]
+    if {$last >= $codes - 1} return
+    lassign [dict get $freqs $last vl] kind f
+    if {$kind eq "exact" && $f * (1.0 + $guard) >= $target} {
+        error [format "the search stopped at code %d, which still reaches %.0f MHz at VL (%.1f MHz)" $last $target $f]
+    }
 }
 
 # Lay out the tour: every band at VH, from the fastest, then every band at VL on the way back
@@ -488,8 +599,12 @@ proc clkout::main {} {
     lassign [thresholds] vl vh
     progress "ladder: VL [format %.4f $vl] V, VH [format %.4f $vh] V"
 
-    # find the bands that hold 1 GHz
-    set freqs [search $vl $vh]
+    # find the bands that hold 1 GHz; a mismatch sample searches only up to the first code that falls short
+    if {[spice::sample] ne ""} {
+        set freqs [sample_search $vl $vh]
+    } else {
+        set freqs [search $vl $vh]
+    }
     dict for {code f} $freqs {
         progress [format "search: code %2d, %s %.1f MHz at VL, %s %.1f MHz at VH" $code \
             {*}[dict get $f vl] {*}[dict get $f vh]]

@@ -255,6 +255,67 @@ test bands-inverted "a code that runs faster at VH than at VL is refused" -body 
     clkout::holding_bands $table 1000.0 0.01
 } -returnCodes error -match glob -result "*code 2 runs faster at VH*"
 
+# a mismatch sample's search
+puts "clkout measurement tests: a mismatch sample's search"
+
+set window_lines "RESULT window 0 0 5e-09\nRESULT window 1 0 9.002e-09\nRESULT window 1 1 1.5004e-08\nRESULT window 0 1 1.9006e-08\n"
+
+test search-windows-known "each window starts a settling time after its code and ends a dwell after it" -body {
+    set windows [clkout::search_windows $window_lines 1e-9 4e-9]
+    list [lmap w $windows {lrange $w 0 1}] [near [lindex $windows 2 2] 16.004e-9 1e-15] \
+        [near [lindex $windows 2 3] 19.004e-9 1e-15]
+} -result {{{0 vl} {1 vl} {1 vh} {0 vh}} 1 1}
+
+test search-windows-order "codes that do not run up at VL and back down at VH are refused" -body {
+    clkout::search_windows [string map {{window 0 1} {window 2 1}} $window_lines] 1e-9 4e-9
+} -returnCodes error -match glob -result "the search's windows are out of order*"
+
+test search-windows-end "a code read at the wrong end of VCTRL is refused" -body {
+    clkout::search_windows [string map {{window 1 1} {window 1 0}} $window_lines] 1e-9 4e-9
+} -returnCodes error -match glob -result "the search's windows are out of order*"
+
+test search-windows-none "a log without windows is refused" -body {
+    clkout::search_windows "RESULT pauses 4\n" 1e-9 4e-9
+} -returnCodes error -match glob -result "the search's windows are out of order*"
+
+test search-windows-garbled "a window start that is not a number is refused" -body {
+    clkout::search_windows [string map {1.5004e-08 nan} $window_lines] 1e-9 4e-9
+} -returnCodes error -result "search window of code 1 starts at nan"
+
+# The band table cut after its first code that falls short at VL, as a sample's search leaves it
+proc cut_table {last} {
+    set table [bands_table]
+    foreach code [dict keys $table] {
+        if {$code > $last} { dict unset table $code }
+    }
+    return $table
+}
+
+test search-reach-short "a search that ends at a code falling short of 1 GHz at VL passes" -body {
+    clkout::search_reach [cut_table 4] 20 1000.0 0.002
+} -result {}
+
+test search-reach-slow "a last code too slow to read at VL passes" -body {
+    clkout::search_reach [cut_table 7] 20 1000.0 0.002
+} -result {}
+
+test search-reach-early "a search that ends at a code still reaching 1 GHz at VL is refused" -body {
+    clkout::search_reach [cut_table 3] 20 1000.0 0.002
+} -returnCodes error -result "the search stopped at code 3, which still reaches 1000 MHz at VL (1089.0 MHz)"
+
+test search-reach-guard "a last code within the guard of 1 GHz is refused" -body {
+    clkout::search_reach [cut_table 4] 20 1000.0 0.01
+} -returnCodes error -match glob -result "the search stopped at code 4*"
+
+test search-reach-all "a search that reached the last code passes whatever it measured there" -body {
+    clkout::search_reach [cut_table 3] 4 1000.0 0.002
+} -result {}
+
+test search-cut-same-bands "the cut table gives the bands of the whole one" -body {
+    list [expr {[clkout::holding_bands [cut_table 4] 1000.0 0.002] eq [clkout::holding_bands [bands_table] 1000.0 0.002]}] \
+        [clkout::holding_bands [cut_table 4] 1000.0 0.002]
+} -result {1 {2 3}}
+
 # pauses and stops of the main run
 puts "clkout measurement tests: pauses and stops of the main run"
 

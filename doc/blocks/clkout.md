@@ -32,6 +32,13 @@ Every run takes three ngspice runs in $SIGNOFF_DIR.
    samples, so the widening only takes in a band that nearly holds 1 GHz. A code that runs within 0.5% of
    the code below it adds no unit and is left out. A window with fewer than two rising edges bounds the
    frequency below 667 MHz.
+
+   A mismatch sample's search stops early. It steps up from code 0 at VL, pausing at the end of each
+   window, and takes the next code while one period of CKA, raised by the widening and a further 1%, still
+   reaches 1 GHz. It then ramps VCTRL to VH and steps back down to code 0. Every code adds a unit, so a code
+   that falls short at VL leaves every higher code short, and the bands picked are those a full search
+   would pick. The bench stops if the last code's own measurement at VL still reaches 1 GHz. At tt the
+   search takes codes 0 to 5 in 55 ns of simulated time, where the full search takes 167 ns.
 3. The main run takes the swept bands on one tour, every band at VH from the fastest and then every band at
    VL on the way back. The step from VH to VL moves the pin's duty by about three points before the corrector
    responds, and a band step by one or two, so the tour takes the large step once. A mismatch sample's run
@@ -70,7 +77,8 @@ time fails the bench.
 A pin with no edge in either window has stopped. Its duty is 0% below VDD/2 and 100% above, and its two windows
 are of fixed length. A pin with no edge that still crosses VDD/2 swings too little to be read, and fails the
 bench. The run's three edge searches fail on a stopped pin and start from values that fail the settling test,
-so their own error messages are dropped, and every other message is checked. VS is watched as well as the pin because at the turn of a ringing swing the pin's
+so their own error messages are dropped, and every other message is checked. A sample search's two edge
+searches fail in the same way on a code too slow for a period in its window, which ends the climb at VL. VS is watched as well as the pin because at the turn of a ringing swing the pin's
 duty stands still for a moment while VS, which lags it by the sense filter, is still moving.
 
 ## Figures
@@ -109,9 +117,13 @@ at every corner, and the whole spread over VL to VH and the bands is 0.1 to 0.35
 
 | mismatch sample at tt | band | pin frequency (MHz) | duty (%) | simulated (ns) | CPU min |
 |---|---|---|---|---|---|
-| 1 | 3 | 996.1 | 50.76 | 165 | 0.63 |
-| 2 | 3 | 996.2 | 50.83 | 145 | 0.60 |
-| 3 | 3 | 996.3 | 50.73 | 155 | 0.62 |
+| 1 | 3 | 996.0 | 50.76 | 165 | 0.65 |
+| 2 | 3 | 996.3 | 50.82 | 145 | 0.56 |
+| 3 | 3 | 996.4 | 50.74 | 155 | 0.63 |
+
+These samples ran with the shortened search (`--samples 3 -j 1`, beside other work on the machine). With
+the full search the same samples gave 50.76, 50.83 and 50.73% after the same holds, and the tt run gave the
+figures above to the last digit.
 
 The other 27 samples are run by `signoff run` only, and the README names that run's figures. With the slower
 corrector and the whole tour in each sample (CI run of commit a9854de, stopped before its verdict), the 30
@@ -133,12 +145,19 @@ at five of the six stops and ran at 85.3% at the sixth, so the bench printed 100
 
 ## CPU time
 
-The bench takes 1.6 to 3.9 CPU minutes at a corner and about 0.6 a mismatch sample, at 0.25 to 0.26 CPU seconds
-a simulated nanosecond with KLU and steps of 15 to 20 ps. The search and the ladder add about 0.2 CPU minutes.
-A sign-off run holds 30 samples at tt and one run at each corner, about 26 core-minutes, and the planted fault
-reruns duty_corners at three corners (3.1 CPU minutes at ss, where the pin stops). Before outdrv's corrector
-was made 3.2 times faster, a stop needed 170 to 550 ns of simulated time to settle, and a sample with the whole
-tour took 4.7 to 9.1 CPU minutes.
+The bench takes 1.6 to 3.9 CPU minutes at a corner and 0.5 to 0.65 a mismatch sample, at 0.2 to 0.3 CPU
+seconds a simulated nanosecond with KLU and steps of 15 to 20 ps. The ladder and the full search add about
+0.2 CPU minutes to a corner's run. Run one after the other on the same machine, sample 2 took 0.62 CPU
+minutes with the full search and 0.52 with the shortened one, whose run lasted 4 s in place of 10 s. The
+main run takes the rest, 27 s, because its one stop is held 140 to 160 ns while the corrector settles from
+its clear. A sign-off run holds 30 samples at tt and one run at each corner, about 23 core-minutes on a
+quiet machine, and the planted fault reruns duty_corners at three corners (3.1 CPU minutes at ss, where the
+pin stops). Before outdrv's corrector was made 3.2 times faster, a stop needed 170 to 550 ns of simulated
+time to settle, and a sample with the whole tour took 4.7 to 9.1 CPU minutes.
+
+Pulling VS to VR until the band is applied does not shorten a sample's stop. In a scratch run of sample 2
+at tt the stop still settled after 145 ns, because VC must still move from VR, where the clear leaves it,
+to its settled value 55 mV lower, and it overshoots on the way.
 
 ## Failures met
 
