@@ -120,9 +120,24 @@ proc loop_tr::fit_corner {} {
     set centre [expr {round($estimate)}]
     set bands [lmap b [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {expr {$b < 0 || $b > 16 ? [continue] : $b}}]
     set guess [trim_code [interpolated_band $params $coarse $estimate] between]
-    set codes [lsort -integer -unique [lmap c [list [expr {$guess - 4}] $guess [expr {$guess + 4}]] {expr {min(31, max(1, $c))}}]]
-    progress "1 GHz at VM near band [format %.2f $estimate]: fitting bands [join $bands {, }] and pump codes [join $codes {, }]"
-    return [fit::measure -bands $bands -codes $codes]
+    progress "1 GHz at VM near band [format %.2f $estimate]: fitting bands [join $bands {, }] and pump code $guess"
+    return [fit::measure -bands $bands -codes [list $guess]]
+}
+
+# Measure the pump at the code the runs force, when the fit measured it at another
+# Every run forces one code from before CP_EN rises, so the model needs the pump's table, start delay and lock
+# charge at that code alone.
+proc loop_tr::pump_at {params icp} {
+    set measured [model::codes $params]
+    if {$icp in $measured && [dict exists [model::get $params pump_delay] $icp]
+        && [model::get $params lock_charge code] == $icp} {
+        return $params
+    }
+    progress "the trim gives code $icp, where the fit measured the pump at [join $measured {, }]: fitting it at code $icp alone"
+    set ladder [model::get $params ladder]
+    set pump [fit::pump [list $icp]]
+    set delay [fit::pump_delay $ladder [model::number $params pfd reset] [list $icp]]
+    return [dict merge $params $pump $delay [fit::lock_charge $ladder $icp]]
 }
 
 # Fit, pick the band and code, and compile the logic
@@ -130,6 +145,7 @@ proc loop_tr::prepare {} {
     set params [fit_corner]
     lassign [pick_band $params] band vlock
     set icp [trim_code $params $band]
+    set params [pump_at $params $icp]
     progress [format "band %d holds 1 GHz at VCTRL %.4f V (VM %.4f V), Kvco %.0f MHz/V; the trim gives code %d (%s with the count's phase)" \
         $band $vlock [model::number $params ladder vm] [expr {[model::kvco $params $band $vlock] / 1e6}] $icp \
         [join [model::trim_codes $params $band $loop_tr::ndiv $loop_tr::trim_k] {, }]]

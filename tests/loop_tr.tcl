@@ -202,4 +202,53 @@ test lock-garbled "a period that is not a number, or two points, are refused" -b
     list [catch {loop_tr::lock_point $volts {1e-9 inf 1.01e-9} 1e9}] [catch {loop_tr::lock_point {1.0 1.1} {1e-9 1.1e-9} 1e9}]
 } -result {1 1}
 
+puts "loop_tr measurement tests: the pump at the forced code"
+
+# A fitted model with the pump at code 11, and the fit's pump steps replaced by ones that log their codes
+set fitted [dict create ladder {vl 0.7 vm 1.0 vh 1.3} pfd {reset 3e-10} pump_vctrl {0.3 1.5} \
+    pump {11 {up {1e-5 1e-5} dn {1e-5 1e-5}}} pump_delay {11 {up 4.9e-8 dn 4.7e-8}} \
+    lock_charge {code 11 volts {0.7 1.0 1.3} charge {-1e-15 -1e-15 -1e-15}}]
+rename fit::pump fit::pump_measured
+rename fit::pump_delay fit::pump_delay_measured
+rename fit::lock_charge fit::lock_charge_measured
+proc fit::pump {codes} {
+    lappend ::pump_calls [list pump $codes]
+    return [dict create pump_vctrl {0.3 1.5} pump [dict create [lindex $codes 0] {up {2e-5 2e-5} dn {2e-5 2e-5}}]]
+}
+proc fit::pump_delay {ladder reset codes} {
+    lappend ::pump_calls [list delay $reset $codes]
+    return [dict create pump_delay [dict create [lindex $codes 0] {up 5e-8 dn 5e-8}]]
+}
+proc fit::lock_charge {ladder code} {
+    lappend ::pump_calls [list lock $code]
+    return [dict create lock_charge [dict create code $code volts {0.7 1.0 1.3} charge {-2e-15 -2e-15 -2e-15}]]
+}
+
+test pump-fitted "the fitted code is kept and nothing is measured again" -body {
+    set ::pump_calls {}
+    list [expr {[loop_tr::pump_at $fitted 11] eq $fitted}] [llength $::pump_calls]
+} -result {1 0}
+
+test pump-other "another code is measured alone, and its table, delay and lock charge replace the fitted ones" -body {
+    set ::pump_calls {}
+    set params [loop_tr::pump_at $fitted 12]
+    list $::pump_calls [model::codes $params] [dict keys [dict get $params pump_delay]] \
+        [dict get $params lock_charge code] [dict get $params ladder vm]
+} -result {{{pump 12} {delay 3e-10 12} {lock 12}} 12 12 12 1.0}
+
+test pump-charge "a lock charge taken at another code is measured again with the rest" -body {
+    set ::pump_calls {}
+    set other $fitted
+    dict set other lock_charge code 15
+    set params [loop_tr::pump_at $other 11]
+    list [llength $::pump_calls] [dict get $params lock_charge code]
+} -result {3 11}
+
+rename fit::pump {}
+rename fit::pump_delay {}
+rename fit::lock_charge {}
+rename fit::pump_measured fit::pump
+rename fit::pump_delay_measured fit::pump_delay
+rename fit::lock_charge_measured fit::lock_charge
+
 cleanupTests

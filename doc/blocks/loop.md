@@ -51,12 +51,16 @@ prints the same figures.
 
 The bench fits what it needs at its own corner with benches/lib/fit.tcl. A first ring fit of bands 0, 8 and 16
 locates 1 GHz at VM by a quadratic in the band, since equal units give nearly equal steps in period. Then
-`fit::measure` fits the three bands around it, and the pump at the code that the trim would give and 4 codes
-either side. From that fit the bench takes:
+`fit::measure` fits the three bands around it, and the pump at the code that the trim would give on the first
+fit. From that fit the bench takes:
 - the band that holds 1 GHz nearest VM inside the comparator window (a band at either end of the three fails
   the bench, because one beyond it might lie nearer);
 - the code that the logic's trim formula gives from the fitted ring, with both counts taken at their exact
   values (the trim itself gives this code or one of its neighbours, as the window's phase falls).
+
+Every run forces that code from before CP_EN first rises, so the model needs the pump at that code alone. When
+the trim on the second fit gives another code, the bench measures the pump's table, start delay and lock charge
+again at that code before any run. At tt, ss and ff both fits give the same code (11, 9 and 14).
 
 The model's ring card holds the fitted bands only. Only the forced band runs, and every run checks from its
 events that the band never leaves it after PRESET and that the dividers never ran in a band without a fit.
@@ -228,6 +232,32 @@ redraws it.
 The first run on the extracted ring (commit c66ddbb, trap at trtol 7, 55 cycles of hold) gave 115 and 298 ps of
 residual error at tt and ss and 22.3% of disagreement at tt; doc/failures.md (Transistor loop) has how each
 cause was found.
+
+## CPU time
+
+The bench runs on one thread. Its CPU time falls into these parts, from two runs of bench loop_tr at tt on
+the tree of commit 3f528aa on a shared machine, one with the pump fitted at three codes and one with this
+revision's single code:
+
+| part | CPU s at tt | what sets it |
+|---|---|---|
+| first ring fit, ladder and the logic's build | 37 to 51 | bands 0, 8 and 16, six points each |
+| fit | 176 to 180 | the fit's own runs (benches/lib/fit.tcl), with 63 in the lock charge |
+| model runs | 2 | the whole behavioural model, twice |
+| run A | 238 to 302 | about 33,000 accepted time points over 9.5 us (over its first 3 us, 5.4 Newton iterations a point and 18% of the points rejected) |
+| ring probe | 20 to 24 | 44 ns of half of pll_core at 19.4 ps |
+| run B | 273 to 326 | 226 ns of pll_core at 20 ps |
+
+The spread is the machine's load alone, because run A's deck and its time points were the same in both runs.
+The fit measures the pump at the forced code only (see Fit, band and code), which took its pump start from
+25.3 to 8.2 CPU s at tt and changed no figure.
+
+The hold after LOCKED is half of run A, but the rows read its last microsecond and the tail still falls
+there. Ending the hold 1 us earlier would give about 37 ps at tt and 93 ps at ss where the whole hold gives
+25 and 64 (recomputed from run A's FB and REF edges), so the hold stays at 200 cycles. Run B takes 50 time
+steps a ring cycle, the house's floor, and its first 24 ns are the ring's start and the dividers' first count,
+which no preset can skip without an initial condition inside a cell. The ring probe's first plateau holds
+just the eight periods that it needs after the ring's start.
 
 ## The whole transistor settling run
 
