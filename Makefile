@@ -160,3 +160,9 @@ doc/plots/ring_layout.png: build/layout/ring.gds layout/plot_layout.py
 
 clean:
 	rm -rf build
+
+# The block benches once at each crossing case of benches/crossings.toml, outside CI; CROSSINGS="bias wcmp"
+# runs some of them. Results go to build/crossings/results.txt.
+.PHONY: crossings
+crossings: netlist kit model layout
+	tclsh benches/crossings.tcl $(CROSSINGS)

@@ -85,18 +85,18 @@ C {lab_pin.sym} 620 430 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l27 lab=VSS}
 T {MI 4 x (1/2): the IREF diode, built of the same W = 1 L = 2 unit that the consumers} 710 360 0 0 0.15 0.15 {}
 T {mirror (one unit = 2.5 uA), so the narrow-width effect cancels: a 4/2 diode gave 2.11 uA a unit (wcmp bench, tt)} 710 372 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MS L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MSU L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -230 0 1 {name=l28 lab=LTOP}
-C {lab_pin.sym} 1180 -200 0 0 {name=l29 lab=PG}
-C {lab_pin.sym} 1220 -170 0 1 {name=l30 lab=NG}
-C {lab_pin.sym} 1220 -200 0 1 {name=l31 lab=VSS}
-T {MS 1/1 start-up: while the core is off PG sits high and} 1310 -240 0 0 0.15 0.15 {}
-T {MS lifts NG from LTOP; running, PG - NG = -0.03 to -0.09 V} 1310 -228 0 0 0.15 0.15 {}
-T {and body effect hold it off (under 1e-13 A at every corner).} 1310 -216 0 0 0.15 0.15 {}
-T {Its drain is the switched ladder top: no supply in PD} 1310 -204 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -230 0 1 {name=l28 lab=VH}
+C {lab_pin.sym} 1180 -200 0 0 {name=l29 lab=NG}
+C {lab_pin.sym} 1220 -170 0 1 {name=l30 lab=SX}
+C {lab_pin.sym} 1220 -200 0 1 {name=l31 lab=VDD}
+T {MSU 1/1 start-up pull-up from VH to SX: with the core off, NG is low} 1310 -240 0 0 0.15 0.15 {}
+T {and SX follows VH. Running, VH - NG is 0.53 to 0.73 V against |Vt| ~ 1 V,} 1310 -228 0 0 0.15 0.15 {}
+T {so it carries under 1.7 nA. Source on VH: from VDD it carried 30 to 130 nA} 1310 -216 0 0 0.15 0.15 {}
+T {Start-up: SX high pulls PG low through MSI until MSX sees the core run} 1310 -260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,9 +143,38 @@ C {lab_pin.sym} 1180 600 0 0 {name=l49 lab=PD}
 C {lab_pin.sym} 1220 630 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l51 lab=VSS}
 T {MD2 1/0.5: PD = 1 pulls IREF to VSS} 1310 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MSX L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 720 0 1 {name=l74 lab=SX}
+C {lab_pin.sym} 1180 750 0 0 {name=l75 lab=NG}
+C {lab_pin.sym} 1220 780 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1220 750 0 1 {name=l77 lab=VSS}
+T {MSX 1/1: an eighth of MN1, able to sink ~1 uA once the core runs,} 1310 710 0 0 0.15 0.15 {}
+T {so SX sits within 10 mV of VSS against MSU's nA} 1310 722 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MSI L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 870 0 1 {name=l78 lab=PG}
+C {lab_pin.sym} 1180 900 0 0 {name=l79 lab=SX}
+C {lab_pin.sym} 1220 930 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 1220 900 0 1 {name=l81 lab=VSS}
+T {MSI 1/1 injector: pulls PG, so MP1 drives NG; 10 to 75 uA at the start,} 1310 860 0 0 0.15 0.15 {}
+T {under 10 pA once running} 1310 872 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1050 0 0 {name=MDX L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1020 0 1 {name=l82 lab=SX}
+C {lab_pin.sym} 1180 1050 0 0 {name=l83 lab=PD}
+C {lab_pin.sym} 1220 1080 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 1220 1050 0 1 {name=l85 lab=VSS}
+T {MDX 1/0.5: PD = 1 holds SX at VSS (MSI off)} 1310 1010 0 0 0.15 0.15 {}
 T {Ladder, 45 kOhm from VDD (40 uA at 1.8 V). One resistor a segment: for a share s of VDD, R = s x 45 kOhm,} 1800 -420 0 0 0.15 0.15 {}
 T {L = (R - 278) / 230.7 um at W = 1.41; the top one also gives up the switch's ~170 ohm. Moving VL or VH changes} 1800 -408 0 0 0.15 0.15 {}
-T {RL1 with RL2, or RL6 with RL5, keeping the sum. Taps drive only gates.} 1800 -396 0 0 0.15 0.15 {}
+T {RL1 with RL2, or RL6 with RL5, keeping the sum. Taps drive gates, and VH feeds MSU (nA).} 1800 -396 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=ML L=0.15 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -186,8 +186,11 @@ Review of the first transistor cut
        bench ran the crossings
      - high
      - a start-up that drives microamps while the core is off; the crossing runs as a make target
-     - make crossings
-     - open (crossing runs)
+     - bench bias (startup_fast_us, startup_slow_us, startup_pd_us, startup_drive_ua, operating_points);
+       make crossings
+     - shown for the bias: 27 to 59 uA of drive with the core off, every start within 0.7 us of a 1 ns or
+       100 us ramp or of PD's fall at tt, ss, ff and the four crossings, and hysteresis 48 to 73 mV at the
+       crossings (Crossing runs); open: the ring, cp and lpf misses at the crossings (pending)
    * - T5
      - loop_tr took 24 to 28 minutes a corner on one host and passed its 60-minute limit on another
      - high

@@ -92,7 +92,7 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
 | filter R (kOhm), C1 (pF); force settling to 5% (ns) | - | 20.0, 50.1; 47.4 | 23.9, 56.2; 62.6 | 16.8, 44.3; 35.7 | lpf; schematic |
 | comparator hysteresis HI / LO (mV); delay (ns) | - | 57.1 / 56.7; 28.1 | 71.6 / 70.2; 33.3 | 49.1 / 49.0; 23.1 | wcmp; schematic |
-| IREF (uA); start-up from a 1 ns / 100 us ramp | - | 10.01; 221 ns / 78.9 us | 10.39; 160 ns / 77.3 us | 10.33; 282 ns / 92.4 us | bias; schematic |
+| IREF (uA); start after a 1 ns / 100 us ramp's end, PD's fall (us); start-up drive with the core off (uA) | - | 10.01; 0.071 / 0 / 0.057; 39.8 | 10.39; 0.061 / 0 / 0.065; 27.3 | 10.33; 0.100 / 0 / 0.047; 59.0 | bias; schematic, with the start-up of this commit |
 
 The loop bench's worst lock time names its N and start band: N = 20 from band 16 at tt, N = 20 from band 16 at ss, N = 12 from band 0 at ff. Over its 85 cold starts a corner
 (N = 12, 14, 16, 18 and 20 from each of the 17 start bands) every start locked. Further figures, with their
@@ -178,6 +178,8 @@ Other targets:
 | `make noise-plot` | doc/plots/phase_noise_tt.png, the phase noise by source, from a fresh noise bench run at tt (gnuplot) |
 | `make layout` | the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds (about a second) |
 | `make layout-plot` | doc/plots/ring_layout.png from the layout, through KLayout's Python module ($PYTHON_EXE) |
+| `make crossings [CROSSINGS="bias wcmp"]` | the block benches once at each crossing case of benches/crossings.toml (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors), outside CI; results in doc/crossings.md |
+| `make flow` | the control logic through the stock OpenROAD flow, as bench flow runs it (about 37 CPU minutes) |
 | `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps on the extracted ring, outside CI (a 10 us ramp takes 30 CPU minutes) |
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.

@@ -18,6 +18,10 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | what failed | cause | fix |
 |---|---|---|
 | no start from a 1 ns ramp: IREF 17 pA after 3 us (scratch, tt) | start-up device gated from VL turned itself off at NG ~ VL - Vt, where the core carries only nA | start-up gated from PG (high only while the core is off), drain on the switched ladder top: starts in 0.16 to 0.29 us (bench bias) |
+| the start-up of the row above carried under 1 nA at ss and -40 C, and IREF reached 95% 9.1 us after the end of a 100 us ramp (bench bias at crossing ss_cold, review T4) | with the core off PG sits 0.85 V below VDD, since MP2 carries MN2's leakage, so the start-up device had 0.5 V of gate drive | the start-up replaced by a detector (MSU, MSX) and an injector (MSI) that pulls PG low while NG is low: 27 to 59 uA of drive with the core off, under 1.7 nA once it runs, every start within 0.7 us of a ramp's end or PD's fall at tt, ss, ff and the four crossings (bench bias; Crossing runs) |
+| the detector's first pull-up, fed from VDD, drew 30 to 130 nA with the core running (scratch) | its gate overdrive from VDD | its source moved to the VH tap: under 1.7 nA at every corner and crossing |
+| ngspice stopped with "Fatal: Pclm ... not positive" at ss on pfet W 0.42 L 20 and pfet_01v8_hvt W 0.42 L 8 (scratch) | the kit's model refuses those geometries at that corner | other sizes |
+| trap runs of the 1 us and 10 us ramps ended 3 to 7% from the operating point (scratch) | a 5 to 20 ns step ceiling | the bench's ramps run with a 2 ns ceiling |
 
 ## cp
 | what failed | cause | fix |

@@ -15,16 +15,18 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
   found by the wcmp bench at tt).
   MP3's Vsd (1.04 V) is close to MP1's (1.13 V), so the copy matches within 0.2%. Consumers load IREF
   only with gates.
-- **Start-up.** MS (nfet 1/1) has its gate on PG, its source on NG and its drain on LTOP, the switched top of
-  the ladder. While the core is off, PG sits near VDD and MS pulls NG up. This injects current until MN2 pulls PG
-  down. Once the core runs, PG is 0.03 to 0.09 V below NG, and with body effect MS is off by more than its
-  threshold (1.5e-17 A at tt, 4.6e-14 A at ss). The start-up therefore draws no current: no always-on branch, no
-  detector and no capacitor. Because the gate reads the core's own state, MS also restarts the core after any
-  supply dip.
-  The first version, whose start-up took its gate from a ladder tap, failed (see below).
+- **Start-up.** A detector node SX drives the injector MSI, which pulls PG towards VSS. PG low turns on MP1 to
+  MP3 at full strength, so MP1 drives tens of microamps into NG and the core is lifted well past its weak
+  region. SX is pulled up by MSU, a PMOS from the VH tap with its gate on NG, and pulled down by MSX, an eighth
+  of MN1 that also reads NG. While the core is off, NG is low, MSU lifts SX towards VH and MSX carries nothing.
+  Once the core runs, MSX could sink an eighth of MN1's current, and MSU is off by 0.3 V or more (VH - NG is 0.53 to 0.73 V against
+  the pfet's threshold of about 1 V), so SX sits within a few millivolts of VSS and MSI is off. MSU's source is
+  on VH rather than VDD to gain that margin, because from VDD it carried 30 to 130 nA once the core ran. There
+  is no latch, so SX reads the core's state at every moment and the core is restarted after a supply dip too.
+  With PD = 1, VH is at VSS and MDX holds SX at VSS, so the start-up draws nothing.
 - **Power-down.** An inverter makes PDB. With PD = 1, MD1 holds NG at VSS, MD3 holds PG at VDD (MP1 to MP3 off),
-  MD2 pulls IREF to VSS and ML opens the ladder, whose taps fall to VSS through the resistors. With LTOP at VSS,
-  MS has no supply. PD = 0 releases all of these, and the ladder's return starts the core through MS.
+  MD2 pulls IREF to VSS, MDX holds SX at VSS and ML opens the ladder, whose taps fall to VSS through the
+  resistors. PD = 0 releases all of these, and VH's return lifts SX, which starts the core through MSI.
 - **Ladder.** res_high_po, W = 1.41, one resistor a segment, 45 kOhm in all (40 uA at 1.8 V), from LTOP to VSS:
   RL6 0.28 (VDD to VH), RL5 0.05, RL4 0.10, RL3 0.10, RL2 0.05 and RL1 0.42 (VL to VSS). At W = 1.41 the kit's model
   gives R = 278 + 230.7 L ohm, so a share s of VDD needs L = (s x 45k - 278)/230.7 um. RL6 also gives up the
@@ -39,7 +41,10 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
 | R1 | res_high_po 1.41 x 35.67 | 8.5 kOhm sets 10.0 uA at tt; IREF ~ 1/R1 |
 | MP1 MP2 MP3 | pfet W 16 L 2 | 1:1:1; L = 2 for matching. Vsg is 1.2 V (kit pfet \|Vt\| ~ 1 V), so W = 16 leaves MN2 0.5 V of Vds at every corner |
 | MI | nfet W 1 L 2, mult 4 | the IREF diode, four of the consumers' 2.5 uA unit (narrow-width effect cancels) |
-| MS | nfet W 1 L 1 | start-up; see above |
+| MSU | pfet W 1 L 1 | start-up pull-up from VH; under 1.7 nA once running at every corner and crossing case (14 nA at ff, 1.89 V, 125 C in a scratch run) |
+| MSX | nfet W 1 L 1 | an eighth of MN1 on NG: it can sink about 1 uA once the core runs, far more than MSU gives, so SX stays low |
+| MSI | nfet W 1 L 1 | the injector on PG: 27 to 59 uA with the core held off, under 10 pA once running |
+| MDX | nfet W 1 L 0.5 | SX to VSS in PD |
 | MIP, MIN | pfet 1/0.15, nfet 0.5/0.15 | PD inverter, no static current |
 | MD1, MD2 | nfet 1/0.5 | NG and IREF to VSS in PD; L = 0.5 keeps their leakage small when off |
 | MD3 | pfet 1/0.5 | PG to VDD in PD |
@@ -48,8 +53,26 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
 
 ## Measured (bench bias, netlist build/bias.spice from cells/bias.sch, schematic)
 
-`make bench-bias`, `make bench-bias CORNER=ss` (1.71 V, 125 C, res high), `make bench-bias CORNER=ff` (1.89 V, -40 C,
-res low):
+You run the bench with `make bench-bias`, `make bench-bias CORNER=ss` (1.71 V, 125 C, res high) or
+`make bench-bias CORNER=ff` (1.89 V, -40 C, res low). It prints these figures:
+
+| figure | meaning |
+|---|---|
+| iref_ua | current in the IREF diode, read through a copy of it (nfet 4 x 1/2, gate on IREF, drain held at V(IREF)) |
+| vl_v to vh_v | the ladder taps |
+| ladder_ua | current in the ladder (its switch ML) |
+| power_uw | VDD times the supply current with PD = 0 |
+| startup_leak_na | current in MSU and MSI once the core runs |
+| startup_drive_ua | MSI's current with NG held at VSS, the core held off |
+| operating_points | sign changes of the cell's net current into NG while NG is forced from 0 to 1.2 V in 2 mV steps |
+| startup_fast_us | from the end of a 1 ns VDD ramp (PD low) to IREF's last entry into 5% of its final value |
+| startup_slow_us | the same for a 100 us ramp; 0 when IREF is already within 5% as the ramp ends |
+| startup_pd_us | the same from PD's fall (1 ns, VDD steady) |
+| pd_na | supply current with PD = 1 |
+
+The bench prints every figure and then exits non-zero if the start-up misses its budget: a start later than
+2 us, a drive under 1 uA, or other than one operating point. A run that does not end within 1% of the
+operating point's IREF is an error as well.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -61,18 +84,25 @@ res low):
 | vh_v | 1.295 (0.7194) | 1.23 (0.7193) | 1.36 (0.7196) |
 | ladder_ua | 40.04 | 31.79 | 50.29 |
 | power_uw | 126.2 | 107.7 | 153.7 |
-| startup_leak_na | 1.5e-8 | 4.6e-5 | 5.3e-12 |
-| startup_fast_ns | 220.6 | 159.8 | 282.4 |
-| startup_slow_us | 78.86 | 77.26 | 92.36 |
-| startup_pd_ns | 224.8 | 162.2 | 287.3 |
-| pd_na | 2.4 | 39.8 | 0.60 |
+| startup_leak_na | 0.0132 | 0.856 | 0.000204 |
+| startup_drive_ua | 39.82 | 27.32 | 58.98 |
+| operating_points | 1 | 1 | 1 |
+| startup_fast_us | 0.071 | 0.061 | 0.100 |
+| startup_slow_us | 0 | 0 | 0 |
+| startup_pd_us | 0.057 | 0.065 | 0.047 |
+| pd_na | 2.409 | 39.77 | 0.6078 |
+| CPU minutes of the run | 0.27 | 0.24 | 0.28 |
 
 IREF moves by +3.8% at ss and +3.2% at ff from its tt value: the corners' temperature and resistor shifts
-cancel as the core's near-weak-inversion law predicts. The power splits into 54 uW at tt for the core and the
-IREF branch (3 x 10 uA; bias budget 100 uW) and 72 uW for the ladder (the ladder and wcmp share 400 uW).
+cancel as the core's near-weak-inversion law predicts. They do not cancel when temperature and resistor move
+apart, and IREF then spans 7.3 to 14.6 uA (see Crossing runs). The power splits into 54 uW at tt for the core and the
+IREF branch (3 x 10 uA, bias budget 100 uW) and 72 uW for the ladder (the ladder and wcmp share 400 uW).
 In PD the leakage is mostly ML's (32 of 40 nA at ss, 125 C).
-Start-up time is measured from the start of the ramp. For a 100 us ramp, IREF comes within 5% of its final value
-once VDD reaches about 1.4 V. The slowest start, 0.29 us at ff, lies well inside the sequencer's 2 us BIAS wait.
+
+The start-up holds IREF within 5% of its final value by the end of a 100 us ramp at every corner, and the
+slowest start, 0.69 us after a 1 ns ramp at ss and -40 C, lies well inside the sequencer's 2 us BIAS wait. The
+operating point, the taps and the power are those of the former start-up to the last printed digit at tt, ss
+and ff (IREF 10.029 uA at tt in a scratch operating point of both netlists).
 
 Not measured by the bench: supply sensitivity of IREF, about 9.5%/V at tt (1.71 to 1.89 V: +-0.9%),
 from a scratch DC sweep of the core. Mismatch is not simulated; the estimate is about 2.5% of IREF for 2 mV
@@ -90,3 +120,15 @@ between MN1 and MN2.
 2. **PMOS drain and source swapped by the pin offsets in the common brief.** The kit's pfet_01v8.sym has S at
    (x+20, y-30) and D at (x+20, y+30), the reverse of nfet_01v8.sym. Placing labels by the nfet offsets
    netlisted MP1 as `XMP1 VDD PG NG VDD`. Fix: place the pfet's S at the top. Check: read the .subckt lines.
+3. **The start-up of failure 1 delivered nA at ss and -40 C.** At ss and -40 C on a 100 us ramp (crossing case
+   ss_cold, bench bias), IREF reached 95% 9.1 us after the ramp's end, later than the sequencer's 2 us BIAS
+   wait. MS carried under 1 nA throughout. Cause: with the core off, PG is not near VDD. MP2, a diode,
+   carries MN2's leakage, so PG sat 0.85 V below VDD (0.86 V at 1.71 V) and MS's gate was only 0.5 V above NG.
+   The core then had to regenerate from nA, which takes microseconds on its gate capacitance. Fix: the
+   detector and injector above (MSU, MSX, MSI, MDX), which pull PG down with 27 to 59 uA while the core is off.
+   The slowest start is now 0.69 us after a 1 ns ramp at ss_cold, and IREF is within 5% by the end of every
+   100 us ramp.
+4. **Start-up pull-up from VDD drew tens of nA.** A first detector pull-up from LTOP (scratch, pfet with its
+   gate on NG) carried 30 to 60 nA once the core ran and 130 nA at ff, 1.89 V, 125 C, because VDD - NG
+   (1.0 to 1.26 V) is above the pfet's threshold at hot and fast corners. Fix: MSU's source on VH, which
+   leaves it 0.3 V or more below threshold: under 1.7 nA at every corner and crossing case.
