@@ -56,37 +56,8 @@ before the dividers were reset.
 
 ## Registers
 
-| addr | name | bits | reset | access |
-|---|---|---|---|---|
-| 0x0 | CTRL | [0] ENABLE, [1] FORCE_BAND, [2] FORCE_ICP | 0x01 | rw |
-| 0x1 | NDIV | [3:0] divc ratio, 6 to 10 (N = 2 x NDIV) | 10 | rw |
-| 0x2 | START_BAND | [4:0] band at PRESET, 0 to 16 (larger values read back as 16) | 8 | rw |
-| 0x3 | FORCE_BAND | [4:0] band used while FORCE_BAND is set, 0 to 16 | 0 | rw |
-| 0x4 | FORCE_ICP | [4:0] pump code used while FORCE_ICP is set | 11 | rw |
-| 0x5 | K_LO | [7:0] trim constant K, low byte | 0x96 | rw |
-| 0x6 | K_HI | [3:0] trim constant K, high bits | 0x1 | rw |
-| 0x8 | STATUS | [0] LOCKED, [1] SEARCH_FAIL, [2] CAL_FAIL, [3] REF_LOST, [4] NDIV_REFUSED | 0 | ro |
-| 0x9 | BAND | [4:0] present band | 8 | ro |
-| 0xA | ICP | [4:0] present pump code | 0 | ro |
-| 0xB | DCOUNT_LO | [7:0] last trim count difference, two's complement | 0 | ro |
-| 0xC | DCOUNT_HI | [1:0] its high bits, sign extended to [7:2] | 0 | ro |
-| 0xD | STATE | [3:0] sequencer state code | 0 | ro |
-
-Other addresses read 0 and ignore writes. A write to NDIV whose byte lies outside 6 to 10 is refused: the
-register keeps its value and NDIV_REFUSED sets, until the next accepted NDIV write. FORCE_BAND takes values
-above 16 as 16, as START_BAND does. K resets to 358 (0x166), the value for the nominal loop gain (see Trim).
-
-A write that changes NDIV, CTRL.FORCE_BAND or CTRL.FORCE_ICP, or that changes FORCE_BAND while
-CTRL.FORCE_BAND is set, restarts the loop once it has left BIAS. The logic closes OUT_EN, waits four clk_ref
-cycles so that the pin has stopped (outdrv's resynchroniser takes two ring cycles), then returns to PRESET,
-where the divider is held in reset while nsel takes its new value and the new band is applied. The band
-therefore never changes while OUT_EN is high, and nsel changes only while div_rstb is low. Clearing
-CTRL.ENABLE closes OUT_EN the same way and then goes to OFF. Writes in OFF and BIAS only set the registers,
-which PRESET then reads.
-
-The other writes act without a restart. START_BAND is read at the next PRESET and K at the next trim. While
-CTRL.FORCE_ICP is set, a new FORCE_ICP reaches the pump at once, so you can step the loop gain of a running
-loop.
+The register map, with each register's reset value and access, is in the pewband datasheet, section Register
+map.
 
 ## Sequence
 

@@ -1,0 +1,227 @@
+# pewband datasheet
+
+pewband multiplies a 50 MHz reference by N = 12 to 20 (even) to give the 600 MHz to 1 GHz sampling clock of a
+four-way time-interleaved SAR ADC. It runs from one 1.8 V supply (+-5%) over -40 to 125 C on SKY130. The loop
+is a charge-pump PLL with a banded three-stage ring: an NMOS-resistor load tunes each band finely, and a
+thermometer bank of MIM units selects one of 17 bands. The control logic, clocked by the reference, starts the
+loop, searches the band, trims the pump current to the measured ring gain, and opens the output only once the
+loop is locked. The output drives four sky130_fd_sc_hd__clkbuf_4 inputs and 50 fF of wire.
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the
+extracted ring. "CI" means the sign-off run of `.ci/run` on a fresh clone of the commit named; corners are
+tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
+
+## Using the block
+
+After the supply is up, hold rst_n low and release it. With the register defaults (CTRL.ENABLE set, NDIV 10,
+START_BAND 8) the logic starts the loop by itself and sets LOCKED when the output is ready, so you need no
+register access for 1 GHz. To run at another rate, write NDIV (N = 2 x NDIV) and wait for LOCKED again.
+CLKOUT stays low until LOCKED, and is closed again before any band step, restart or disable, so the ADC never
+sees a runt pulse.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V +-5% |
+| REF | in | 50 MHz reference, also the logic's clock (clk_ref) |
+| rst_n | in | asynchronous reset, low active |
+| CLKOUT | out | 600 MHz to 1 GHz, into four clkbuf_4 inputs and 50 fF |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write port, sampled on REF |
+| reg_rdata[7:0] | out | the register at reg_addr, one REF cycle later |
+| locked, search_fail, cal_fail, ref_lost | out | status, also in STATUS |
+
+The analog blocks and the logic's inner signals (BAND, ICP, CP_EN, VFORCE, VSEL, NSEL, DIV_RSTB, PD, OUT_EN,
+OUT_RSTB, FB, CMP_HI, CMP_LO) are internal. The note Control logic (section Ports of pewband_ctrl) describes the logic's own ports.
+
+## Band map
+
+Each band's frequency at the comparator thresholds, VH (slow end) to VL (fast end), in MHz. The ring is the
+extracted layout, loaded as in the loop (bench ring, CI of 8d7ae60). The thresholds are VL 0.756, 0.719 and
+0.793 V and VH 1.295, 1.230 and 1.360 V at tt, ss and ff.
+
+| band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 1244 to 1633 | 1007 to 1314 | 1594 to 2089 |
+| 1 | 1119 to 1439 | 911 to 1173 | 1437 to 1839 |
+| 2 | 1014 to 1274 | 827 to 1045 | 1304 to 1631 |
+| 3 | 924 to 1137 | 755 to 936 | 1191 to 1460 |
+| 4 | 847 to 1024 | 692 to 843 | 1094 to 1317 |
+| 5 | 780 to 928 | 637 to 764 | 1010 to 1196 |
+| 6 | 723 to 847 | 589 to 696 | 937 to 1095 |
+| 7 | 672 to 778 | 547 to 639 | 873 to 1008 |
+| 8 | 628 to 719 | 510 to 589 | 817 to 934 |
+| 9 | 588 to 667 | 477 to 545 | 767 to 868 |
+| 10 | 553 to 622 | 448 to 507 | 722 to 811 |
+| 11 | 521 to 582 | 422 to 474 | 682 to 761 |
+| 12 | 493 to 547 | 398 to 444 | 647 to 717 |
+| 13 | 468 to 516 | 377 to 418 | 614 to 677 |
+| 14 | 445 to 488 | 358 to 395 | 585 to 642 |
+| 15 | 424 to 463 | 341 to 374 | 558 to 610 |
+| 16 | 405 to 440 | 325 to 355 | 534 to 581 |
+
+The target lies in these bands (bench ring, same run):
+
+| output | tt | ss | ff |
+|---|---|---|---|
+| 1 GHz | band 3, VCTRL 1.085 V | band 1, 1.041 V | band 6, 1.125 V |
+| 600 MHz | band 10, 0.919 V | band 7, 0.938 V | band 14, 1.213 V |
+| Kvco at 1 GHz (MHz/V) | -380 | -511 | -271 |
+| Kvco at 600 MHz (MHz/V) | -129 | -190 | -100 |
+
+## Start-up and lock
+
+| step | duration |
+|---|---|
+| BIAS: bias start-up wait after PD falls | 100 REF cycles (2 us) |
+| PRESET: start band, pump code from N, VINT forced to VM | 8 cycles |
+| SEARCH: one band step each time a comparator trips, then 32 quiet cycles | 0.75 us a step, at most 40 steps |
+| TRIM: two FB counts of 256 REF cycles at VTA and VTB | 10.2 us |
+| RELOCK and lock detection: two 64-cycle counts within +-1 | 2.6 us or more |
+
+Lock time from the release of rst_n, on the loop model fitted at each corner (bench loop, CI of 8d7ae60):
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| N = 20 from the default start band 8 (us) | 24.6 | 26.9 | 21.3 |
+| N = 12 from band 8 (us) | 21.7 | 22.0 | 26.0 |
+| worst of every N and every start band (us; limit 40) | 32.3 | 34.5 | 32.9 |
+
+The bias cell starts by itself from any supply ramp and from PD's fall: its start-up drives 27 to 59 uA into
+the core while the core is off and shuts off once the core runs. IREF reaches 95% within 0.1 us of a 1 ns or
+100 us ramp's end or of PD's fall at tt, ss and ff, and within 0.7 us at the crossings of temperature, supply
+and passives (bench bias, schematic; Crossing runs), well inside the sequencer's 2 us wait in BIAS. CLKOUT
+opens only in LOCKED, more than 2 us after PD falls, so the output driver's duty corrector has settled before
+the first pulse.
+
+## Loss of reference
+
+If REF stops, ref_lost sets within four reference periods of the last REF edge and the pump is switched off at
+once, so the ring holds its band and control voltage (HOLDOVER). CLKOUT keeps running at the held frequency.
+When REF has been present for 8 FB periods, the logic relocks, or repeats the trim if the loss came during it.
+
+| figure | value | run |
+|---|---|---|
+| last REF edge to ref_lost, worst case (periods; limit 4) | 3.29 (during trim) | logic bench, Icarus with the loop model |
+| the same, locked at N = 20, tt (periods) | 3.15 | logic bench |
+| REF stopped to CP_EN low, transistors (ns) | 52.3 (3 FB edges) | gate bench case 4 at tt, extracted |
+| narrowest CLKOUT pulse around the loss, REF stopped to its return (% of 1 ns) | 49.13 | gate bench case 4 at tt, extracted |
+
+## Register map
+
+You reach the registers through the write port (reg_addr, reg_wdata, reg_we) and read them on reg_rdata one
+REF cycle after reg_addr. All are 8 bits wide.
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x0 | CTRL | [0] ENABLE, [1] FORCE_BAND, [2] FORCE_ICP | 0x01 | rw |
+| 0x1 | NDIV | [3:0] divc ratio, 6 to 10 (N = 2 x NDIV) | 10 | rw |
+| 0x2 | START_BAND | [4:0] band at PRESET, 0 to 16 (larger values read back as 16) | 8 | rw |
+| 0x3 | FORCE_BAND | [4:0] band used while FORCE_BAND is set, 0 to 16 | 0 | rw |
+| 0x4 | FORCE_ICP | [4:0] pump code used while FORCE_ICP is set | 11 | rw |
+| 0x5 | K_LO | [7:0] trim constant K, low byte | 0x96 | rw |
+| 0x6 | K_HI | [3:0] trim constant K, high bits | 0x1 | rw |
+| 0x8 | STATUS | [0] LOCKED, [1] SEARCH_FAIL, [2] CAL_FAIL, [3] REF_LOST, [4] NDIV_REFUSED | 0 | ro |
+| 0x9 | BAND | [4:0] present band | 8 | ro |
+| 0xA | ICP | [4:0] present pump code | 0 | ro |
+| 0xB | DCOUNT_LO | [7:0] last trim count difference, two's complement | 0 | ro |
+| 0xC | DCOUNT_HI | [1:0] its high bits, sign extended to [7:2] | 0 | ro |
+| 0xD | STATE | [3:0] sequencer state code | 0 | ro |
+
+Other addresses read 0 and ignore writes. A write to NDIV whose byte lies outside 6 to 10 is refused: the
+register keeps its value and NDIV_REFUSED sets, until the next accepted NDIV write. FORCE_BAND takes values
+above 16 as 16, as START_BAND does. K resets to 358 (0x166), the value for the nominal loop gain (Control logic, section Trim).
+
+A write that changes NDIV, CTRL.FORCE_BAND or CTRL.FORCE_ICP, or that changes FORCE_BAND while
+CTRL.FORCE_BAND is set, restarts the loop once it has left BIAS. The logic closes OUT_EN, waits four clk_ref
+cycles so that the pin has stopped (outdrv's resynchroniser takes two ring cycles), then returns to PRESET,
+where the divider is held in reset while nsel takes its new value and the new band is applied. The band
+therefore never changes while OUT_EN is high, and nsel changes only while div_rstb is low. Clearing
+CTRL.ENABLE closes OUT_EN the same way and then goes to OFF. Writes in OFF and BIAS only set the registers,
+which PRESET then reads.
+
+The other writes act without a restart. START_BAND is read at the next PRESET and K at the next trim. While
+CTRL.FORCE_ICP is set, a new FORCE_ICP reaches the pump at once, so you can step the loop gain of a running
+loop.
+
+## Output clock
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%; limit 45 to 55) | 50.58 | 50.98 | 50.46 | clkout, CI of 8d7ae60; extracted |
+| duty over 30 mismatch samples at tt (%) | 50.28 to 50.89 | | | clkout, same run |
+| narrowest pulse while OUT_EN opens, closes and the band steps (% of the period; limit 40) | 49.13 | 48.86 | 49.27 | gate, same run |
+| residual phase error in lock (ps; limit 100) | 24.9 | 64.3 | 21.6 | loop_tr run A, same run; extracted ring and dividers fitted |
+
+## Phase noise and jitter
+
+The jitter is an estimate. ngspice has no periodic noise analysis, so bench noise takes the ring's impulse
+sensitivity function from charge kicks and weights the device noise from `.noise` at bias points through the
+cycle, and a Python budget carries each source through the loop to the output (noise: the phase-noise budget, section Method). The
+reference is taken as noiseless: its own phase noise reaches CLKOUT through N times the loop's low-pass, and
+you must add it in the ADC's clock budget. The PFD, dividers, output driver and supply are not in the budget.
+
+Phase noise at 1 GHz by source at tt, in dBc/Hz (bench noise, `signoff sim` of commit e4ab6fc; extracted
+ring, other cells as schematics; estimate):
+
+| source | 100 kHz | 1 MHz | 10 MHz | jitter, 10 kHz to 25 MHz (ps rms) |
+|---|---|---|---|---|
+| ring | -110.8 | -105.2 | -120.8 | 2.19 |
+| pump | -114.2 | -114.4 | -137.0 | 0.70 |
+| loop filter | -115.7 | -110.4 | -133.4 | 1.07 |
+| bias | -157.4 | -143.6 | -154.9 | 0.04 |
+| total | -108.3 | -103.7 | -120.4 | 2.54 |
+
+The ring sets the noise from about 50 kHz up and the pump's flicker below it. The plot phase_noise_tt.png
+in doc/plots shows the spectra.
+
+| figure (estimate) | tt | ss | ff |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 25 MHz (ps rms; limit 10) | 2.54 | 3.22 | 2.33 |
+| free-running ring, L(1 MHz) (dBc/Hz) | -101.5 | -100.1 | -102.1 |
+| loop bandwidth of the budget's loop (MHz) | 2.31 | 2.80 | 1.76 |
+
+
+## Reference spur
+
+Bench pump holds the pfd, cp, lpf, wcmp and bias cells in lock at 1 GHz with the pump code that the trim
+sets, and takes VCTRL's ripple at 50 MHz through the ring's Kvco measured in the same run
+(pump: the reference spur at 1 GHz). The ring is represented on VCTRL by its measured load, so its own kicks and any supply
+coupling are not in this figure.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| reference spur at 1 GHz (dBc; limit -35) | -86.3 | -85.4 | -86.2 |
+| VCTRL ripple at 50 MHz (uV) | 12.7 | 10.5 | 18.1 |
+| Kvco at 1 GHz (MHz/V) | -379.5 | -511.5 | -271.6 |
+
+The figures come from `signoff sim` of bench pump as committed in e36b09b, on the extracted ring and the
+other cells' schematics.
+
+
+## Power and area
+
+Supply power locked at 1 GHz, with the output driver into its load (bench loop_tr run B, all nine cells with
+the extracted ring, CI of 8d7ae60): 3.32 mW at tt, 2.80 mW at ss and 4.07 mW at ff, against a limit of 20 mW.
+The share of each block comes from its own bench at tt, each at its own operating point, so the parts add up
+only roughly to the locked total:
+
+| block | power at tt (uW) | run |
+|---|---|---|
+| ring, 1 GHz, with its tap loads | 1989 | bench ring, CI of 8d7ae60; extracted |
+| outdrv with four clkbuf_4 and 60 fF | 974 | bench outdrv; schematic |
+| div2 and divc, 1 GHz in | 154 | bench dividers, CI of 8d7ae60 |
+| bias, with the ladder | 126 | bench bias; schematic |
+| cp, lock pulses | 108 | bench cp; schematic |
+| wcmp | 57 | bench wcmp; schematic |
+| control logic, vectorless estimate at the slow and fast corners | 2080 to 3020 | bench flow, as committed in f491f65 |
+
+The pfd and lpf were not measured alone. The lpf's force buffer is off in lock. The locked total of bench
+loop_tr runs the logic in Icarus and so leaves its power out. The logic's figure is the flow's estimate at
+default switching activity, which probably overstates it.
+
+Only the ring is drawn so far: 48.50 x 44.04 um (2136 um2, signoff run of signoff/ring.toml). The loop
+filter's MIM capacitors alone take about 25,800 um2 (C1 as 32 units of 27.8 x 27.8 um, C2 and the force
+buffer's capacitor, from the lpf schematic), so the filter will set the macro's size. The control logic
+takes 29,804 um2 of cells (3169 cells) on sky130_fd_sc_hd (bench flow, as committed in f491f65).
+
