@@ -75,7 +75,7 @@ The target lies in these bands (bench ring, same run):
 |---|---|
 | BIAS: bias start-up wait after PD falls | 100 REF cycles (2 us) |
 | PRESET: start band, pump code from N, VINT forced to VM | 8 cycles |
-| SEARCH: one band step each time a comparator trips, then 32 quiet cycles | 0.75 us a step, at most 40 steps |
+| SEARCH: one band step each time a comparator trips, ended by frequency lock in the band (two 64-cycle FB counts within 64 +- 1) | about 3 us after each step, at most 40 steps |
 | TRIM: two FB counts of 256 REF cycles at VTA and VTB | 10.2 us |
 | RELOCK and lock detection: two 64-cycle counts within +-1 | 2.6 us or more |
 
@@ -90,7 +90,7 @@ Lock time from the release of rst_n, on the loop model fitted at each corner (be
 The bias cell starts by itself from any supply ramp and from PD's fall: its start-up drives 27 to 59 uA into
 the core while the core is off and shuts off once the core runs. IREF reaches 95% within 0.1 us of a 1 ns or
 100 us ramp's end or of PD's fall at tt, ss and ff, and within 0.7 us at the crossings of temperature, supply
-and passives (bench bias, schematic; Crossing runs), well inside the sequencer's 2 us wait in BIAS. CLKOUT
+and passives (bench bias, schematic, and the note Crossing runs), well inside the sequencer's 2 us wait in BIAS. CLKOUT
 opens only in LOCKED, more than 2 us after PD falls, so the output driver's duty corrector has settled before
 the first pulse.
 
