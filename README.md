@@ -84,9 +84,9 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.27 | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
 | loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.29 | | | logic (Icarus, no corner) |
-| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner), `signoff sim` of the bench as committed in f491f65 |
-| worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0 (missed); logic_hold_slow >= 0 | -1.289 / 0.247 | | | flow, the same run |
-| worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 0.224 / 0.101 | | | flow, the same run |
+| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner): the flow's own make with the floorplan of this commit, read by the bench's readers |
+| worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0 (missed); logic_hold_slow >= 0 | -1.267 / 0.212 | | | flow, the same run |
+| worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 0.223 / 0.087 | | | flow, the same run |
 | pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring and the first corrector |
 | pump up / down at code 11 (uA); mismatch 0.45..1.35 V (%) | - | 27.3 / 27.1; 2.25 | 28.4 / 28.2; 3.53 | 28.3 / 27.9; 2.77 | cp; schematic |
 | PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
@@ -179,7 +179,7 @@ Other targets:
 | `make layout` | the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds (about a second) |
 | `make layout-plot` | doc/plots/ring_layout.png from the layout, through KLayout's Python module ($PYTHON_EXE) |
 | `make crossings [CROSSINGS="bias wcmp"]` | the block benches once at each crossing case of benches/crossings.toml (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors), outside CI; results in doc/crossings.md |
-| `make flow` | the control logic through the stock OpenROAD flow, as bench flow runs it (about 37 CPU minutes) |
+| `make flow` | the control logic through the stock OpenROAD flow, as bench flow runs it (about 19 CPU minutes on one thread) |
 | `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps on the extracted ring, outside CI (a 10 us ramp takes 30 CPU minutes) |
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.

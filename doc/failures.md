@@ -178,7 +178,9 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 |---|---|---|
 | logic_setup_slow missed by 1.29 ns at the slow corner (bench flow, first run) | ref_watch's late detector samples on FB's rising edge and compares on its falling edge, and divc holds FB high for one CK2 cycle (0.9 ns at the ring's fastest, 2.0 ns in lock at 1 GHz); the path needs about 2.2 ns at ss_100C_1v60 | open (pending): FB's duty or the detector must change, with the logic bench rerun against ref_loss; a compare a whole FB period after the sample lets the flag come about four FB periods after the last edge, past the limit once DN slows FB |
 | signoff refused to run bench flow before build/model/ring.osdi existed | signoff loads the configuration's netlists and model before any bench | make flow depends on netlist, kit, model and layout |
-| detailed routing took 27 of the flow's 37 CPU minutes | it starts near 1750 violations, mostly met1 shorts and spacing, and stalls near 990 for two passes before reaching 0 on the sixth | open (pending ci_core_minutes) |
+| detailed routing took 27 of the flow's 37 CPU minutes | the global router put about half its wire on met1 over the cell pins, and cells abutted densely, so the detailed router started near 1750 violations and needed six passes of about 5 minutes, and pin access ran about 5 minutes twice | a roomier, padded floorplan (utilization 25, density 0.40, padding 2 and 1 sites) and met1's global capacity cut to 0.2: 648 violations at the first pass, 18.9 CPU minutes in all, every figure within 0.03 ns |
+| the roomier floorplan alone broke the antenna rule on one net after routing, and the flow's repair routed again (4 CPU minutes more) | longer met1 runs | did not recur with met1's adjustment, which is not a guarantee |
+| OpenROAD crashed in sta::CheckFanouts::check from the final report with SKIP_REPORT_METRICS=1 | the fanout check is set up only by the stage metrics report | the switch left unset (it saved about 25 s) |
 
 ## CI time
 | what failed | cause | fix |

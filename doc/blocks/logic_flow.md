@@ -13,9 +13,9 @@ flow's `finish` and `drc` targets on one thread, reads the reports and prints th
 
 | file | content |
 |---|---|
-| flow/config.mk | the design, the slow and fast corners, the hooks, one thread |
+| flow/config.mk | the design, the slow and fast corners, the floorplan, the hooks, one thread |
 | flow/pewband_ctrl.sdc | clocks, derates, drive and load, port budgets and the clock crossings |
-| flow/post_cts.tcl | after the clock tree: the constraints read again, then timing repair and legalisation |
+| flow/post_cts.tcl | after the clock tree: the constraints read again, timing repair and legalisation, and the global router's met1 capacity |
 | flow/final.tcl | after extraction: slack at each corner, electrical and antenna violations, area and power, written to reports/.../pewband_figures.rpt |
 | benches/flow.tcl | the command bench |
 | tests/flow.tcl | tests of the report readers on the files in tests/cases |
@@ -59,6 +59,21 @@ No Liberty of the kit reaches 125 C, and the slow corner's 1.60 V lies 0.11 V be
 supply. Cell and net delays are derated by 5%, late by 1.05 and early by 0.95, at both corners. Parasitics
 come from the flow's own extraction of the routed block.
 
+## Floorplan and routing
+
+The floorplan is chosen for routing time, and changes no constraint. The core is sized for 25% utilization
+and placed at a density of 0.40 (the placer raises it to the 0.44 that the padded cells need). Every cell
+gets two sites of padding on each side in global placement and one in detailed placement, so neighbouring
+cells rarely abut and the router's pin access has few groups of abutting cells to pattern together. After
+the clock tree, the global router's met1 capacity is cut to 20% (a layer adjustment of 0.8, where the
+platform gives 0.2 to every layer), so that the global routes run on met2 and met3 and met1 is left to the
+pins. The adjustment is kept in the block and is used by the global routing step.
+
+The flow still runs pin access twice, once in global routing and once in detailed routing, and together they
+take about 6 of the bench's CPU minutes. The stock flow has no switch to share the first result with the
+detailed router. Leave SKIP_REPORT_METRICS unset. With the stage metrics skipped, OpenSTA crashed in the
+fanout count of final.tcl.
+
 ## Figures
 
 | figure | meaning | row and limit |
@@ -74,23 +89,38 @@ The bench stops with an error, and prints no figure, when the flow fails, or whe
 short or holds a line that is not a plain number under a known name.
 
 ## Results
-Bench flow through `make flow`, on the RTL of commit a9565e3 with the files above. One run took 37.3 CPU
-minutes and 37.4 minutes of wall time on one thread, of which detailed routing took 27 minutes and the pin
-access of global routing 5.
+
+The flow's own make with the finish and drc targets on one thread, the commands that the bench runs, on the
+RTL of commit a9565e3 with the files above. The run took 18.9 CPU minutes and 18.7 minutes of wall time.
+Global routing took 4.3 minutes, 3.6 of them in pin access, and detailed routing 9.3, 2.6 of them in pin
+access. KLayout DRC took 1.9 minutes.
 
 | figure | value | row |
 |---|---|---|
 | violations | 0 (routing, KLayout DRC, antenna, slew, capacitance and fanout each 0) | logic_routed, met |
-| setup_slack_slow_ns | -1.289 | logic_setup_slow, missed |
-| hold_slack_slow_ns | 0.247 | logic_hold_slow, met |
-| setup_slack_fast_ns | 0.224 | logic_setup_fast, met |
-| hold_slack_fast_ns | 0.101 | logic_hold_fast, met |
-| cell_area_um2 | 29804 | |
-| cell_count | 3169 | |
-| power_slow_mw, power_fast_mw | 2.08, 3.02 | |
+| setup_slack_slow_ns | -1.267 | logic_setup_slow, missed |
+| hold_slack_slow_ns | 0.212 | logic_hold_slow, met |
+| setup_slack_fast_ns | 0.223 | logic_setup_fast, met |
+| hold_slack_fast_ns | 0.087 | logic_hold_fast, met |
+| cell_area_um2 | 30323 | |
+| cell_count | 3231 | |
+| power_slow_mw, power_fast_mw | 2.23, 3.24 | |
 
-The router starts from 1750 violations, mostly met1 shorts and spacing, holds about 990 through its second
-pass and reaches 0 in the sixth. Power is the flow's vectorless estimate at its default activity.
+The detailed router starts from 648 violations, mostly met1 spacing and shorts, and reaches 0 in its sixth
+pass. The larger core holds about 60 more cells than the first floorplan, which raises the area and the
+power estimate. Power is the flow's vectorless estimate at its default activity.
+
+The first row below is the bench run of the first floorplan, the others are runs of the flow's own make on
+the same RTL.
+
+| floorplan | met1 adjustment | CPU min | wall min | routing passes | violations | setup slow | hold slow | setup fast | hold fast |
+|---|---|---|---|---|---|---|---|---|---|
+| utilization 40, density 0.60, no padding | 0.2 | 37.3 | 37.4 | 6, from 1750 | 0 | -1.289 | 0.247 | 0.224 | 0.101 |
+| utilization 25, density 0.40, padding 2 and 1 | 0.2 | 27.4 | 27.3 | 9 from 1018, then an antenna diode and a second routing | 0 | -1.257 | 0.217 | 0.228 | 0.089 |
+| utilization 25, density 0.40, padding 2 and 1 | 0.8 | 18.9 | 18.7 | 6, from 648 | 0 | -1.267 | 0.212 | 0.223 | 0.087 |
+
+Slacks are in ns. Without the met1 adjustment, one net broke the antenna rule after detailed routing, and the
+flow's antenna repair then ran pin access and detailed routing a second time.
 
 ### The late detector's half cycle
 
@@ -100,7 +130,7 @@ sample_rise to lost_fall, takes 0.88 ns from clock to output in dfrtp_1 at ss_10
 NAND2, O22AI and AND2, and 0.36 ns of setup, which is about 2.2 ns of high time in all. Even the bare register
 to register path to last_rise misses by 0.64 ns. The fast corner meets the same paths with 0.22 ns to spare.
 
-The miss is not confined to the fastest FB. Timed in the same routed block with fb at 50 MHz and high for 2.0 ns,
+The miss is not confined to the fastest FB. Timed in the routed block of the first floorplan with fb at 50 MHz and high for 2.0 ns,
 which is FB in lock at N = 20 (one CK2 cycle of a 1 GHz ring), the slow corner's worst setup slack is still
 -0.19 ns on sample_rise to lost_fall. The late detector therefore needs a longer high phase of FB than divc
 gives, or a structure that has no logic between the two edges of FB. The constraints keep the 0.9 ns high time
