@@ -41,7 +41,7 @@ doc/design_review.rst.
 ## Results
 
 Each figure names its run: a bench of signoff/pewband.toml or signoff/ring.toml. Where the run column names
-only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit 8d7ae60,
+only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit 5c698bb,
 a fresh clone with an empty HOME); the others name their own run. "Extracted" marks a run on the drawn ring's
 extracted netlist with the other cells' schematics, "schematic" a run on schematics alone, and "model" a
 figure of the loop model, whose parameters the same bench has just measured on the cells. The block rows (cp,
@@ -67,19 +67,19 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | greatest peaking after trim (dB) | peaking <= 2 | 0.896 | 0.939 | 1.24 | loop; model |
 | loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.25 | 2.00 | 0.916 | loop; model |
 | VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 0 | 0.458 | 0 | loop; model |
-| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 24.9 | 64.3 | 21.6 | loop_tr run A; extracted, ring and dividers fitted |
-| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 0.42 | 19.0 | 0.26 | loop_tr run A; extracted, ring and dividers fitted |
-| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 4.03 | 2.50 | 0.839 | loop_tr; model and run A |
+| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 28.8 | 63.3 | 22.3 | loop_tr run A; extracted, ring and dividers fitted |
+| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 2.37 | 19.1 | 0.59 | loop_tr run A; extracted, ring and dividers fitted |
+| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 3.48 | 2.08 | 0.825 | loop_tr; model and run A |
 | FB count errors in ten locked cycles | - | 0 | 0 | 0 | loop_tr run B; extracted, all nine |
 | correction of the right sign in ten locked cycles (1: yes) | - | 1 | 1 | 1 | loop_tr run B; extracted, all nine |
 | run B's preset less the ring fit's 1 GHz voltage (mV) | - | -8.0 | -14.5 | -1.7 | loop_tr ring probe; extracted, in pll_core |
 | narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.9 | 49.4 | loop_tr run B; extracted, all nine |
 | supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.80 | 4.07 | loop_tr run B; extracted, all nine |
-| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -86.2 | pump, `signoff sim` at each corner on commit e36b09b; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | jitter <= 10 (tt); jitter_stretch <= 8 | 2.54 | 3.22 | 2.33 | noise, `signoff sim` at each corner of the bench of commit e4ab6fc; extracted ring, estimate |
+| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -86.2 | pump; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | jitter <= 10 (tt); jitter_stretch <= 8 | 2.54 | 3.22 | 2.33 | noise (tt); ss and ff from `signoff sim` of the bench of commit e4ab6fc; extracted ring, estimate |
 | free-running ring L(1 MHz), estimate (dBc/Hz) | - | -101.5 | -100.1 | -102.1 | noise, the same runs; extracted ring, estimate |
-| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.98 | 50.46 | clkout; extracted |
-| the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.89 | | | clkout; extracted, mismatch |
+| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.97 | 50.46 | clkout; extracted |
+| the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.87 | | | clkout; extracted, mismatch |
 | clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | clkout; extracted |
 | narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.27 | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
@@ -119,39 +119,44 @@ to 2.7 CPU hours at tt, and it has not been run on the drawn ring; doc/blocks/lo
 ## CPU time
 
 Each bench's CPU minutes a corner, one thread a run, from its own cpu_min figure in the `.ci/run` of commit
-8d7ae60, where signoff ran eight runs at a time on the machine's eight cores. CPU time grows when the cores are
-shared, by a fifth to a third here against the same bench run alone, and for its first 15 minutes this run
-shared the machine with one more loop bench.
+5c698bb, where signoff ran eight runs at a time on the machine's eight cores. That machine also carried three
+long gate ramps and, for 19 minutes, one flow run, so every figure here is a fifth to a half above the same
+bench run alone.
 
 | bench | tt | ss | ff | rows |
 |---|---|---|---|---|
-| ring (signoff/ring.toml, top mode) | 0.269 | 0.261 | 0.244 | ring_range_high |
-| ring | 1.97 | 1.96 | 2.15 | range, overlap, end guards, Kvco window |
-| dividers | 4.29 | 3.80 | 4.20 | divider_margin |
-| loop | 8.79 | 8.77 | 9.54 | lock_time, bandwidth_low, bandwidth_high, peaking |
-| loop_tr | 12.3 | 11.4 | 14.4 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
-| clkout | 2.68 | 5.30 | 2.29 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.82 to 1.13 CPU minutes each (29.1 in all) |
-| gate | 5.61 | 5.29 | 5.96 | pulse_gate |
-| logic | 0.671 | | | logic_bench, logic_reset, ref_loss (no corner) |
-| noise (the same kind of run, commit e4ab6fc) | 3.31 | 3.47 | 3.48 | jitter, jitter_stretch |
-| pump (alone on a shared machine, `signoff sim` of commit e36b09b, not yet in a .ci/run) | 1.04 | 1.04 | 1.10 | ref_spur |
+| ring (signoff/ring.toml, top mode) | 0.240 | 0.276 | 0.284 | ring_range_high |
+| ring | 2.02 | 1.87 | 2.05 | range, overlap, end guards, Kvco window |
+| dividers | 3.93 | 4.24 | 4.80 | divider_margin |
+| loop | 8.30 | 8.37 | 8.93 | lock_time, bandwidth_low, bandwidth_high, peaking |
+| loop_tr | 12.7 | 12.3 | 16.0 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
+| clkout | 2.43 | 4.81 | 1.97 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.66 to 1.32 CPU minutes each (25.0 in all) |
+| gate | 5.17 | 4.45 | 4.45 | pulse_gate |
+| pump | 0.894 | 0.838 | 0.987 | ref_spur |
+| noise | 3.25 | | | jitter, jitter_stretch (tt only, as the rows) |
+| logic | 0.608 | | | logic_bench, logic_reset, ref_loss (no corner) |
+| flow | 35.5 | | | logic_routed, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast (no corner) |
 
-These add up to about 141 core-minutes. The faults rerun the loop bench at each corner (36.8 core-minutes with
-the pump fault), clkout at each corner (11.1) and the logic bench once (0.7), and signoff/ring.toml's layout
-fault reruns its LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not run by
-`signoff run`. The whole `.ci/run` took 11,451 CPU seconds, about 190 core-minutes, against the 120 that a
-two-core machine allows, down from about 430 before the changes listed in doc/failures.md (CI time); that
-stands on signoff/pending (ci_core_minutes). On the machine alone, the same commit's benches take a fifth to a
-third less.
+These add up to about 176 core-minutes. The faults rerun the loop bench at each corner (about 32 core-minutes
+with the pump fault), clkout at each corner (9.5) and the logic bench once (0.6), and signoff/ring.toml's
+layout fault reruns its LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not
+run by `signoff run`. The whole `.ci/run` took 13,154 CPU seconds, about 219 core-minutes, against the 120 that
+a two-core machine allows; that stands on signoff/pending (ci_core_minutes), with the attempts in
+doc/failures.md (CI time). The flow's floorplan of the next commit, 1cd2c9b, takes it from 35.5 to 19.2 CPU
+minutes (`signoff sim` of bench flow on a fresh clone of 1cd2c9b, same five figures as the flow's own run), so
+the same run would come to about 203.
 
 ## CI
 
-`.ci/run` from a fresh clone of commit 8d7ae60, with an empty HOME and a lower-case path, built every netlist,
-the model and the layout, passed the rtl lint and the measurement tests (run 105, ring 25, dividers 10, fit 66,
-model 51, loop_tr 36, clkout 51 and gate 29 tests), ended `signoff run signoff/ring.toml` with SIGNOFF PASS and
-`signoff run signoff/pewband.toml` with SIGNOFF OPEN (everything that failed stands on signoff/pending, and
-all three faults were caught), and exited 0 after 50 min 16 s. The commits after it change docs, the pending
-list's wording and one shared procedure (loop_tr takes measure::time_mean, the same code, whose tests pass).
+`.ci/run` from a fresh clone of commit 5c698bb, with an empty HOME and a lower-case path, built every netlist,
+the model and the layout, passed the rtl lint and the measurement tests (run 110, ring 25, dividers 10, fit 68,
+model 51, loop_tr 34, clkout 62, gate 29, pump 17, noise 24 and 26, flow 15 tests), ended
+`signoff run signoff/ring.toml` with SIGNOFF PASS and `signoff run signoff/pewband.toml` with SIGNOFF OPEN (31
+of 32 spec items passed; the one that failed, logic_setup_slow, stands on signoff/pending, and all three faults
+were caught), and exited 0 after 71 min 4 s on a machine shared with the long gate ramps. The commits after it
+change the flow's floorplan (flow/config.mk, flow/post_cts.tcl; the bench's five figures from a fresh clone of
+1cd2c9b are those of the flow's own run in doc/blocks/logic_flow.md), the pending list and docs. A whole
+.ci/run of the final tree was not repeated.
 
 ## Commands
 
@@ -191,7 +196,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). Th
 against cells/ring.sch, capacitance extraction, the ring's one row and the layout fault) and
 `signoff run signoff/pewband.toml` (kind models), which simulates every bench at the three corners on the
 extracted ring and the other cells' schematics, runs the planted faults and holds each figure to the locked
-limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit 8d7ae60, was
+limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit 5c698bb, was
 SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pewband.toml: everything that failed stands
 on signoff/pending, with its reason.
 
