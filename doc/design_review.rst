@@ -196,9 +196,11 @@ Review of the first transistor cut
      - high
      - the specification's two runs in CI (settling run with the fitted oscillator and dividers, ten
        reference cycles on transistors alone); the whole transistor settling run as a make target
-     - CPU minutes of each bench in the README; loop_tr 9.3 to 10 CPU minutes a corner with a 60-minute
-       time-out; the whole transistor run is `make loop-full`, on the extracted ring
-     - shown
+     - CPU minutes of each bench in the README; loop_tr 12 to 16 CPU minutes a corner in the .ci/run of
+       5c698bb on a shared machine, with a 60-minute time-out; the whole transistor run is `make loop-full`,
+       on the extracted ring
+     - shown for loop_tr; open: the whole sign-off run at about 219 core-minutes against 120 (pending
+       ci_core_minutes)
    * - T6
      - the measurement library took non-finite values, a last row cut mid-number, logs with ngspice's
        interruption messages, and a phase error paired with a reference edge any distance away
