@@ -84,7 +84,7 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.27 | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
 | loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.29 | | | logic (Icarus, no corner) |
-| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner): the flow's own make with the floorplan of this commit, read by the bench's readers |
+| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner), `signoff sim` on a fresh clone of commit 1cd2c9b |
 | worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0 (missed); logic_hold_slow >= 0 | -1.267 / 0.212 | | | flow, the same run |
 | worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 0.223 / 0.087 | | | flow, the same run |
 | pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring and the first corrector |
@@ -92,7 +92,7 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
 | filter R (kOhm), C1 (pF); force settling to 5% (ns) | - | 20.0, 50.1; 47.4 | 23.9, 56.2; 62.6 | 16.8, 44.3; 35.7 | lpf; schematic |
 | comparator hysteresis HI / LO (mV); delay (ns) | - | 57.1 / 56.7; 28.1 | 71.6 / 70.2; 33.3 | 49.1 / 49.0; 23.1 | wcmp; schematic |
-| IREF (uA); start after a 1 ns / 100 us ramp's end, PD's fall (us); start-up drive with the core off (uA) | - | 10.01; 0.071 / 0 / 0.057; 39.8 | 10.39; 0.061 / 0 / 0.065; 27.3 | 10.33; 0.100 / 0 / 0.047; 59.0 | bias; schematic, with the start-up of this commit |
+| IREF (uA); start after a 1 ns / 100 us ramp's end, PD's fall (us); start-up drive with the core off (uA) | - | 10.01; 0.071 / 0 / 0.057; 39.8 | 10.39; 0.061 / 0 / 0.065; 27.3 | 10.33; 0.100 / 0 / 0.047; 59.0 | bias; schematic, with the start-up of commit b3cccbe |
 
 The loop bench's worst lock time names its N and start band: N = 20 from band 16 at tt, N = 20 from band 16 at ss, N = 12 from band 0 at ff. Over its 85 cold starts a corner
 (N = 12, 14, 16, 18 and 20 from each of the 17 start bands) every start locked. Further figures, with their
