@@ -172,7 +172,7 @@ Review of the first transistor cut
        logic's out_rstb (closed_pin_edges 0 at every corner); gate bench with 1 ns and 100 ns supply ramps
        through RSTB (row pulse_gate), and `make gate-ramps` for 1 us and 10 us (doc/blocks/gate.md); no bench
        sets an .ic inside a cell
-     - shown; the 100 us ramp open (pending): runs at tt, ss and ff unfinished after 3.7 CPU hours each
+     - shown; the 100 us ramp open (pending): runs at tt, ss and ff stopped unfinished after 3.7 CPU hours each
    * - T3
      - a search code of twice round(220 / N) gave three times the nominal loop gain at ss, 41 degrees and
        3.1 dB

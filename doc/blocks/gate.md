@@ -184,7 +184,7 @@ outside the bench by a termination signal, after about 5 and 45 CPU minutes, so 
 10 us ramp at ff and the 100 us ramp at tt and ff were not run. The 100 us ramp stands on the pending list.
 The ramps have not been run since the decks moved to KLU, which took about a third off the main run. With KLU, the 100 us ramp was started at tt, ss and
 ff (`tclsh benches/gate.tcl ramps CORNER 1e-4` on a clone of revision a9565e3, whose ring, div2, divc and
-outdrv are those of the results above), and none had finished after 3.7 CPU hours.
+outdrv are those of the results above), and each was stopped unfinished after 3.7 CPU hours.
 
 On a fast ramp most of the time passes before the ring runs. In a 400 ns ramp of the ring alone at tt (scratch,
 band 3, VCTRL following the supply, tap estimates as loads) the first edge came at VDD = 1.30 V, at 450 MHz, and
