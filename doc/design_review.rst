@@ -41,7 +41,9 @@ Review of the plan
        edges, which reads right for FB between a third and twice the reference
      - logic bench: cold start at N = 12 from band 0 on the fastest corner's table (no ref_lost), and
        reference loss in SEARCH, TRIM and LOCKED (ref_loss_periods)
-     - shown
+     - shown with FB at 50% duty in the logic bench's loop model; divc holds FB high for one CK2 cycle, and
+       the detectors have not been rerun with that duty (pending ref_watch_fb_duty, and logic_setup_slow
+       from bench flow)
    * - R3
      - ss, N = 20: 1 GHz sat 5% inside the last band; ff: 600 MHz above the range
      - high
@@ -49,7 +51,9 @@ Review of the plan
        dividers at 1.2 times the ring's fastest
      - ring bench (rows range_low, range_high, end_guard_low, end_guard_high); dividers bench (row
        divider_margin); loop bench at ss from the far start band (row lock_time)
-     - shown on the schematic; after extraction open (drawn ring)
+     - shown on the extracted ring: 324.7 to 533.9 MHz at the slow end and 1314 to 2089 MHz at the fast end
+       over the corners, end guards at least 102%, divider margin at least 2.74, lock at ss within 34.5 us
+       (.ci/run of 5c698bb)
    * - R4
      - ff: 20 pF gave 1.8 dB of peaking nominal and 2.6 dB at 0.55 times the gain
      - medium

@@ -182,6 +182,13 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | the roomier floorplan alone broke the antenna rule on one net after routing, and the flow's repair routed again (4 CPU minutes more) | longer met1 runs | did not recur with met1's adjustment, which is not a guarantee |
 | OpenROAD crashed in sta::CheckFanouts::check from the final report with SKIP_REPORT_METRICS=1 | the fanout check is set up only by the stage metrics report | the switch left unset (it saved about 25 s) |
 
+## Crossing runs (make crossings)
+| what failed | cause | fix |
+|---|---|---|
+| bench ring at ss_cold (ss, 1.71 V, -40 C) stopped at band 14: the point at VCTRL 0.974 V had not settled (period moved -0.090% against 0.074% allowed) | not traced | open (pending crossing_ring_ss_cold) |
+| bench cp's up/down mismatch 6.45% at ff_hot and 9.96% at ss_rc_low, against the 5% budget | IREF goes as T/R and is about 1.45 times nominal there, so code 31 runs the P side out of headroom | open (pending crossing_cp_mismatch) |
+| bench lpf at ss_cold: force settling 134.5 and 170.8 ns against 100 ns, force error 33.8 mV against 6 to 7 mV elsewhere | not traced; likely the force buffer's tail headroom at VTA with its bias lowest | open (pending crossing_lpf_ss_cold) |
+
 ## CI time
 | what failed | cause | fix |
 |---|---|---|
