@@ -437,6 +437,12 @@ proc pump::core_lines {icp load delay} {
     return $d
 }
 
+# Write a deck's head: its title, the models, the kit's clkbuf_4 and the core lines
+proc pump::core_deck {title icp load delay} {
+    set d "* pump bench: $title\n[spice::preamble].include [spice::project_file build/kit/clkbuf_4.spice]\n.options klu\n"
+    return "$d[core_lines $icp $load $delay]"
+}
+
 # Give the time step: 200 a reference period, finer where the pulses need it
 proc pump::max_step {} { return [expr {1.0 / ($pump::fref * $pump::ref_steps)}] }
 
@@ -450,8 +456,7 @@ proc pump::search_runs {icp load vlock delays} {
     set vdd [spice::vdd]
     set period [expr {1.0 / $fref}]
     set high [expr {$period / 2 - $clock_edge}]
-    set deck "* pump bench: net charge a cycle with VCTRL held\n[spice::preamble].include [spice::project_file build/kit/clkbuf_4.spice]\n.options klu\n"
-    append deck [core_lines $icp $load [lindex $delays 0]]
+    set deck [core_deck "net charge a cycle with VCTRL held" $icp $load [lindex $delays 0]]
     append deck "VHOLD vctrl 0 $vlock\n"
     set tstop [expr {2e-9 + $search_cycles * $period}]
     set body ""
@@ -505,8 +510,7 @@ proc pump::hold_run {icp load vlock delay} {
     variable fref
     variable hold_cycles
     set period [expr {1.0 / $fref}]
-    set deck "* pump bench: held in lock at 1 GHz\n[spice::preamble].include [spice::project_file build/kit/clkbuf_4.spice]\n.options klu\n"
-    append deck [core_lines $icp $load $delay]
+    set deck [core_deck "held in lock at 1 GHz" $icp $load $delay]
     append deck ".ic v(vctrl)=$vlock v(vint)=$vlock\n"
     set tstop [expr {2.5e-9 + $hold_cycles * $period}]
     set body "tran 5p $tstop 0 [max_step]\nwrdata [fit::wave pump_hold] v(ref) v(vctrl) v(vint) i(vsense)\n"
