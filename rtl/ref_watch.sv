@@ -68,7 +68,7 @@ module ref_watch (
     assign seen_rise = sample_fall != last_fall;
     assign seen_fall = sample_rise != last_rise;
 
-    // Count windows without a reference edge, compared half a period after sampling
+    // Count windows without a reference edge, compared on the opposite FB edge
     always_ff @(posedge fb or negedge rst_fb_n) begin
         if (!rst_fb_n) begin
             last_fall <= 2'b00;

@@ -232,6 +232,7 @@ module logic_tb;
     end else begin
       loss_periods = ($realtime - last_ref_rise) / PERIOD;
       loss_count++;
+      $display("loss %s: flagged %0.3f periods after the last REF edge, in state %0d", case_name, loss_periods, state_view);
       if (loss_periods > case_worst_loss) case_worst_loss = loss_periods;
       if (loss_periods > worst_loss) worst_loss = loss_periods;
       if (loss_periods > 4.0) fail($sformatf("ref_lost rose %0.2f periods after the last REF edge", loss_periods));
@@ -830,6 +831,7 @@ module logic_tb;
     void'($value$plusargs("tables=%s", tables));
     void'($value$plusargs("case=%s", only));
     if ($value$plusargs("step_ns=%f", model.step_ns)) $display("model step %0.3f ns", model.step_ns);
+    if ($value$plusargs("fb_high=%f", model.fb_high)) $display("FB high for %0.1f ring periods", model.fb_high);
 
     // Refusal test of the table reader alone
     if ($test$plusargs("table_check")) begin

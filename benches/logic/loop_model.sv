@@ -20,6 +20,9 @@ module loop_model (
   localparam int MAX_ROWS = 32;
   localparam int BANDS = 17;
 
+  // divc holds FB high for three CK2 cycles, six ring periods
+  localparam int FB_HIGH_RING_PERIODS = 6;
+
   // Table
   string corner;
   real vdd, temp;
@@ -53,6 +56,7 @@ module loop_model (
   real drift_ns = 0.0;
   real drift_span = 0.0;
   real release_delay = -1.0;
+  real fb_high = FB_HIGH_RING_PERIODS;
 
   // State
   real step_ns = 2.0;
@@ -621,7 +625,7 @@ module loop_model (
   endtask
 
   // Time step, written out in line because Icarus spends a microsecond on every call
-  real dt_step, current, drive, v_old, x0, x1, v_mean, x_fit, period_now, dphase, p1, delay, share;
+  real dt_step, current, drive, v_old, x0, x1, v_mean, x_fit, period_now, dphase, p1, fall_phase, delay, share;
   int  point;
 
   task advance();
@@ -682,20 +686,25 @@ module loop_model (
       // Two FB cycles in one step would lose edges, so the run stops
       if (dphase >= 1.0) $fatal(1, "FB at %0.3g Hz is too fast for a %0.2f ns step", dphase / dt_step, step_ns);
       p1 = phase + dphase;
-      // FB rises at half a divided cycle and falls at a whole one
+      // Place FB's rise at half a divided cycle and its fall fb_high ring periods later
+      fall_phase = 0.5 + fb_high / ratio_now;
       if (phase < 0.5 && p1 >= 0.5) begin
         delay = (0.5 - phase) / dphase * step_ns;
         fb_raw <= #(delay) 1'b1;
       end
-      if (p1 >= 1.0) begin
-        delay = (1.0 - phase) / dphase * step_ns;
+      if (phase < fall_phase && p1 >= fall_phase) begin
+        delay = (fall_phase - phase) / dphase * step_ns;
         fb_raw <= #(delay) 1'b0;
-        p1 = p1 - 1.0;
-        if (p1 >= 0.5) begin
-          delay = (1.5 - phase) / dphase * step_ns;
-          fb_raw <= #(delay) 1'b1;
-        end
       end
+      if (p1 >= 1.5) begin
+        delay = (1.5 - phase) / dphase * step_ns;
+        fb_raw <= #(delay) 1'b1;
+      end
+      if (p1 >= fall_phase + 1.0) begin
+        delay = (fall_phase + 1.0 - phase) / dphase * step_ns;
+        fb_raw <= #(delay) 1'b0;
+      end
+      if (p1 >= 1.0) p1 = p1 - 1.0;
       phase = p1;
     end
 

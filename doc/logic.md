@@ -177,27 +177,39 @@ or so, from the end of the RELOCK hold. With FORCE_BAND set the comparators play
 ## Loss of reference
 
 ref_watch runs on FB, because clk_ref stops when the reference is lost. A 2-bit Gray counter on clk_ref
-counts reference edges. Two detectors watch it. One samples the count on FB's falling edge and compares the
-sample with the last one on the rising edge half a period later, the other does the same with the edges
-swapped. In lock the falling edge lies half a period away from the reference edges, and because only one bit
-changes at each edge, a sample taken during a transition reads the old or the new count, with the error
-returned in the next window. A compare that sees no change (no reference edge in that FB period) adds one to
-the detector's gap count, one that sees a change clears it. A window with one, two or three edges reads as a
-change, so the gap count never passes 1 while FB lies between a third and twice the reference frequency, at
-any phase. When either detector's count reaches 2, REF_LOST sets and cp_en drops at once. REF_LOST is the OR
-of the two detectors' flip-flops.
+counts reference edges. Two detectors watch it. The early detector samples the count on FB's falling edge and
+compares the sample with the one before on the next rising edge. The late detector samples on the rising edge
+and compares on the next falling edge. divc holds FB high for three CK2 cycles, which is six ring periods or
+6/N of FB's period (50% at N = 12, 30% at N = 20). In lock FB rises on the reference edge and falls 6/N of a
+period later, away from the reference edges. Because only one bit of the count changes at each edge, a sample
+taken during a transition reads the old or the new count, with the error returned in the next window.
+
+A compare that sees no change (no reference edge in that FB period) adds one to the detector's gap count, one
+that sees a change clears it. A window with one, two or three edges reads as a change, so the gap count never
+passes 1 while FB lies between a third and twice the reference frequency, at any phase. When either
+detector's count reaches 2, REF_LOST sets and cp_en drops at once. REF_LOST is the OR of the two detectors'
+flip-flops.
 
 A single toggle flip-flop in place of the counter is not enough. Out of lock, FB's falling edges sweep across
 the reference edges, a window with two edges then reads like one with none, and two such windows in a row
 raise the flag with the reference present. With FB slower than the reference by 1.5 or more the same happens
 in steady state, and the flag never clears.
 
-From the last reference edge the flag rises within three FB periods at any phase, because one of the two
-detectors samples within half a period of that edge. In lock this is at most 3 reference periods, and 3.4 with
-FB slowed by 20%. In TRIM the loop is open and FB runs at the tap's frequency, up to about 20% below the
-reference at VTB, which gives 3.6 periods. All lie inside the specification's four periods. DN stays on from
-the first missing edge until the flag, which raises VCTRL by Icp.R and slows FB. The logic bench measures the
-delay from the last reference edge with FB from its loop model.
+From the last reference edge the flag rises within three FB periods at any phase and any FB duty. The
+detector whose edge comes first after the last reference edge sees that edge in its next sample and a gap in
+each of its two samples after that. It compares the third sample on the other FB edge, no later than three FB
+periods after the reference edge. In lock this is at most 3 reference periods, and 3.4 with FB slowed by 20%.
+In TRIM the loop is open and FB runs at the tap's frequency, up to about 20% below the reference at VTB, which
+gives 3.6 periods. All lie inside the specification's four periods. DN stays on from the first missing edge
+until the flag, which raises VCTRL by Icp.R and slows FB. The logic bench measures the delay from the last
+reference edge with FB from its loop model, high for six ring periods.
+
+The late detector's compare must settle within FB's high time, which is 2.7 ns at the ring's fastest (about
+2.2 GHz at N = 12) and 6 ns in lock at N = 20. At the flow's slow corner the sample reaches last_rise in about
+1.5 ns, but the compare and gap logic need about 2.2 ns. A compare that comes before the new sample reads no
+change, so with FB high for less than 2.2 ns every window reads as a gap. With FB high for one CK2 cycle
+(2 ns at N = 20 in lock, less at VTA in the trim) the flag set with the reference present and never cleared,
+and the loop stayed in HOLDOVER with the pump off. This is why divc holds FB high for three CK2 cycles.
 
 ref_watch is armed from TRIM on (TRIM, RELOCK, LOCKED and HOLDOVER). Before that FB may run at up to four
 times the reference, and a lost reference only stalls the clk_ref logic with OUT_EN low. Leaving these states
@@ -240,7 +252,7 @@ another corner, values out of physical order, and a ring fit that misses its own
 
 | part | model |
 |---|---|
-| ring and dividers | The divided phase integrates f/N, with the period from the band's ring_fit record, linear beyond its range. FB rises at each half cycle and falls at each whole one. While div_rstb is low FB is held low and the phase restarts at 0. N = 2 x (6 + nsel), and the band is the count of set bits of band[15:0]. |
+| ring and dividers | The divided phase integrates f/N, with the period from the band's ring_fit record, linear beyond its range. FB rises at each half cycle and falls six ring periods later, because divc holds it high for three CK2 cycles. While div_rstb is low FB is held low and the phase restarts at 0. N = 2 x (6 + nsel), and the band is the count of set bits of band[15:0]. |
 | PFD | UP rises on REF and DN on FB. Both fall the measured reset pulse after the later one. |
 | pump | UP sinks and DN sources the measured current, linear in code between measured codes and in VCTRL between measured points. It is off while cp_en is low or pd is high. |
 | filter | C2 on VCTRL, R to VINT and C1 on VINT, stepped by its exact discrete-time solution. VCTRL and VINT stay between 0 and VDD. |
@@ -313,8 +325,8 @@ You can run a group or a single cold start without signoff:
     iverilog -g2012 -o build/logic.vvp -c rtl/files.f benches/logic/loop_model.sv benches/logic/logic_tb.sv
     vvp -n build/logic.vvp +tables=tests/cases +case=one +corner=ss +n=12 +start=0
 
-+case takes one, cold, fail, loss, writes or review; +corner limits the cold group to one table, and
-+step_ns changes the model's step.
++case takes one, cold, fail, loss, writes or review; +corner limits the cold group to one table,
++step_ns changes the model's step, and +fb_high sets FB's high time in ring periods (6 by default).
 
 ### Planted fault
 
