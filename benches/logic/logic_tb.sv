@@ -67,6 +67,22 @@ module logic_tb;
   assign cmp_hi_ctrl = comparators_held ? 1'b0 : cmp_hi_model;
   assign cmp_lo_ctrl = comparators_held ? 1'b0 : cmp_lo_model;
 
+  // The late detector's compare as the slow corner times it
+  localparam real SLOW_COMPARE_NS = 2.2;
+  logic [1:0] sample_rise_late = 0;
+
+  // Delay the sample on its way to the compare only, by transport, and leave last_rise the real sample, whose
+  // 1.5 ns path is met. A compare that comes before the delayed sample then reads a gap.
+  always @(dut.reference.sample_rise) sample_rise_late <= #(SLOW_COMPARE_NS) dut.reference.sample_rise;
+
+  // Force the compare from a net, because Icarus evaluates a forced expression only once
+  bit  slow_compare_on = 0;
+  wire seen_fall_slow = sample_rise_late != dut.reference.last_rise;
+
+  always @(slow_compare_on)
+    if (slow_compare_on) force dut.reference.seen_fall = seen_fall_slow;
+    else release dut.reference.seen_fall;
+
   // Reference
   bit  ref_stop = 0;
   bit  ref_stop_high = 0;
@@ -612,6 +628,35 @@ module logic_tb;
     end_case($sformatf("%s, %0d losses, worst %0.2f periods", detail, loss_count, case_worst_loss));
   endtask
 
+  // Lock, hold and lose the reference with the slow corner's compare forced on ref_watch
+  task automatic slow_compare(input int ratio);
+    string detail;
+    bit reached;
+    int held, k;
+    begin_case($sformatf("ref_slow_compare_n%0d", ratio), "tt");
+    slow_compare_on = 1;
+    power_on(ratio, 8);
+    check_lock(ratio, detail);
+
+    // Hold lock for 1000 reference periods
+    held = 0;
+    while (case_failures == 0 && held < 1000) begin
+      @(posedge ref_clk);
+      #2;
+      if (!locked || !out_en || ref_lost || state_view != LOCKED) fail($sformatf("lock left after %0d periods", held));
+      else held++;
+    end
+
+    // Stop REF low, then high
+    for (k = 0; k < 2 && case_failures == 0; k++) begin
+      lose_reference(k % 2, 1000.0);
+      wait_lock(LOCK_LIMIT_NS, reached);
+      if (!reached) fail("no relock after the reference returned");
+    end
+    slow_compare_on = 0;
+    end_case($sformatf("%s, held %0d periods, %0d losses, worst %0.2f periods", detail, held, loss_count, case_worst_loss));
+  endtask
+
   task automatic loss_in_trim();
     string detail;
     bit reached;
@@ -885,6 +930,8 @@ module logic_tb;
       loss_in_locked("tt", 20, 4);
       loss_in_locked("ss", 20, 2);
       loss_in_locked("ff", 12, 2);
+      slow_compare(20);
+      slow_compare(18);
       glitches("ref_missing_single", 0);
       glitches("ref_missing_burst", 1);
       glitches("ref_glitch_burst", 2);

@@ -209,7 +209,8 @@ The late detector's compare must settle within FB's high time, which is 2.7 ns a
 1.5 ns, but the compare and gap logic need about 2.2 ns. A compare that comes before the new sample reads no
 change, so with FB high for less than 2.2 ns every window reads as a gap. With FB high for one CK2 cycle
 (2 ns at N = 20 in lock, less at VTA in the trim) the flag set with the reference present and never cleared,
-and the loop stayed in HOLDOVER with the pump off. This is why divc holds FB high for three CK2 cycles.
+and the loop stayed in HOLDOVER with the pump off. This is why divc holds FB high for three CK2 cycles. The
+logic bench's cases ref_slow_compare_n20 and _n18 model that path, and they miss with +fb_high=2.
 
 ref_watch is armed from TRIM on (TRIM, RELOCK, LOCKED and HOLDOVER). Before that FB may run at up to four
 times the reference, and a lost reference only stalls the clk_ref logic with OUT_EN low. Leaving these states
@@ -281,6 +282,7 @@ takes about three times the CPU time.
 | ref_loss_search | REF stopped for 3 us, 60 cycles into a search from band 16 | nothing moves and ref_lost stays low, then lock after REF returns |
 | ref_loss_trim | REF stopped at 8 points of the trim (10 to 515 cycles in), high and low in turn, for 0.5 us | ref_lost within 4 periods, CP_EN low with it, band and ICP frozen, the flag cleared after 8 to 16 REF edges and the trim restarted, then lock |
 | ref_loss_locked_tt_n20, _ss_n20, _ff_n12 | REF stopped 4, 2 and 2 times from LOCKED, for 1 us each | the same, then relock each time |
+| ref_slow_compare_n20, _n18 | the late detector's compare fed the sample 2.2 ns after FB rises (a transport delay in the testbench) while last_rise takes it at once, and REF stopped low and high from LOCKED for 1 us | lock, no flag with REF present and LOCKED held for 1000 periods, then the flag within 4 periods and relock each time |
 | ref_missing_single | 4 single missing REF edges while locked | no flag, band unchanged, locked |
 | ref_missing_burst | 3 missing REF edges in a row | one flag, cleared, relock in the same band |
 | ref_glitch_burst | 3 bursts of 3 extra 1 ns pulses | no flag, band unchanged, locked |
@@ -293,7 +295,7 @@ takes about three times the CPU time.
 
 The design review's cases map onto these: R1 on fb_after_ref_15ps and fb_before_ref_15ps, R2 on
 cold_ff_n12_b0, R5 on the cal cases, R6 on ndiv_change_locked, ndiv_invalid and trip_after_lock, S1 on the
-late_release cases, S2 on the ref_loss cases and S3 on force_band_locked.
+late_release cases, S2 on the ref_loss cases, S3 on force_band_locked and U1 on the ref_slow_compare cases.
 
 Every case is also held to these rules from reset to its end:
 - the band changes only while OUT_EN is low, at least one reference period after it fell, never while ref_lost
