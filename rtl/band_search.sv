@@ -16,11 +16,13 @@ module band_search (
     input  logic       cmp_hi,
     input  logic       cmp_lo,
     input  logic       settled,
+    input  logic       locked,
 
     output logic [4:0] band,
     output logic       hold,
     output logic       done,
-    output logic       fail
+    output logic       fail,
+    output logic       budget_spent
 );
 
     localparam logic [4:0] LAST_BAND  = 5'd16;
@@ -28,7 +30,7 @@ module band_search (
     localparam int HOLD_MIN_CYCLES    = 8;
     localparam int HOLD_MAX_CYCLES    = 16;
     localparam int LOW_READS          = 2;
-    localparam int MAX_STEPS          = 40;
+    localparam int STEP_BUDGET        = 32;
 
     localparam logic [1:0] SETTLING    = 2'd0;
     localparam logic [1:0] HOLDING  = 2'd1;
@@ -42,6 +44,7 @@ module band_search (
     logic [1:0] low_run;
     logic [1:0] low_run_next;
     logic [5:0] steps;
+    logic [15:0] locked_cycles;
     logic       step_request;
     logic       step_up;
     logic       step_blocked;
@@ -61,8 +64,11 @@ module band_search (
         end
     end
 
+    // Count every band step from PRESET against one budget, the trim's included
+    assign budget_spent = steps == 6'(STEP_BUDGET);
+
     assign step_blocked = (step_up && band == LAST_BAND) || (!step_up && band == 5'd0)
-                          || (!entry && steps == 6'(MAX_STEPS)) || (!entry && cmp_hi && cmp_lo);
+                          || budget_spent || (!entry && cmp_hi && cmp_lo);
 
     // Release the force once both comparators read low
     assign low_run_next  = (cmp_hi || cmp_lo) ? 2'd0 :
@@ -80,28 +86,36 @@ module band_search (
             hold_cycles   <= '0;
             low_run       <= '0;
             steps         <= '0;
+            locked_cycles <= '0;
             done          <= 1'b0;
             fail          <= 1'b0;
         end else begin
             active_last <= active;
 
+            // Renew the budget once lock has held for 2^16 cycles, so that slow drift cannot spend it
+            locked_cycles <= locked ? locked_cycles + 16'd1 : '0;
+            if (locked_cycles == '1)
+                steps <= '0;
+
             if (!active) begin
                 phase         <= SETTLING;
                 settle_cycles <= '0;
-                steps         <= '0;
                 done          <= 1'b0;
                 fail          <= 1'b0;
-                if (load)
-                    band <= load_band;
-                else if (nudge && nudge_up && band != LAST_BAND)
-                    band <= band + 5'd1;
-                else if (nudge && !nudge_up && band != 5'd0)
-                    band <= band - 5'd1;
+                if (load) begin
+                    band  <= load_band;
+                    steps <= '0;
+                end else if (nudge && !budget_spent && nudge_up && band != LAST_BAND) begin
+                    band  <= band + 5'd1;
+                    steps <= steps + 6'd1;
+                end else if (nudge && !budget_spent && !nudge_up && band != 5'd0) begin
+                    band  <= band - 5'd1;
+                    steps <= steps + 6'd1;
+                end
             end else begin
                 if (entry) begin
                     phase         <= SETTLING;
                     settle_cycles <= '0;
-                    steps         <= '0;
                 end
 
                 // Step the band, or fail at the ends
@@ -111,7 +125,7 @@ module band_search (
                         phase <= FINISHED;
                     end else begin
                         band        <= step_up ? band + 5'd1 : band - 5'd1;
-                        steps       <= entry ? 6'd1 : steps + 6'd1;
+                        steps       <= steps + 6'd1;
                         phase       <= HOLDING;
                         hold_cycles <= '0;
                         low_run     <= '0;

@@ -71,6 +71,7 @@ module pewband_ctrl (
     logic        search_hold;
     logic        search_done;
     logic        search_failed;
+    logic        band_budget_spent;
 
     logic        trim_active;
     logic        trim_count_start;
@@ -160,6 +161,7 @@ module pewband_ctrl (
         .search_hold    (search_hold),
         .search_done    (search_done),
         .search_fail    (search_failed),
+        .band_budget_spent (band_budget_spent),
         .search_active  (search_active),
         .search_step    (search_step),
         .search_step_up (search_step_up),
@@ -208,10 +210,12 @@ module pewband_ctrl (
         .cmp_hi           (cmp_hi_sync),
         .cmp_lo           (cmp_lo_sync),
         .settled          (lock_in),
+        .locked           (seq_locked),
         .band             (band_code),
         .hold             (search_hold),
         .done             (search_done),
-        .fail             (search_failed)
+        .fail             (search_failed),
+        .budget_spent     (band_budget_spent)
     );
 
     trim calibration (

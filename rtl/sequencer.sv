@@ -18,6 +18,7 @@ module sequencer (
     input  logic       search_hold,
     input  logic       search_done,
     input  logic       search_fail,
+    input  logic       band_budget_spent,
     output logic       search_active,
     output logic       search_step,
     output logic       search_step_up,
@@ -186,6 +187,10 @@ module sequencer (
                     end else if (trim_fail) begin
                         state      <= FAIL;
                         cal_failed <= 1'b1;
+                    end else if (trim_done && trim_band_step && !force_band_on && band_budget_spent) begin
+                        // End the search rather than step past the budget
+                        state         <= FAIL;
+                        search_failed <= 1'b1;
                     end else if (trim_done) begin
                         state         <= RELOCK;
                         relock_hold   <= 1'b1;

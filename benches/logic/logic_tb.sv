@@ -7,6 +7,9 @@ module logic_tb;
   localparam real FREF = 50e6;
   localparam real NOMINAL_GAIN = 24.3e-6 * 400e6 / 20.0;
   localparam real LOCK_LIMIT_NS = 80000.0;
+  localparam real BAND_GAP_LIMIT_NS = 2e6;
+  localparam int BAND_STEP_BUDGET = 32;
+  localparam int BUDGET_RENEWAL_CYCLES = 65536;
 
   localparam logic [3:0] ADDR_CTRL = 4'h0;
   localparam logic [3:0] ADDR_NDIV = 4'h1;
@@ -389,6 +392,7 @@ module logic_tb;
     reg_addr = ADDR_STATE;
     reg_we = 0;
     model.ring_scale = 1.0;
+    for (int b = 0; b < 17; b++) model.band_speed[b] = 1.0;
     model.ring_slope = 1.0;
     model.pump_sign = 1.0;
     model.drift_ns = 0.0;
@@ -517,6 +521,40 @@ module logic_tb;
     if (state[3:0] != FAIL) fail($sformatf("state %0d after the failed search", state[3:0]));
     if (out_en || cp_en) fail("output or pump on after the failed search");
     end_case($sformatf(", band %0d at failure", band_index(band)));
+  endtask
+
+  // A band beside the target that cannot reach it. The target lies between the trim's step threshold and a
+  // comparator trip in band b, and the neighbour the trim steps into is slowed or sped up past the target.
+  task automatic band_gap(input int ratio, input int b, input bit step_up);
+    logic [7:0] status, state;
+    int gap, steps;
+    real spacing, lock_point;
+    gap = step_up ? b + 1 : b - 1;
+    begin_case($sformatf("band_gap_n%0d_b%0d_%0s", ratio, b, step_up ? "up" : "down"), "tt");
+    spacing = model.vtb - model.vta;
+    if (step_up) lock_point = 0.5 * (model.vtb + spacing / 8.0 + model.hi_trip);
+    else lock_point = 0.5 * (model.vta - spacing / 8.0 + model.lo_trip);
+    center_ring(b, ratio, lock_point);
+    if (step_up) model.band_speed[gap] = 0.95 * target(ratio) / model.frequency(gap, model.lo_trip);
+    else model.band_speed[gap] = 1.05 * target(ratio) / model.frequency(gap, model.hi_trip);
+    expect_no_output = 1;
+
+    // Search from the far side of b, so that the search ends in b
+    power_on(ratio, step_up ? 0 : 16);
+    wait_failure(BAND_GAP_LIMIT_NS);
+    steps = band_steps + trim_steps;
+    if (!search_fail) fail($sformatf("no search failure after %0d band steps", steps));
+    if (cal_fail) fail("calibration failure where the search must fail");
+    if (steps > BAND_STEP_BUDGET) fail($sformatf("%0d band steps, over the budget of %0d", steps, BAND_STEP_BUDGET));
+    #2000;
+    read_register(ADDR_STATUS, status);
+    read_register(ADDR_STATE, state);
+    if (!status[1]) fail("STATUS.SEARCH_FAIL not set");
+    if (state[3:0] != FAIL) fail($sformatf("state %0d after the failed search", state[3:0]));
+    if (out_en || cp_en) fail("output or pump on after the failed search");
+    end_case($sformatf(", lock point %0.3f V, band %0d at %0.3f of its speed, %0d search and %0d trim steps in %0.1f us",
+                       lock_point, gap, model.band_speed[gap], band_steps, trim_steps,
+                       ($realtime - release_time) / 1000.0));
   endtask
 
   // Calibration that cannot succeed: the band is forced to the one nearest the target and the ring is set
@@ -836,6 +874,42 @@ module logic_tb;
     end_case({detail, "; after the trip", after});
   endtask
 
+  // The budget of band steps renewed by a long lock, then counted again from a trip
+  task automatic budget_renewal();
+    string detail, after;
+    int b, spent;
+    real drift_from, step_then;
+    begin_case("band_budget_renewed", "tt");
+    power_on(20, 16);
+    check_lock(20, detail);
+    spent = dut.search.steps;
+    if (spent != band_steps + trim_steps) fail($sformatf("budget spent %0d after %0d band steps", spent, band_steps + trim_steps));
+
+    // Hold lock past the renewal on a 10 ns model step, which is fine in lock and quicker
+    step_then = model.step_ns;
+    model.step_next = 10.0;
+    repeat (BUDGET_RENEWAL_CYCLES + 100) @(posedge ref_clk);
+    model.step_next = step_then;
+    repeat (2) @(posedge ref_clk);
+    if (!locked || !out_en) fail("lock not held up to the renewal");
+    if (dut.search.steps != 0) fail($sformatf("budget spent %0d after the renewal", dut.search.steps));
+
+    // Speed the ring up until CMP_HI trips, then relock
+    b = band_index(band);
+    band_steps = 0;
+    trim_steps = 0;
+    drift_from = $realtime;
+    model.drift_start_ns = drift_from;
+    model.drift_ns = 20000.0;
+    model.drift_span = 0.35;
+    model.drifting = 1;
+    while (band_index(band) == b && $realtime < drift_from + 40000.0) #20;
+    check_lock(20, after);
+    if (dut.search.steps != band_steps + trim_steps)
+      fail($sformatf("budget spent %0d after %0d band steps since the renewal", dut.search.steps, band_steps + trim_steps));
+    end_case($sformatf("%s, %0d steps spent before the renewal; after the trip%s", detail, spent, after));
+  endtask
+
   // Late comparator release: one step per trip
   task automatic late_release(input string name, input real delay);
     string detail;
@@ -917,6 +991,12 @@ module logic_tb;
     if (only == "" || only == "fail") begin
       out_of_band("out_of_band_fast_n12", 12, 1.6);
       out_of_band("out_of_band_slow_n20", 20, 0.6);
+      band_gap(20, 0, 1);
+      band_gap(20, 1, 0);
+      band_gap(14, 8, 1);
+      band_gap(14, 9, 0);
+      band_gap(12, 15, 1);
+      band_gap(12, 16, 0);
       calibration_fail("cal_flat", 0.0, 0);
       calibration_fail("cal_dcount_0", 0.4, 1);
       calibration_fail("cal_dcount_3", 3.0, 1);
@@ -941,6 +1021,7 @@ module logic_tb;
       invalid_ratio();
       force_band_write();
       trip_after_lock();
+      budget_renewal();
     end
     if (only == "" || only == "review") begin
       late_release("late_release_slowest", slowest_release);

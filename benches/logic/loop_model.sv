@@ -50,6 +50,7 @@ module loop_model (
 
   // Test knobs
   real ring_scale = 1.0;
+  real band_speed [0:BANDS-1];
   real ring_slope = 1.0;
   real pump_sign = 1.0;
   real drift_start_ns = 0.0;
@@ -444,7 +445,7 @@ module loop_model (
   endfunction
 
   function automatic real frequency(input int b, input real v);
-    return ring_scale * drift_factor($realtime) / period(b, v);
+    return ring_scale * band_speed[b] * drift_factor($realtime) / period(b, v);
   endfunction
 
   function automatic real kvco(input int b, input real v);
@@ -604,6 +605,8 @@ module loop_model (
   always @(icp) if (table_ok) select_code();
   always @(nsel) ratio_now = divide_ratio(nsel);
 
+  initial foreach (band_speed[b]) band_speed[b] = 1.0;
+
   // Power-on state
   task automatic restart();
     vctrl = 0.0;
@@ -681,7 +684,7 @@ module loop_model (
       end else begin
         period_now = period(band_now, v_mean);
       end
-      dphase = ring_scale / period_now / ratio_now * dt_step;
+      dphase = ring_scale * band_speed[band_now] / period_now / ratio_now * dt_step;
       if (drifting) dphase = dphase * drift_factor($realtime);
       // Two FB cycles in one step would lose edges, so the run stops
       if (dphase >= 1.0) $fatal(1, "FB at %0.3g Hz is too fast for a %0.2f ns step", dphase / dt_step, step_ns);
@@ -732,10 +735,18 @@ module loop_model (
     end
   endtask
 
+  // Take up a new step only between steps, so that no step is solved with another's length
+  real step_next = 0.0;
+
   initial begin
     forever begin
       #(step_ns);
       if (table_ok) advance();
+      if (step_next > 0.0) begin
+        step_ns = step_next;
+        step_next = 0.0;
+        prepare_filter();
+      end
     end
   end
 

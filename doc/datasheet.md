@@ -75,7 +75,7 @@ The target lies in these bands (bench ring, same run):
 |---|---|
 | BIAS: bias start-up wait after PD falls | 100 REF cycles (2 us) |
 | PRESET: start band, pump code from N, VINT forced to VM | 8 cycles |
-| SEARCH: one band step each time a comparator trips, ended by frequency lock in the band (two 64-cycle FB counts within 64 +- 1) | about 3 us after each step, at most 40 steps |
+| SEARCH: one band step each time a comparator trips, ended by frequency lock in the band (two 64-cycle FB counts within 64 +- 1) | about 3 us after each step, at most 32 band steps from PRESET with the trim's |
 | TRIM: two FB counts of 256 REF cycles at VTA and VTB | 10.2 us |
 | RELOCK and lock detection: two 64-cycle counts within +-1 | 2.6 us or more |
 
@@ -86,6 +86,10 @@ Lock time from the release of rst_n, on the loop model fitted at each corner (be
 | N = 20 from the default start band 8 (us) | 24.6 | 26.9 | 21.3 |
 | N = 12 from band 8 (us) | 21.7 | 22.0 | 26.0 |
 | worst of every N and every start band (us; limit 40) | 32.3 | 34.5 | 32.9 |
+
+A target that no band holds, or one beside a band that cannot reach it, ends in FAIL with SEARCH_FAIL set and
+CLKOUT low. Every band step from PRESET counts, the trim's included, so this happens within 32 steps. The count
+restarts at PRESET and after 1.31 ms in LOCKED.
 
 The bias cell starts by itself from any supply ramp and from PD's fall: its start-up drives 27 to 59 uA into
 the core while the core is off and shuts off once the core runs. IREF reaches 95% within 0.1 us of a 1 ns or

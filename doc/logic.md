@@ -75,7 +75,7 @@ map.
 | DRAIN | 9 | pin closed and pump off for four cycles, after a write or a comparator trip | PRESET, OFF or SEARCH |
 
 The pump is off whenever VINT is forced (PRESET, the hold after a band step, TRIM and the first 8 cycles of
-RELOCK), so that it cannot charge C2 against the force buffer. PRESET clears SEARCH_FAIL and CAL_FAIL. OUT_EN
+RELOCK), so that it cannot charge C2 against the force buffer. PRESET clears SEARCH_FAIL and CAL_FAIL and renews the budget of band steps. OUT_EN
 opens only in LOCKED, more than 2 us after pd falls, so outdrv's duty corrector has settled before the first
 pulse.
 
@@ -111,9 +111,33 @@ The search ends when the loop has locked in frequency in the present band: two 6
 because VINT can take 40 cycles or more to slew from VM to a threshold, and a band whose lock point lies just
 beyond a threshold is left only as VINT settles. The counts take about 150 cycles after each force.
 
-The search fails when a step would leave band 0 to 16, when a trip comes after 40 steps, when both
+The search fails when a step would leave band 0 to 16 or exceed the budget of band steps, when both
 comparators read high together, or when the loop has not locked 1024 cycles after a force. A failed search
 leaves OUT_EN low and sets SEARCH_FAIL.
+
+### Budget of band steps
+
+Every band step from PRESET counts against one budget of 32 steps. The count takes in the search's steps, the
+step that starts SEARCH after a trip in RELOCK or LOCKED, and the trim's step. A search step that would exceed
+the budget ends the search in FAIL with SEARCH_FAIL set. A trim that would exceed it with its step goes to FAIL
+with SEARCH_FAIL in the same way, not to RELOCK. Every band step happens with OUT_EN low, so the pin stays
+closed.
+
+A limit on each search is not enough, because a band map with a gap beside the target can cycle through
+SEARCH, TRIM and RELOCK without end. The target lies near one end of a band, between the trim's step threshold
+and a comparator trip, and the neighbour on that side cannot reach it (one band slower or faster than the
+map's spacing). The search declares frequency lock just inside the threshold, the trim steps the band into
+the neighbour, the relock trips the other comparator and the search steps back. Each round costs one trim
+step and one search step, and each search is short.
+
+The budget is twice the 16 band boundaries. A legitimate start needs at most 17 steps (a search across the
+whole map and one trim step), and the rest leaves room for trips in the first moments of lock. A gap then ends
+in SEARCH_FAIL after 16 rounds.
+
+The budget is renewed at PRESET and whenever LOCKED has held for 2^16 clk_ref cycles (1.31 ms). Drift of
+temperature and supply can trip a comparator from lock now and then over the part's life, and each trip costs
+one or two steps, so a budget that was never renewed would fail a working part after about 16 such trips. A
+cycling loop does not hold LOCKED that long, and one caught at a gap never reaches LOCKED at all.
 
 ## Trim
 
@@ -152,7 +176,8 @@ without a second trim. The code carries over because the band's units are equal:
 0.19 to 0.20 ns across the window in every band at tt (the banded ring's notes, section Topology), and the
 formula scales that secant to the lock frequency, which the step does not change. One band step moves the lock
 point by at most 0.54 of a span, about 0.8 of the tap spacing, so the new band's lock point lies between the
-taps. A forced band is never stepped, and no step goes past band 0 or 16.
+taps. A forced band is never stepped, and no step goes past band 0 or 16. The trim's step counts against the
+budget of band steps, and a trim whose step would exceed it ends in FAIL with SEARCH_FAIL.
 
 ## FB counting
 
@@ -277,6 +302,7 @@ takes about three times the CPU time.
 |---|---|---|
 | cold_CORNER_nN_bB (45) | power-on release at every N from start band 0, 8 and 16, on each corner's table | LOCKED within 80 us in a band that holds N x 50 MHz between VL and VH, with Icp.abs(Kvco)/N at the lock point within 0.55 to 1.7 of 27.5 uA x 400 MHz/V / 20, and lock held for 2 us |
 | out_of_band_fast_n12, out_of_band_slow_n20 | ring 1.6 times and 0.6 times as fast, so that no band holds the target | SEARCH_FAIL, state FAIL, OUT_EN and CP_EN low, OUT_EN never high |
+| band_gap_n20_b0_up, _n20_b1_down, _n14_b8_up, _n14_b9_down, _n12_b15_up, _n12_b16_down | ring scaled so that the target lies in band b, midway between the trim's step threshold and the trip of CMP_HI (up) or CMP_LO (down), and the band the trim steps into (b + 1 or b - 1) slowed or sped up so that it misses the target by 5% even at the other trip; the search starts from band 0 (up) or 16 (down) | SEARCH_FAIL within 32 band steps, search and trim together, state FAIL, OUT_EN and CP_EN low, OUT_EN never high |
 | cal_flat, cal_dcount_0, cal_dcount_3, cal_dcount_6, cal_dcount_10 | band forced to the one nearest 1 GHz, ring set on target, slope flat or scaled to that count difference | CAL_FAIL, DCOUNT within 2 of what the ring gives, OUT_EN never high |
 | cal_inverted_slope | the same with a ring that speeds up with VCTRL, kept stable by a pump of the opposite polarity | CAL_FAIL with a negative DCOUNT |
 | ref_loss_search | REF stopped for 3 us, 60 cycles into a search from band 16 | nothing moves and ref_lost stays low, then lock after REF returns |
@@ -290,12 +316,13 @@ takes about three times the CPU time.
 | ndiv_invalid | NDIV 5, 11, 15 and 0 written while locked at N = 12 | NDIV still reads 6, NDIV_REFUSED set and lock kept, and an accepted write clears the flag |
 | force_band_locked | locked at N = 12, then FORCE_BAND = 0 with CTRL.FORCE_BAND set, then the locked band forced | OUT_EN falls at least 4 cycles before the band changes and the pin stays closed for 20 us in band 0, then lock in the band forced last |
 | trip_after_lock | ring speeds up by 35% over 20 us after lock | OUT_EN closes before the band steps up by one, then a trim and relock |
+| band_budget_renewed | lock at N = 20 from band 16, held for 2^16 + 100 cycles on a 10 ns model step, then the ring sped up as in trip_after_lock | the budget's count equal to the band steps seen before the hold, 0 after it, and equal to the steps of the trip and trim after relock |
 | late_release_slowest, _double, _fourfold | both comparators release after the slowest delay measured at any corner, twice and four times that, in a search from band 16 | every band step follows a fresh trip in its direction, then lock |
 | fb_after_ref_15ps, fb_before_ref_15ps | FB = REF delayed or advanced by 15 ps, band and code forced | locked rises |
 
 The design review's cases map onto these: R1 on fb_after_ref_15ps and fb_before_ref_15ps, R2 on
 cold_ff_n12_b0, R5 on the cal cases, R6 on ndiv_change_locked, ndiv_invalid and trip_after_lock, S1 on the
-late_release cases, S2 on the ref_loss cases, S3 on force_band_locked and U1 on the ref_slow_compare cases.
+late_release cases, S2 on the ref_loss cases, S3 on force_band_locked, U1 on the ref_slow_compare cases and U2 on the band_gap cases.
 
 Every case is also held to these rules from reset to its end:
 - the band changes only while OUT_EN is low, at least one reference period after it fell, never while ref_lost
