@@ -88,8 +88,9 @@ Lock time from the release of rst_n, on the loop model fitted at each corner (be
 | worst of every N and every start band (us; limit 40) | 32.3 | 34.5 | 32.9 |
 
 A target that no band holds, or one beside a band that cannot reach it, ends in FAIL with SEARCH_FAIL set and
-CLKOUT low. Every band step from PRESET counts, the trim's included, so this happens within 32 steps. The count
-restarts at PRESET and after 1.31 ms in LOCKED.
+CLKOUT low. Every band step from PRESET counts, the trim's included, so this happens within 32 steps (162 to
+286 us after the reset's release in the logic bench's band_gap cases at commit b683c33). The count restarts at
+PRESET and after 1.31 ms in LOCKED.
 
 The bias cell starts by itself from any supply ramp and from PD's fall: its start-up drives 27 to 59 uA into
 the core while the core is off and shuts off once the core runs. IREF reaches 95% within 0.1 us of a 1 ns or
@@ -106,8 +107,8 @@ When REF has been present for 8 FB periods, the logic relocks, or repeats the tr
 
 | figure | value | run |
 |---|---|---|
-| last REF edge to ref_lost, worst case (periods; limit 4) | 3.29 (during trim) | logic bench, Icarus with the loop model |
-| the same, locked at N = 20, tt (periods) | 3.15 | logic bench |
+| last REF edge to ref_lost, worst case (periods; limit 4) | 3.36 (during trim, at VTB) | logic bench at commit b683c33, Icarus with the loop model, FB high for six ring periods |
+| the same, locked at N = 20, tt (periods) | 3.15 | logic bench at commit b683c33 |
 | REF stopped to CP_EN low, transistors (ns) | 52.3 (3 FB edges) | gate bench case 4 at tt, extracted |
 | narrowest CLKOUT pulse around the loss, REF stopped to its return (% of 1 ns) | 49.13 | gate bench case 4 at tt, extracted |
 

@@ -132,7 +132,9 @@ step and one search step, and each search is short.
 
 The budget is twice the 16 band boundaries. A legitimate start needs at most 17 steps (a search across the
 whole map and one trim step), and the rest leaves room for trips in the first moments of lock. A gap then ends
-in SEARCH_FAIL after 16 rounds.
+in SEARCH_FAIL after 16 rounds. In the logic bench's band_gap cases every gap ended in SEARCH_FAIL at exactly
+32 steps, 162 to 286 us after the reset was released, with OUT_EN low throughout (bench logic at commit
+b683c33). The same cases on the logic of commit f296cae made 238 to 259 band steps in 2 ms and raised no flag.
 
 The budget is renewed at PRESET and whenever LOCKED has held for 2^16 clk_ref cycles (1.31 ms). Drift of
 temperature and supply can trip a comparator from lock now and then over the part's life, and each trip costs
@@ -227,7 +229,9 @@ periods after the reference edge. In lock this is at most 3 reference periods, a
 In TRIM the loop is open and FB runs at the tap's frequency, up to about 20% below the reference at VTB, which
 gives 3.6 periods. All lie inside the specification's four periods. DN stays on from the first missing edge
 until the flag, which raises VCTRL by Icp.R and slows FB. The logic bench measures the delay from the last
-reference edge with FB from its loop model, high for six ring periods.
+reference edge with FB from its loop model, high for six ring periods. Its worst delay is 3.36 periods, in
+ref_loss_trim with REF stopped high 333 cycles into the trim while VINT was forced to VTB, and the worst from
+LOCKED is 3.16 periods (bench logic at commit b683c33).
 
 The late detector's compare must settle within FB's high time, which is 2.7 ns at the ring's fastest (about
 2.2 GHz at N = 12) and 6 ns in lock at N = 20. At the flow's slow corner the sample reaches last_rise in about
