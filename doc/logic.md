@@ -126,13 +126,13 @@ closed.
 A limit on each search is not enough, because a band map with a gap beside the target can cycle through
 SEARCH, TRIM and RELOCK without end. The target lies near one end of a band, between the trim's step threshold
 and a comparator trip, and the neighbour on that side cannot reach it (one band slower or faster than the
-map's spacing). The search declares frequency lock just inside the threshold, the trim steps the band into
-the neighbour, the relock trips the other comparator and the search steps back. Each round costs one trim
+map's spacing). The search declares frequency lock just inside the trip, the trim steps the band into the
+neighbour, the relock trips the other comparator and the search steps back. Each round costs one trim
 step and one search step, and each search is short.
 
 The budget is twice the 16 band boundaries. A legitimate start needs at most 17 steps (a search across the
 whole map and one trim step), and the rest leaves room for trips in the first moments of lock. A gap then ends
-in SEARCH_FAIL after 16 rounds. In the logic bench's band_gap cases every gap ended in SEARCH_FAIL at exactly
+in SEARCH_FAIL after at most 16 rounds. In the logic bench's band_gap cases every gap ended in SEARCH_FAIL at exactly
 32 steps, 162 to 286 us after the reset was released, with OUT_EN low throughout (bench logic at commit
 b683c33). The same cases on the logic of commit f296cae made 238 to 259 band steps in 2 ms and raised no flag.
 
