@@ -16,6 +16,7 @@ namespace eval div {
     variable ring_cycles 20
     variable ring_settle 1e-4    ;# greatest relative difference of the two half-window periods
     variable tap {0.5 1.0 1.5 3.0}   ;# NMOS and PMOS widths of the ring's two tap inverters, um
+    variable fb_high 3           ;# CK2 cycles of each FB pulse
 }
 
 proc div::progress {text} { puts "dividers: $text"; flush stdout }
@@ -310,6 +311,7 @@ proc div::fmax {what guess} {
 # ---- every NSEL code from reset at a moderate rate ---------------------------------------------------
 
 proc div::ratio_errors {f} {
+    variable fb_high
     set T [expr {1.0 / $f}]
     set errors 0
     foreach code {0 1 2 3 4} {
@@ -325,12 +327,13 @@ proc div::ratio_errors {f} {
         set ck2 [dict get $r ck2]
         if {[llength $fb] < 4 || ![clock_ok $ck2 $T]} { incr errors; continue }
 
-        # expect the first FB rise with CK2 rise R after the release, then three cycles of R
+        # expect the first FB rise with CK2 rise R - 2 after the release, then three cycles of R
         set c1 [lindex [lmap x $ck2 {expr {$x > $trel ? $x : [continue]}}] 0]
         set first [expr {1 + [lindex [cycles [list $c1 [lindex $fb 0]] $T 0] 0]}]
         set q [cycles $fb $T 0]
-        if {$first != $R || [llength $q] < 3 || [lsort -unique $q] ne $R} {
-            puts "note: NSEL code $code: first cycle $first, then $q CK2 cycles (want $R)"
+        set want [expr {$R - $fb_high + 1}]
+        if {$first != $want || [llength $q] < 3 || [lsort -unique $q] ne $R} {
+            puts "note: NSEL code $code: FB first rose with CK2 rise $first (want $want), then $q CK2 cycles (want $R)"
             incr errors
         }
     }
@@ -340,6 +343,7 @@ proc div::ratio_errors {f} {
 # ---- NSEL stepped mid-count --------------------------------------------------------------------------
 
 proc div::switch_errors {f} {
+    variable fb_high
     set T [expr {1.0 / $f}]
     set trel [expr {2.5 * $T}]
 
@@ -358,13 +362,13 @@ proc div::switch_errors {f} {
     set errors 0
     if {![clock_ok $ck2 $T]} { error "switch run: CK2 does not run at [expr {1e-6 / $T}] MHz" }
 
-    # check each FB cycle against the code at its loading edge
+    # check each FB cycle against the code at its loading edge, the last CK2 rise of its pulse
     # Either code is accepted when a step lies within half a cycle of that edge.
     set lens [cycles $fb $T 0]
     for {set i 0} {$i + 1 < [llength $fb]} {incr i} {
         set a [lindex $fb $i]
         set n [lindex $lens $i]
-        set tl [lindex [lmap x $ck2 {expr {$x > $a ? $x : [continue]}}] 0]
+        set tl [lindex [lmap x $ck2 {expr {$x > $a ? $x : [continue]}}] [expr {$fb_high - 1}]]
         set ok {}
         foreach probe [list [expr {$tl - 0.5 * $T}] [expr {$tl + 0.5 * $T}]] {
             set c {}
