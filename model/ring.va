@@ -100,16 +100,16 @@ module pewband_ring(VCTRL, BAND4, BAND3, BAND2, BAND1, BAND0, NSEL2, NSEL1, NSEL
             run = 0;
 
         // Integrate the divided phase, or relax it to its reset value. Reset leaves the phase half a ring
-        // cycle past the end of an FB pulse, so that the first rising edge comes about one FB period after
-        // release, as divc's does.
+        // cycle past the end of an FB pulse, so that FB stays low at release and first rises 6.5 ring cycles
+        // short of one FB period later, close to divc's rise at CK2 edge R - 2.
+        duty = 6 / ratio;
         phase = V(divided) + fref * $abstime;
-        target = -1 + 2.5 / ratio;
+        target = -1 + duty + 0.5 / ratio;
         rate = run * (fring / ratio - fref) + (1 - run) * (-(phase - target) / treset - fref);
         I(divided) <+ 1e-9 * ddt(V(divided));
         I(divided) <+ -1e-9 * rate;
 
-        // Shape FB: high for one CK2 cycle (2/N of a period) from each integer phase, edges of tedge
-        duty = 2 / ratio;
+        // Shape FB: high for three CK2 cycles (6/N of a period) from each integer phase, edges of tedge
         sharp = 2.197 / (`M_TWO_PI * sin(`M_PI * duty) * tedge * fring / ratio);
         V(FB, VSS) <+ supply * run
                       * 0.5 * (1 + tanh(sharp * (cos(`M_TWO_PI * (phase - 0.5 * duty)) - cos(`M_PI * duty))));

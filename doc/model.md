@@ -79,10 +79,11 @@ on that run's events (d_div_rstb and d_band4 to d_band0).
 
 Band b runs at the period t0_b + t1_b (V - vm) + t2_b (V - vm)^2 on vmin_b..vmax_b, and on its tangent beyond.
 The module integrates the divided phase, at f / N, not the ring's own, so a run needs time steps at the
-reference rate. FB is a smooth pulse of that phase: it rises at each whole cycle, stays high for 2/N of a
-period (one CK2 cycle, as divc's FB does) and its edges take tedge (50 ps, 10 to 90%). While DIV_RSTB is low,
-FB stays low and the phase relaxes to its reset value within treset (0.2 ns), so the first rising edge after
-release comes about one period later, as divc's does. Nothing in the module is event-driven: OpenVAF compiles
+reference rate. FB is a smooth pulse of that phase: it rises at each whole cycle, stays high for 6/N of a
+period (three CK2 cycles, as divc's FB does) and its edges take tedge (50 ps, 10 to 90%). While DIV_RSTB is low,
+FB stays low and the phase relaxes to its reset value, half a ring cycle past the end of a pulse, within treset
+(0.2 ns). FB is therefore still low at release, and its first rising edge comes 6.5 ring cycles short of one
+period later, close to divc's rise at CK2 edge R - 2. Nothing in the module is event-driven: OpenVAF compiles
 cross, timer, transition, idtmod and absdelay, but wrongly. The phase is held as its distance from the
 reference's own phase ramp, which keeps the node small in lock, where the simulator's relative tolerances
 then hold it tightly.
