@@ -12,7 +12,8 @@ namespace eval div {
     variable hi 8e9
     variable grid 16             ;# search points between lo and hi, 487.5 MHz apart
     variable start {div2 3.2 divc 1.6}  ;# first search point over the ring's fastest frequency
-    variable ring_stop 20e-9     ;# start-up and 20 cycles down to about 1.1 GHz
+    variable ring_release 4e-9   ;# RSTB rises once the ring runs
+    variable ring_stop 48e-9     ;# start-up, the release and four FB cycles at R = 6 down to about 1.25 GHz
     variable ring_cycles 20
     variable ring_settle 1e-4    ;# greatest relative difference of the two half-window periods
     variable tap {0.5 1.0 1.5 3.0}   ;# NMOS and PMOS widths of the ring's two tap inverters, um
@@ -107,18 +108,49 @@ proc div::rises {file nodes tstop} {
     return $out
 }
 
-# Measure each output cycle after `tskip` in input periods T
-# A cycle more than T/4 off a whole number counts as 0. Lengths are used rather than counts of input edges,
+# Count a time span in input periods T
+# A span more than T/4 off a whole number counts as 0. Lengths are used rather than counts of input edges,
 # because at low frequency an output edge can lag its input edge by less than one time step.
+proc div::whole {span T} {
+    set q [expr {$span / $T}]
+    set k [expr {round($q)}]
+    return [expr {abs($q - $k) <= 0.25 ? $k : 0}]
+}
+
+# Measure each output cycle after `tskip` in input periods T
 proc div::cycles {out T tskip} {
     set r [lmap x $out {expr {$x >= $tskip ? $x : [continue]}}]
     set res {}
     for {set i 0} {$i + 1 < [llength $r]} {incr i} {
-        set q [expr {([lindex $r [expr {$i + 1}]] - [lindex $r $i]) / $T}]
-        set k [expr {round($q)}]
-        lappend res [expr {abs($q - $k) <= 0.25 ? $k : 0}]
+        lappend res [whole [expr {[lindex $r [expr {$i + 1}]] - [lindex $r $i]}] $T]
     }
     return $res
+}
+
+# Measure FB's pulses and whole cycles from its edges, in seconds and in CK2 periods T
+# Every rise followed by a fall gives a high time, and every pair of rises with a fall between gives a period.
+proc div::fb_shape {edges T} {
+    measure::check_edges $edges
+    while {[llength $edges] && [lindex $edges 0 1] ne "rise"} { set edges [lrange $edges 1 end] }
+    set periods {}
+    set highs {}
+    for {set i 0} {$i + 1 < [llength $edges]} {incr i 2} {
+        set rise [lindex $edges $i 0]
+        lappend highs [expr {[lindex $edges [expr {$i + 1}] 0] - $rise}]
+        if {$i + 2 < [llength $edges]} { lappend periods [expr {[lindex $edges [expr {$i + 2}] 0] - $rise}] }
+    }
+    if {![llength $periods]} { error "FB has no whole cycle: [llength $edges] edges from its first rise" }
+    return [dict create period_min [measure::worst $periods min] high_min [measure::worst $highs min] \
+        periods [lmap x $periods {whole $x $T}] highs [lmap x $highs {whole $x $T}]]
+}
+
+# Count FB pulses that are not fb_high CK2 periods T long
+proc div::high_errors {edges T what} {
+    variable fb_high
+    set highs [dict get [fb_shape $edges $T] highs]
+    set wrong [llength [lsearch -all -exact -not $highs $fb_high]]
+    if {$wrong} { puts "note: $what: FB high for $highs CK2 cycles (want $fb_high)" }
+    return $wrong
 }
 
 # Check that the input clock runs at period T
@@ -148,9 +180,11 @@ proc div::settled_period {rises} {
     return [expr {([lindex $r end] - [lindex $r 0]) / $ring_cycles}]
 }
 
-# ---- the ring's fastest frequency, band 0 with VCTRL at 0 V ------------------------------------------
+# ---- the ring's fastest frequency, band 0 with VCTRL at 0 V, and FB there at R = 6 ------------------
 
 proc div::ring_fast {} {
+    variable vdd
+    variable ring_release
     variable ring_stop
     set bands [lrepeat 19 0]
 
@@ -159,25 +193,40 @@ proc div::ring_fast {} {
     append d "Vctrl vctrl 0 0\n"
     append d "Xring vctrl $bands cka ckb ckc vdd 0 ring\n"
 
-    # load CKA with div2 and each tap with outdrv's estimated input
-    append d "Xd2 cka ck2 vdd vdd 0 div2\n"
-    append d "Xdc ck2 vdd 0 0 vdd fb vdd 0 divc\n"
+    # divide CKA with NSEL code 0 from a reset released once the ring runs
+    append d [reset $ring_release 0.1e-9 $vdd]
+    append d "Xd2 cka ck2 rstb vdd 0 div2\n"
+    append d "Xdc ck2 0 0 0 rstb fb vdd 0 divc\n"
+
+    # load each tap with outdrv's estimated input and FB with the PFD's
     foreach n {cka ckb ckc} { append d [inv L$n $n ${n}_od 1.0 2.0] }
+    append d [inv Lfb fb fb_od 0.42 0.84]
 
     # run with 50 steps a cycle up to 4 GHz
     set tstep [step 0.25e-9]
     set tstop [stop $ring_stop 0.25e-9]
     set f [file join [spice::dir] ring_fast.dat]
-    append d [control $tstep $tstop [wrdata $f {cka}]]
-    progress "ring, band 0, VCTRL at 0 V, [expr {$ring_stop * 1e9}] ns"
+    append d [control $tstep $tstop [wrdata $f {cka fb}]]
+    progress "ring, band 0, VCTRL at 0 V, NSEL code 0, [expr {$ring_stop * 1e9}] ns"
     spice::run ring_fast $d
 
     # measure the last cycles once settled
-    set per [settled_period [measure::times [dict get [edges $f cka $tstop] cka] rise]]
+    set e [edges $f {cka fb} $tstop]
+    set per [settled_period [measure::times [dict get $e cka] rise]]
     if {$per / $tstep < 40} {
         error "ring at [format %.0f [expr {1e-6 / $per}]] MHz: fewer than 40 steps a cycle"
     }
-    return [expr {1.0 / $per}]
+    return [dict create freq [expr {1.0 / $per}] fb [dict get $e fb]]
+}
+
+# Measure FB at the ring's fastest point, CK2 period T, which must divide by 6 for three whole cycles
+proc div::fb_fast {edges T} {
+    set shape [fb_shape $edges $T]
+    set q [dict get $shape periods]
+    if {[llength $q] < 3 || [lsort -unique $q] ne 6} {
+        error "FB at the ring's fastest point: cycles of $q CK2 periods, not three or more of 6"
+    }
+    return $shape
 }
 
 # ---- div2 at CK frequency f: CK2 = CK/2 over 20 cycles ----------------------------------------------
@@ -314,6 +363,7 @@ proc div::ratio_errors {f} {
     variable fb_high
     set T [expr {1.0 / $f}]
     set errors 0
+    set highs 0
     foreach code {0 1 2 3 4} {
         set R [expr {6 + $code}]
         set trel [expr {2.5 * $T}]
@@ -322,10 +372,11 @@ proc div::ratio_errors {f} {
         set file [file join [spice::dir] $name.dat]
         progress "divc from reset, NSEL code $code"
         spice::run $name [divc_deck "divc ratio, NSEL = $code" $f $trel $tstop $code $file]
-        set r [rises $file {ck2 fb} $tstop]
-        set fb [dict get $r fb]
-        set ck2 [dict get $r ck2]
+        set e [edges $file {ck2 fb} $tstop]
+        set fb [measure::times [dict get $e fb] rise]
+        set ck2 [measure::times [dict get $e ck2] rise]
         if {[llength $fb] < 4 || ![clock_ok $ck2 $T]} { incr errors; continue }
+        incr highs [high_errors [dict get $e fb] $T "NSEL code $code"]
 
         # expect the first FB rise with CK2 rise R - 2 after the release, then three cycles of R
         set c1 [lindex [lmap x $ck2 {expr {$x > $trel ? $x : [continue]}}] 0]
@@ -337,7 +388,7 @@ proc div::ratio_errors {f} {
             incr errors
         }
     }
-    return $errors
+    return [list $errors $highs]
 }
 
 # ---- NSEL stepped mid-count --------------------------------------------------------------------------
@@ -355,9 +406,9 @@ proc div::switch_errors {f} {
     set file [file join [spice::dir] switch.dat]
     progress "divc with NSEL stepped mid-count"
     spice::run switch [divc_deck "divc, NSEL stepped mid-count" $f $trel $tstop $sched $file]
-    set r [rises $file {ck2 fb} $tstop]
-    set fb [dict get $r fb]
-    set ck2 [dict get $r ck2]
+    set e [edges $file {ck2 fb} $tstop]
+    set fb [measure::times [dict get $e fb] rise]
+    set ck2 [measure::times [dict get $e ck2] rise]
     if {[llength $fb] < 10} { error "switch run: only [llength $fb] FB edges" }
     set errors 0
     if {![clock_ok $ck2 $T]} { error "switch run: CK2 does not run at [expr {1e-6 / $T}] MHz" }
@@ -380,7 +431,7 @@ proc div::switch_errors {f} {
             incr errors
         }
     }
-    return $errors
+    return [list $errors [high_errors [dict get $e fb] $T "NSEL stepped"]]
 }
 
 # ---- power of both dividers at CK = 1 GHz, NSEL = 4 -----------------------------------------------
@@ -412,13 +463,16 @@ proc div::power {} {
 
 proc div::main {} {
     variable start
-    set ring [ring_fast]
+    set fast [ring_fast]
+    set ring [dict get $fast freq]
+    set fb [fb_fast [dict get $fast fb] [expr {2.0 / $ring}]]
+    set he [high_errors [dict get $fast fb] [expr {2.0 / $ring}] "ring's fastest point"]
     set f2 [fmax div2 [expr {[dict get $start div2] * $ring}]]
     set fc [fmax divc [expr {[dict get $start divc] * $ring}]]
     set m2 [expr {$f2 / $ring}]
     set mc [expr {$fc / ($ring / 2.0)}]
-    set re [ratio_errors 500e6]
-    set se [switch_errors 500e6]
+    lassign [ratio_errors 500e6] re rh
+    lassign [switch_errors 500e6] se sh
     set p [power]
     spice::figure ring_fast_mhz [expr {$ring / 1e6}] %.1f
     spice::figure div2_fmax_mhz [expr {$f2 / 1e6}] %.0f
@@ -428,6 +482,9 @@ proc div::main {} {
     spice::figure margin_min [measure::worst [list $m2 $mc] min] %.3f
     spice::figure ratio_errors $re %d
     spice::figure switch_errors $se %d
+    spice::figure fb_period_min_ns [expr {[dict get $fb period_min] * 1e9}] %.3f
+    spice::figure fb_high_min_ns [expr {[dict get $fb high_min] * 1e9}] %.3f
+    spice::figure fb_high_errors [expr {$he + $rh + $sh}] %d
     spice::figure power_mw_1g $p %.3f
     spice::figure cpu_min [expr {[spice::cpu_seconds] / 60.0}]
 }

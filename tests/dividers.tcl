@@ -118,6 +118,43 @@ test settle-short "fewer than 21 rising edges are refused" -body {
     div::settled_period [ring_rises 2e-9 584e-12 584e-12 584e-12 18]
 } -returnCodes error -match glob -result "*fewer than 21*"
 
+# FB pulses and cycles
+puts "dividers tests: FB shape"
+
+proc fb_edges {name} {
+    return [dict get [div::edges [file join $::root tests cases $name] fb 40e-9] fb]
+}
+
+test fb-known "FB at R = 8 gives its shortest period and pulse, each pulse three CK2 cycles" -body {
+    set e [fb_edges fb_r8.txt]
+    set s [div::fb_shape $e 1e-9]
+    list [near [dict get $s period_min] 7.96e-9 1e-14] [near [dict get $s high_min] 2.98e-9 1e-14] \
+        [dict get $s periods] [dict get $s highs] [div::high_errors $e 1e-9 fb_r8]
+} -result {1 1 {8 8 8 8} {3 3 3 3 3} 0}
+
+test fb-fast "the same FB at R = 8 is refused as the ring's fastest point, which must divide by 6" -body {
+    div::fb_fast [fb_edges fb_r8.txt] 1e-9
+} -returnCodes error -match glob -result "*cycles of 8 8 8 8 CK2 periods*"
+
+test fb-swapped "FB with its edges swapped reads its low time, five CK2 cycles, and fails the check" -body {
+    set e [fb_edges fb_r8_inv.txt]
+    set s [div::fb_shape $e 1e-9]
+    list [lindex $e 0 1] [near [dict get $s period_min] 7.98e-9 1e-14] [near [dict get $s high_min] 4.98e-9 1e-14] \
+        [dict get $s highs] [div::high_errors $e 1e-9 fb_r8_inv]
+} -result {fall 1 1 {5 5 5 5} 4} -output "*FB high for 5 5 5 5 CK2 cycles (want 3)*" -match glob
+
+test fb-cut "FB's table cut in its last row is refused" -body {
+    fb_edges fb_r8_cut.txt
+} -returnCodes error -match glob -result "*does not end with a newline*"
+
+test fb-garbled "FB's table with a garbled value is refused" -body {
+    fb_edges fb_r8_garbled.txt
+} -returnCodes error -match glob -result "*not a finite number at line 107*"
+
+test fb-one-pulse "one pulse and no second rise is no whole cycle" -body {
+    div::fb_shape {{1e-9 fall} {2e-9 rise} {5e-9 fall}} 1e-9
+} -returnCodes error -match glob -result "*no whole cycle*"
+
 set failed $::tcltest::numTests(Failed)
 set total $::tcltest::numTests(Total)
 cleanupTests

@@ -106,6 +106,44 @@ for {set i 0} {$i <= 2000} {incr i} {
 write_table ref_fb.txt {v(ref) v(fb)} $p
 write_table ref_fb_gap.txt {v(ref) v(fb)} $gap
 
+# Write divc's FB at R = 8 from a 1 GHz CK2, sampled densely only at its 80 ps edges
+# Rises come at 2.2 ns, then after periods of 8, 7.96, 8.04 and 8 ns; the pulses last 3, 2.98, 3.02, 3 and 3 ns.
+set edges {}
+set rise 2.2e-9
+foreach period {8e-9 7.96e-9 8.04e-9 8e-9 0} high {3e-9 2.98e-9 3.02e-9 3e-9 3e-9} {
+    lappend edges $rise [expr {$rise + $high}]
+    set rise [expr {$rise + $period}]
+}
+proc fb_level {t edges vdd} {
+    set v 0.0
+    foreach {r f} $edges {
+        set up [expr {min(1.0, max(0.0, ($t - $r) / 80e-12 + 0.5))}]
+        set down [expr {min(1.0, max(0.0, ($t - $f) / 80e-12 + 0.5))}]
+        set v [expr {$v + $vdd * ($up - $down)}]
+    }
+    return $v
+}
+set times {}
+for {set i 0} {$i <= 160} {incr i} { lappend times [expr {$i * 0.25e-9}] }
+foreach e $edges { foreach d {-40e-12 -20e-12 0 20e-12 40e-12} { lappend times [expr {$e + $d}] } }
+set fb {}
+set fb_inv {}
+foreach t [lsort -real -unique $times] {
+    set v [fb_level $t $edges $vdd]
+    lappend fb [list $t $v]
+    lappend fb_inv [list $t [expr {$vdd - $v}]]
+}
+write_table fb_r8.txt {v(fb)} $fb
+write_table fb_r8_inv.txt {v(fb)} $fb_inv
+
+# Cut FB's table in its last row, and garble one exponent in a middle row
+set text [table_text {v(fb)} $fb]
+write_text fb_r8_cut.txt [string range $text 0 end-9]
+set lines [split $text \n]
+set k [expr {[llength $lines] / 2}]
+lset lines $k [string map {e+00 E-x e-00 E-x} [lindex $lines $k]]
+write_text fb_r8_garbled.txt [join $lines \n]
+
 # Write a ramp with a non-finite value on line 5, once for each spelling of glibc, MSVC and Tcl
 set ramp {}
 for {set i 0} {$i <= 10} {incr i} {

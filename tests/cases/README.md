@@ -20,6 +20,10 @@ as well.
 | ref_fb.txt | REF and FB at 50 MHz, FB 150 ps late | phase error +150 ps, and -150 ps with the two swapped |
 | ref_fb_gap.txt | the same with REF held low from 55 ns, while FB runs on | FB's fourth edge refused: no REF edge within half a period |
 | ngspice_ok.txt | the table of deck_wrdata.sp, an RC driven by a clock to 3 ns | read whole |
+| fb_r8.txt | divc's FB at R = 8 from a 1 GHz CK2: periods of 8, 7.96, 8.04 and 8 ns, pulses of 3, 2.98, 3.02, 3 and 3 ns | shortest period 7.96 ns, shortest pulse 2.98 ns, every pulse three CK2 cycles |
+| fb_r8_inv.txt | the same FB with every edge swapped | pulses of five CK2 cycles, the shortest 4.98 ns |
+| fb_r8_cut.txt | fb_r8.txt cut in its last row, with no final newline | refused |
+| fb_r8_garbled.txt | fb_r8.txt with the exponent of one middle row garbled (E-x) | refused: not a finite number |
 
 ## Cut tables
 
