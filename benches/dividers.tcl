@@ -257,7 +257,7 @@ proc div::div2_ok {f k} {
     return [expr {[clock_ok [dict get $r ck] $T] && [llength $q] >= 20 && [lsort -unique $q] eq "2"}]
 }
 
-# ---- divc at CK2 frequency f, NSEL = 4: FB = CK2/10 over 4 cycles -------------------------------------
+# ---- divc at CK2 frequency f, NSEL code 0: FB = CK2/6 over 4 cycles --------------------------------
 
 proc div::divc_deck {title f trel tstop nsel file} {
     variable vdd
@@ -301,14 +301,18 @@ proc div::divc_ok {f k} {
     set tstop [stop [expr {$trel + 64 * $T}] $T]
     set name divc_$k
     set file [file join [spice::dir] $name.dat]
-    spice::run $name [divc_deck "divc at [format %.4g $f] Hz, NSEL = 4" $f $trel $tstop 4 $file]
+
+    # count at NSEL code 0, which loads S4 where S9 would step on to S0
+    # A terminal flag too slow to load then gives a cycle of 10. At code 4 the load is S0 itself, and the
+    # count stays right without it.
+    spice::run $name [divc_deck "divc at [format %.4g $f] Hz, NSEL = 0" $f $trel $tstop 0 $file]
     set r [rises $file {ck2 fb} $tstop]
     set fb [dict get $r fb]
     if {![llength $fb]} { return 0 }
 
     # skip the first FB cycle, whose start depends on the release
     set q [cycles $fb $T [expr {[lindex $fb 0] + 0.5 * $T}]]
-    return [expr {[clock_ok [dict get $r ck2] $T] && [llength $q] >= 4 && [lsort -unique $q] eq "10"}]
+    return [expr {[clock_ok [dict get $r ck2] $T] && [llength $q] >= 4 && [lsort -unique $q] eq "6"}]
 }
 
 # ---- toggle search ------------------------------------------------------------------------------------
