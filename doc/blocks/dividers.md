@@ -3,7 +3,7 @@
 Cells `cells/div2.sch` and `cells/divc.sch` (symbols `.sym`), netlisted by `make build/div2.spice` and
 `make build/divc.spice` as `.subckt div2 CK CK2 RSTB VDD VSS` and
 `.subckt divc CK2 NSEL2 NSEL1 NSEL0 RSTB FB VDD VSS`. Bench `benches/dividers.tcl`, run by
-`make bench-dividers [CORNER=ss|ff]`. div2 has 13 devices, divc 210; all nfet_01v8 / pfet_01v8 at L = 0.15.
+`make bench-dividers [CORNER=ss|ff|ss_cold]`. div2 has 13 devices, divc 214; all nfet_01v8 / pfet_01v8 at L = 0.15.
 There is no lvt device, no passive device and no kit standard cell.
 
 ## div2: topology
@@ -48,12 +48,19 @@ There is no lvt device, no passive device and no kit standard cell.
   store J0B, J1, J2B, J3 and J4B in turn, so no inverter sits in the shift path, and the Johnson inversion falls
   into D0's AOI. D4 = nand(TB, J3), because L4 = 0. The load select T comes straight from a flop through one
   inverter.
-- **Terminal decode.** T and FB are the registered decode of S8 (J3 = 1 and J2 = 0): DTB = nand(J3, J2B) and
-  DFB = not DTB. FB is flop FF, a copy of T that carries only the FB wire. Its rising edge comes one
-  clock-to-Q after a rising CK2, a fixed delay. FB is high for one CK2 cycle in R.
+- **Terminal decode.** T is the registered decode of S8 (J3 = 1 and J2 = 0), DTB = nand(J3, J2B), which
+  flop FT loads.
+- **FB.** FB is flop FF, which loads the decode of S6, S7 and S8 (J3 = 1 and J0 = 0): DFBB = nand(J3, J0B)
+  and DFB = not DFBB. FB is then high in S7, S8 and S9, three CK2 cycles at every R (half the period at R = 6
+  and 30% at R = 10), and its rising edge comes one clock-to-Q after a rising CK2, a fixed delay. The control
+  logic samples a count on FB's rising edge and compares it on the falling edge, which takes about 2.2 ns at
+  the logic's slow corner, so FB's former pulse of one CK2 cycle (0.9 ns at the ring's fastest) was too short.
+  J3 and not J0 is the only two-input decode of exactly S6 to S8 among the ten states, and the flops store
+  both bits in that polarity, so a NAND and an inverter serve. FF has its own gate, so T's decode is as it
+  was. FF feeds nothing back into the counter.
 - **Reset is asynchronous.** RSTB low forces every flop's Q to 0: T = 1, FB = 0 and J4..J0 = 10101, which is
-  not S8. The first rising CK2 after release loads NSEL, and rising CK2 number R raises FB (checked by
-  ratio_errors).
+  outside S6 to S8. The first rising CK2 after release loads NSEL, and rising CK2 number R - 2
+  raises FB (checked by ratio_errors).
 - **No lock-up.** A logic model of the counter was run from all 128 states of the seven flops (a scratch
   Python model, not kept). From each of them, S8 came within 10 edges, the counter reloaded, and the period was R
   by 25 edges at most.
@@ -64,7 +71,7 @@ There is no lvt device, no passive device and no kit standard cell.
   The flops rely on sharp CK2 edges, which come from div2's output inverter: the skew between CN and CP opens
   both latches briefly, and the shift path is a single AOI.
 - Device names: MN/MP + flop (FJ0..FJ4, FT, FF) + position; G0..G4 are the next-state gates, GT and GF the
-  decode, L1, L2, L3, IL3, N10 and NB2 the NSEL decode, and IT the T inverter.
+  decodes of T and FB, L1, L2, L3, IL3, N10 and NB2 the NSEL decode, IT the T inverter and IF the DFB inverter.
 
 | devices | W (NMOS / PMOS) | reason |
 |---|---|---|
@@ -78,8 +85,8 @@ There is no lvt device, no passive device and no kit standard cell.
 | flop slave keeper (clocked nand) | 0.42 / 0.42 | clocked, so it never fights TG2; reset sets S = 1 |
 | MNIT / MPIT (TB to T) | 2 / 4 | drives the T inputs of four AOIs (~10 um) within ~40 ps |
 | AOI22 G0..G3 | 0.84 / 1.68 | two-high stacks both ways: twice the unit pair |
-| NAND G4, GT | 0.84 / 0.84 | two-high NMOS stack |
-| GF (DTB to DFB) | 0.42 / 0.84 | minimum pair |
+| NAND G4, GT, GF | 0.84 / 0.84 | two-high NMOS stack. GF is sized as GT, so FB's decode settles as early as T's |
+| IF (DFBB to DFB) | 0.42 / 0.84 | minimum pair: it drives FF's master gate only |
 | NSEL decode (NB2, N10, L1, L2, L3, IL3) | 0.42 to 0.84 | static inputs, off every timing path: minimum |
 
 ## Bench dividers
@@ -87,12 +94,18 @@ There is no lvt device, no passive device and no kit standard cell.
 Every deck starts with [spice::preamble] (the corner's models and the cells ring, div2, divc from signoff) and uses
 trap, with a step of at most min(T/50, 50 ps) for the fastest clock period T. Edges are measure::edges at VDD/2 on wrdata tables.
 1. **ring_fast_mhz.** The ring cell in band 0 (all BAND = 0) with VCTRL = 0 V, its fast rail, starts from
-   its supply rising from 0 V in 1 ns, with no initial condition inside the cell. CKA drives div2 (with divc behind it), and each tap carries an inverter of 1/2 um
-   (outdrv's input, estimated). The run is 20 ns at 5 ps a step, and the figure is the mean period of the
-   last 20 cycles. The bench fails unless the mean periods of the two halves of those cycles agree within 1e-4,
-   which shows that the start-up has passed. Each half holds whole pairs of cycles, because the div2 load makes
-   alternate cycles differ by about 2.5 ps.
-2. **div2_fmax_mhz.** A full-swing sine stands for the ring node: near-sinusoidal at the ring's top rate, and
+   its supply rising from 0 V in 1 ns, with no initial condition inside the cell. CKA drives div2 with divc
+   behind it at NSEL code 0 (R = 6), and RSTB rises through 1 kOhm at 4 ns, once the ring runs. Each tap carries
+   an inverter of 1/2 um (outdrv's input, estimated), and FB one of 0.42/0.84 um (the PFD's input, estimated).
+   The run is 48 ns at 5 ps a step, and the figure is the mean period of the last 20 cycles. The bench fails
+   unless the mean periods of the two halves of those cycles agree within 1e-4, which shows that the start-up
+   has passed. Each half holds whole pairs of cycles, because the div2 load makes alternate cycles differ by
+   about 2.5 ps.
+2. **fb_period_min_ns, fb_high_min_ns.** FB from the same run, at the ring's fastest point. Every rise followed
+   by a fall gives a high time, and every two rises with a fall between give a period. The bench fails unless
+   three or more whole cycles are each 6 CK2 periods long (CK2 = ring_fast / 2). The figures are the shortest
+   period and the shortest high time, from which the logic's flow declares its fb clock.
+3. **div2_fmax_mhz.** A full-swing sine stands for the ring node: near-sinusoidal at the ring's top rate, and
    slow-edged in its slow bands. It goes through two inverters sized like the ring's tap buffer (0.5/1, then
    1.5/3 um), with the outdrv estimate on CK. div2 drives divc. RSTB rises in CK's low
    phase. A point passes when CK runs at its period, and 20 or more CK2 cycles after the first six are each
@@ -101,15 +114,19 @@ trap, with a step of at most min(T/50, 50 ps) for the fastest clock period T. Ed
    3.2 times ring_fast and walks up while points pass, or down while they fail. It returns the highest passing
    point below the first failure, which is the point that a bisection of the same grid finds when pass and
    fail do not alternate. The 8 GHz point is run only when every point below it passes.
-3. **divc_fmax_mhz.** The same, with CK2 driven through two inverters of 1/2 um (div2's output inverter) and
-   NSEL = 4, and a search that starts at 1.6 times ring_fast. A point passes when 4 FB cycles after the first are
-   each 10 CK2 periods long. margin_min is measure::worst of div2_fmax / ring_fast and divc_fmax / (ring_fast / 2).
-4. **ratio_errors.** CK2 runs at 500 MHz (the 1 GHz output). For each NSEL 0..4 from reset, the first FB rise
-   must come with CK2 rise R after the release, and the next three cycles must each be R long.
-5. **switch_errors.** CK2 runs at 500 MHz, and NSEL steps through 4, 0, 3, 1, 4, 2, 0, 4 at fixed times
-   mid-count. Each FB cycle must be 6 + the code present at its loading edge. Either code is accepted when a
-   step lies within half a cycle of that edge.
-6. **power_mw_1g.** CK = 1 GHz, NSEL = 4. The average supply power of div2 and divc over 40 ns (two FB
+4. **divc_fmax_mhz.** The same, with CK2 driven through two inverters of 1/2 um (div2's output inverter) and
+   NSEL code 0, and a search that starts at 1.6 times ring_fast. A point passes when 4 FB cycles after the first
+   are each 6 CK2 periods long. Code 0 is used because it loads S4, whereas S9 would step on to S0, so a lost
+   load shows as a cycle of 10. At code 4 the load is S0 itself, and the count stays right without it.
+   margin_min is measure::worst of div2_fmax / ring_fast and divc_fmax / (ring_fast / 2).
+5. **ratio_errors.** CK2 runs at 500 MHz (the 1 GHz output). For each NSEL 0..4 from reset, the first FB rise
+   must come with CK2 rise R - 2 after the release, and the next three cycles must each be R long.
+6. **switch_errors.** CK2 runs at 500 MHz, and NSEL steps through 4, 0, 3, 1, 4, 2, 0, 4 at fixed times
+   mid-count. Each FB cycle must be 6 + the code present at its loading edge, which is the third CK2 rise after
+   FB rises. Either code is accepted when a step lies within half a cycle of that edge.
+7. **fb_high_errors.** The count of FB pulses, in the ring run and in the runs of ratio_errors and
+   switch_errors, whose high time is not three CK2 periods (within T/4).
+8. **power_mw_1g.** CK = 1 GHz, NSEL = 4. The average supply power of div2 and divc over 40 ns (two FB
    cycles), after 20 ns of settling. The drive inverters and the FB load sit on their own supply.
 
 The step cap of 50 ps is reached only by the 0.2 GHz points, at 100 steps a cycle. Against the former cap of
@@ -119,38 +136,51 @@ FB edges by at most 9 ps against 25 ps steps at tt and ss and left both error co
 
 ## Measured
 
-Run: `make bench-dividers`, then `make bench-dividers CORNER=ss` (1.71 V, 125 C) and `CORNER=ff` (1.89 V, -40 C).
-Netlists: the ring extracted from its layout (signoff's netlist of build/layout/ring.gds), and build/div2.spice
-and build/divc.spice from their schematics, with no wire load on the dividers. The fmax figures are the last
-passing point of the search grid, so each lies within 487.5 MHz below the true one.
+Runs: `signoff sim signoff/pewband.toml dividers --corner C` at commit 5b9183b, for C = tt, ss (1.71 V, 125 C),
+ff (1.89 V, -40 C) and ss_cold (ss, 1.71 V, -40 C, R and C high). Netlists: the ring extracted from its layout
+(signoff's netlist of build/layout/ring.gds), and div2 and divc from their schematics, with no wire load on
+the dividers. The fmax figures are the last passing point of the search grid, so each lies within 487.5 MHz
+below the true one. CPU minutes are the bench's own cpu_min figure.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| ring_fast_mhz (band 0, VCTRL = 0) | 1712.2 | 1363.5 | 2207.8 |
-| div2_fmax_mhz | 5562 | 5075 | 6050 |
-| divc_fmax_mhz | 2638 | 2150 | 3612 |
-| div2_margin | 3.249 | 3.722 | 2.740 |
-| divc_margin | 3.081 | 3.154 | 3.272 |
-| margin_min (row divider_margin, >= 1.2) | 3.081 | 3.154 | 2.740 |
-| ratio_errors | 0 | 0 | 0 |
-| switch_errors | 0 | 0 | 0 |
-| power_mw_1g (budget ~1.0) | 0.154 | 0.143 | 0.167 |
-| CPU minutes | 4.32 | 3.63 | 5.04 |
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| ring_fast_mhz (band 0, VCTRL = 0) | 1712.2 | 1363.5 | 2207.8 | 1327.9 |
+| div2_fmax_mhz | 5562 | 5075 | 6050 | 3612 |
+| divc_fmax_mhz (NSEL code 0) | 2150 | 1662 | 3125 | 1662 |
+| div2_margin | 3.249 | 3.722 | 2.740 | 2.721 |
+| divc_margin | 2.511 | 2.439 | 2.831 | 2.504 |
+| margin_min (row divider_margin, >= 1.2) | 2.511 | 2.439 | 2.740 | 2.504 |
+| ratio_errors | 0 | 0 | 0 | 0 |
+| switch_errors | 0 | 0 | 0 | 0 |
+| fb_period_min_ns (R = 6 at ring_fast) | 7.009 | 8.801 | 5.435 | 9.037 |
+| fb_high_min_ns (R = 6 at ring_fast) | 3.529 | 4.433 | 2.736 | 4.570 |
+| fb_high_errors | 0 | 0 | 0 | 0 |
+| power_mw_1g (budget ~1.0) | 0.156 | 0.144 | 0.168 | 0.134 |
+| CPU minutes | 2.31 | 2.49 | 2.77 | 2.21 |
 
-The bench with a bisection, a 30 ns ring run and a 25 ps step cap gave the same figures at tt and ss in
-8.92 and 7.53 CPU minutes. Its ring_fast agreed within 0.01 MHz before rounding. Most of the time now goes
-into the 500 MHz runs of ratio_errors and switch_errors (about 100 CPU seconds), the two 0.2 GHz points (about
-60) and the search points near fmax (about 60, two or three a search).
+Every FB pulse at the ring's fastest point is 18 to 52 ps longer than three CK2 cycles, because FB falls
+later after its CK2 edge than it rises. At the fast corner, where the flow's fb clock is declared, FB runs
+at 184 MHz with 2.736 ns high.
 
-A bisection in 10 steps up to 12 GHz gave 5581, 5086 and 6146 MHz for div2 and 3058, 2320 and 3957 MHz for divc,
-a least margin of 3.16 (ff) over the schematic ring, at about 10 CPU minutes a corner.
+The same bench one commit earlier (588feb0), which searched divc at NSEL code 4, gave a divc_fmax of 2638,
+2150, 3612 and 1662 MHz at tt, ss, ff and ss_cold, with the same ring, div2, FB and power figures. Code 4 hides a lost load.
+In a scratch probe of the code-4 point at 2150 MHz at ss_cold, TB fell only to about 1.4 V in S9, with divc
+from before this change and with the present one, while the count of 10 stayed right for the earlier divc.
+Points 25 to 50 MHz apart at ss_cold (scratch runs of single search points) gave these limits:
+
+| divc | NSEL code 0, last pass / first fail (MHz) | NSEL code 4, last pass / first fail (MHz) |
+|---|---|---|
+| FB from S8, one CK2 cycle high (commit 063cb51) | 1750 / 1800 | 2150 / 2200 |
+| FB from S6 to S8, three CK2 cycles high (commit 3c98d72) | 1750 / 1800 | 2125 / 2140 |
+
+The limit at code 0 is the same for both, so the FB decode costs divc no margin where the load is needed. At
+code 4 the present divc loses 1 to 3%, and J3 and J0B now each drive 1.68 um more gate. In its failing run at
+2150 MHz, J3 missed one rise from S3, and the counter divided by 11.
 
 div2_fmax is set by the drive of the tap-buffer replica, not by div2. At 6.3 GHz at ff (scratch probe of the
 bench's point), the node between the replica's inverters swings only 0 to 1.32 V and CK falls only to 0.45 V.
 Stage 2 then cannot precharge, and div2 divides by 4. A scratch run of the same search, with the drive inverters at 2/4 and 4/8 um,
-gave 7080 MHz at tt and 8359 MHz at ff. divc's longest path by construction runs from clock-to-Q of FT
-through the T inverter and one AOI22 to the next flop's setup. Which path fails first at divc_fmax was not
-probed.
+gave 7080 MHz at tt and 8359 MHz at ff.
 
 ## Design failures met
 
@@ -182,3 +212,14 @@ probed.
 6. **Device names collided.** ngspice stopped on "device already exists". nor2 Z2's PMOS "B" (MPZ2B) and the
    inverter of net Z2B had the same name. Fix: the gates were renamed NZ and IZ. Every instance name in
    divc.sch is unique, case-blind; this was checked when the schematic was written.
+7. **FB's pulse of one CK2 cycle was too short for the control logic.** FB was high only in S9, 0.9 ns at the
+   ring's fastest and 1.7 to 2.0 ns at N = 18 to 20 in lock. The logic samples a reference count on FB's rising
+   edge and compares it on the falling edge, a path of about 2.2 ns at its slow corner, so every window read as
+   a gap and the loop stayed in holdover (design review, section Review of the signed-off loop, finding U1).
+   Fix: FF loads the decode of S6 to S8, nand(J3, J0B) through an inverter, so FB is high for three CK2 cycles
+   at every R. At the fast corner's ring_fast that is 2.736 ns (bench dividers, ff, commit 5b9183b).
+8. **The toggle search at NSEL 4 could not see a lost load.** At NSEL 4 divc loads S0, which is also S9's own
+   successor, so the count of 10 stayed right with the terminal flag failing: TB fell only to about 1.4 V at
+   2150 MHz at ss_cold (scratch probe). At NSEL code 0 the same divc fails from 1800 MHz. Fix: the search
+   counts at NSEL code 0, whose load S4 differs from S0, which lowered divc_fmax by one grid point at tt, ss and
+   ff (bench dividers, commits 588feb0 and 5b9183b).
