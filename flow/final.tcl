@@ -32,8 +32,8 @@ foreach instance [$block getInsts] {
 figure $channel cell_count $count
 figure $channel cell_area_um2 [format %.1f $area]
 
-# Estimate power with fb at the reference, as in lock
-create_clock -name fb -period 20.0 -waveform {0 2.0} [get_ports fb]
+# Estimate power with fb at the reference, as in lock, high for three CK2 cycles at 1 GHz
+create_clock -name fb -period 20.0 -waveform {0 6.0} [get_ports fb]
 set_propagated_clock [get_clocks fb]
 foreach corner $::env(CORNERS) {
     sta::with_output_to_variable text [list report_power -corner $corner]

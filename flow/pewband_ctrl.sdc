@@ -4,9 +4,12 @@ current_design pewband_ctrl
 # Clocks
 create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
 
-# fb is declared at 200 MHz, four times the reference, above the 184 MHz of the ring's rail at ff with N = 12.
-# divc holds FB high for one CK2 cycle only, 0.9 ns at that rail, so the half-cycle paths get that high time.
-create_clock -name fb -period 5.0 -waveform {0 0.9} [get_ports fb]
+# fb at its fastest: band 0 with VCTRL at its fast rail and N = 12 at the fast corner, 5.435 ns with FB high
+# for 2.736 ns (bench dividers at ff, commit 5b9183b: fb_period_min_ns, fb_high_min_ns). divc holds FB high
+# for three CK2 cycles, and ref_watch's half-cycle paths get that high time.
+set fb_period 5.435
+set fb_high 2.736
+create_clock -name fb -period $fb_period -waveform [list 0 $fb_high] [get_ports fb]
 
 # Derate cells and nets by 5%
 set_timing_derate -early 0.95
@@ -37,11 +40,11 @@ set_output_delay {*}$at_fb -min 0.0 $fb_outputs
 # Asynchronous inputs enter through two-flop synchronisers, so they get one fb period and no hold check.
 set async_inputs [get_ports {rst_n cmp_hi cmp_lo}]
 set_input_delay {*}$at_ref 0.0 $async_inputs
-set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
+set_max_delay $fb_period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # Crossings between clk_ref and fb are synchronised or Gray coded, so they get one fb period and no hold check.
-set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
-set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
