@@ -41,9 +41,9 @@ Review of the plan
        edges, which reads right for FB between a third and twice the reference
      - logic bench: cold start at N = 12 from band 0 on the fastest corner's table (no ref_lost), and
        reference loss in SEARCH, TRIM and LOCKED (ref_loss_periods)
-     - shown with FB at 50% duty in the logic bench's loop model; divc holds FB high for one CK2 cycle, and
-       the detectors have not been rerun with that duty (pending ref_watch_fb_duty, and logic_setup_slow
-       from bench flow)
+     - shown with FB high for six ring periods (divc's three CK2 cycles) in the logic bench's loop model:
+       ref_loss_periods 3.363 (bench logic at commit b683c33), and the slow corner's compare in cases
+       ref_slow_compare_n20 and ref_slow_compare_n18 (finding U1)
    * - R3
      - ss, N = 20: 1 GHz sat 5% inside the last band; ff: 600 MHz above the range
      - high
@@ -226,3 +226,91 @@ Review of the first transistor cut
      - the specification's Style paragraph applied to every file a change touches
      - reading
      - applied to the files changed since
+
+Review of the signed-off loop
+-----------------------------
+
+Held once the loop was signed off at tt, ss and ff with the drawn ring, by a clean-clone CI run, a reading of
+every cell, the logic, the benches and the noise budget, logic bench cases of its own, and short runs of the
+extracted ring and one device at the crossings. ss_cold (ss, 1.71 V, -40 C, R and C high) became a fourth
+corner of both locked limits with U3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 25 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - U1
+     - slow logic, N = 18 to 20, in TRIM at VTA and in lock: ref_watch's late detector compares on FB's fall,
+       and divc held FB high for one CK2 cycle (0.9 ns at the ring's fastest, 1.7 to 2.0 ns here), while the
+       compare and gap logic need about 2.2 ns at the flow's slow corner, so every window read as a gap and
+       the loop stayed in HOLDOVER with the pump off (logic_setup_slow -1.267 ns)
+     - high
+     - divc holds FB high for three CK2 cycles (FF loads nand(J3, J0B) through an inverter, the decode of S6
+       to S8); the flow declares fb at its fastest period and shortest high time from the dividers bench at
+       ff (5.435 and 2.736 ns); the logic bench's loop model holds FB high for six ring periods
+     - bench flow (row logic_setup_slow: SETUP_SLOW ns at commit FLOWCOMMIT); bench dividers (fb_period_min_ns,
+       fb_high_min_ns, row divider_fb_high); logic bench cases ref_slow_compare_n20 and ref_slow_compare_n18,
+       which model the 2.2 ns compare: both pass at commit b683c33 and both miss with FB high for one CK2
+       cycle (doc/failures.md, Logic bench and rtl); ref_loss_periods 3.363 with the divider's real FB
+     - shown
+   * - U2
+     - a band map with a gap beside the target: SEARCH, TRIM and RELOCK cycled through 245 to 253 band steps
+       in 2 ms with no flag, because the 40-step limit restarted at every SEARCH and TRIM's step was not
+       counted
+     - high
+     - one budget of 32 band steps from PRESET, SEARCH's and TRIM's counted, ending in SEARCH_FAIL with
+       OUT_EN low; renewed at PRESET and after 2^16 reference cycles of LOCKED (doc/logic.md, Budget of band
+       steps)
+     - logic bench cases band_gap_n20_b0_up, band_gap_n20_b1_down, band_gap_n14_b8_up, band_gap_n14_b9_down,
+       band_gap_n12_b15_up and band_gap_n12_b16_down (SEARCH_FAIL at 32 steps, 162 to 286 us, OUT_EN never
+       high) and band_budget_renewed, at commit b683c33; on the logic of commit f296cae the same gaps made 238
+       to 259 steps in 2 ms
+     - shown
+   * - U3
+     - ss at -40 C: the tuning NMOS has about 66 mV of overdrive at VL, the local Kvco at VL falls to 35 to 39%
+       of its band's peak, and the ring, loop, loop_tr, gate and pump benches stop there
+     - high
+     - ss_cold is a fourth corner of both locked limits; the ring or its window to be mended so that every row
+       holds there
+     - every row at ss_cold in signoff run; `signoff sim` of each bench at ss_cold at commit 063cb51: ring
+       stops unsettled at band 14, loop and loop_tr stop in the ring fit (2.003% residual), gate's band steps
+       leave 0.255 of the period untried, pump's operating point fails source stepping; dividers (margin 2.50
+       at commit 5b9183b) and clkout (duty 50.98%) pass
+     - open (pending, the rows at ss_cold)
+   * - U4
+     - model_agreement compares the model with run A, whose ring and dividers are the fitted module, so it
+       says nothing of the ring's tuning dynamics or of divc's real FB in a settling loop; the model's ring
+       runs on its tangent beyond the fitted span
+     - medium
+     - a transistor step run of all nine cells from run B's state, compared with the model; the model's ring
+       fitted to the rails or a run refused when it leaves the span
+     - make loop-step at every corner, with recorded results
+     - open (pending loop_step_run)
+   * - U5
+     - the pending row ci_core_minutes (219) was measured on a machine shared with three long runs
+     - medium
+     - the CPU time of .ci/run measured on an idle machine
+     - README, CPU time: CIRUN
+     - CISTATUS
+   * - U6
+     - the spur and jitter rows count VCTRL alone, while the ring runs from the shared 1.8 V, whose pushing is
+       2.5 to 3.8 times its Kvco
+     - medium
+     - the ring's supply pushing measured per corner, and the datasheet giving the supply ripple and noise
+       that the spur and jitter rows allow
+     - ring bench figure; datasheet
+     - open (pending supply_allowance)
+   * - U7
+     - stale figures: the README's block rows from the first cut's ring, the pin edges from the first duty
+       corrector, the ss and ff jitter from an older commit; the pump bench resolves a 10 uV tone at default
+       tolerances
+     - low
+     - rerun on the present tree, and one pump run at tighter tolerances recorded
+     - README and block notes naming the runs
+     - open (pending fresh_figures)

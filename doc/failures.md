@@ -129,6 +129,8 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | lock at 43.4 us, beyond 40 us (cold_tt_n12_b0), and a trip after LOCKED on the ss map (cold_ss_n14_b8) | the search's frequency lock can't tell a lock point just inside VL or VH from one just outside, and the relock's overshoot then trips | the trim's two counts show where the lock point lies, and the trim steps the band once towards it when it lies beyond VTA or VTB by more than an eighth of the tap spacing |
 | the real-valued loop model ran slowly in Icarus | a function call in every 2 ns step, each costing about a microsecond in Icarus | the step is written out in line, with exact discrete steps of C2, R and C1 |
 | trip_after_lock missed on the extracted ring's tables (bench logic, model tables from bench model_fit at commit c66ddbb): no band step after a 15% speed-up | the redesigned ring's bands span about 30% of their frequency, so 15% moved the lock point inside the window and no comparator tripped; the logic did what it should | the case's drift is 35% over 20 us, enough to leave the band from any lock point (bench logic: failures 0) |
+| a band map with a gap beside the target made 238 to 259 band steps in 2 ms and raised no flag (bench logic, band_gap cases on the logic of commit f296cae) | band_search's limit of 40 steps restarted at every SEARCH, and the trim's step was not counted, so SEARCH, TRIM and RELOCK cycled without end | one budget of 32 band steps from PRESET, the trim's step included, renewed after 2^16 cycles of LOCKED: every gap case ends in SEARCH_FAIL at 32 steps, 162 to 286 us after the reset's release, with OUT_EN low throughout (bench logic at commit b683c33) |
+| ref_slow_compare_n20 and ref_slow_compare_n18 missed with FB high for one CK2 cycle (the logic bench's image built at commit fd70241, `vvp -n build/logic.vvp +tables=tests/cases +case=loss +fb_high=2`): ref_lost rose with the reference present at 240.2 us at N = 20, and four times from 333.0 us at N = 18 | the cases model ref_watch's late compare at the flow's slow corner (2.2 ns), which outlasts FB's high time of one CK2 cycle, so every window reads as a gap | divc holds FB high for three CK2 cycles: both cases pass, holding lock for 1000 periods, with losses flagged in 3.14 and 3.15 periods (bench logic at commit b683c33) |
 
 ## Loop model (ngspice with d_cosim)
 | what failed | cause | fix |
