@@ -254,7 +254,7 @@ corner of both locked limits with U3.
      - divc holds FB high for three CK2 cycles (FF loads nand(J3, J0B) through an inverter, the decode of S6
        to S8); the flow declares fb at its fastest period and shortest high time from the dividers bench at
        ff (5.435 and 2.736 ns); the logic bench's loop model holds FB high for six ring periods
-     - bench flow (row logic_setup_slow: SETUP_SLOW ns at commit FLOWCOMMIT); bench dividers (fb_period_min_ns,
+     - bench flow (row logic_setup_slow: 0.1705 ns, `signoff sim` of commit 26e99d0); bench dividers (fb_period_min_ns,
        fb_high_min_ns, row divider_fb_high); logic bench cases ref_slow_compare_n20 and ref_slow_compare_n18,
        which model the 2.2 ns compare: both pass at commit b683c33 and both miss with FB high for one CK2
        cycle (doc/failures.md, Logic bench and rtl); ref_loss_periods 3.363 with the divider's real FB

@@ -219,7 +219,7 @@ only roughly to the locked total:
 | bias, with the ladder | 126 | bench bias; schematic |
 | cp, lock pulses | 108 | bench cp; schematic |
 | wcmp | 57 | bench wcmp; schematic |
-| control logic, vectorless estimate at the slow and fast corners | 2230 to 3240 | bench flow, `signoff sim` on a fresh clone of commit 1cd2c9b |
+| control logic, vectorless estimate at the slow and fast corners | 2220 to 3220 | bench flow, `signoff sim` of commit 26e99d0 |
 
 The pfd and lpf were not measured alone. The lpf's force buffer is off in lock. The locked total of bench
 loop_tr runs the logic in Icarus and so leaves its power out. The logic's figure is the flow's estimate at
@@ -228,5 +228,5 @@ default switching activity, which probably overstates it.
 Only the ring is drawn so far: 48.50 x 44.04 um (2136 um2, signoff run of signoff/ring.toml). The loop
 filter's MIM capacitors alone take about 25,800 um2 (C1 as 32 units of 27.8 x 27.8 um, C2 and the force
 buffer's capacitor, from the lpf schematic), so the filter will set the macro's size. The control logic
-takes 30,323 um2 of cells (3231 cells) on sky130_fd_sc_hd (the same run).
+takes 31,011 um2 of cells (3261 cells) on sky130_fd_sc_hd (the same run).
 

@@ -65,6 +65,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | divc as a binary down-counter: 1.85 GHz, margin 1.45 (scratch ring) | a four-gate borrow path behind ~180 ps clock-to-Q, six-way fan-out | Johnson counter, one AOI22 a bit, thermometer load of NSEL: 3.06 GHz at tt |
 | false count failures at low rates (bench dividers) | a time step longer than the gate delays; edges counted inside each output cycle | step min(T/50, 25 ps); each output cycle measured as its length in input periods |
 | "device already exists" | two devices with one name | names unique, case-blind |
+| divc's toggle search passed with its terminal flag failing (scratch probe at ss_cold, 2150 MHz: TB fell only to about 1.4 V in S9) | the search counted at NSEL code 4, whose load state S0 is also S9's own successor, so a lost load still gave ten cycles | the search counts at NSEL code 0, where the load is needed: divc_fmax falls by one grid point at tt, ss and ff (bench dividers, commit 5b9183b) |
 
 ## pfd
 | what failed | cause | fix |
@@ -178,7 +179,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 ## Logic flow (bench flow)
 | what failed | cause | fix |
 |---|---|---|
-| logic_setup_slow missed by 1.29 ns at the slow corner (bench flow, first run) | ref_watch's late detector samples on FB's rising edge and compares on its falling edge, and divc holds FB high for one CK2 cycle (0.9 ns at the ring's fastest, 2.0 ns in lock at 1 GHz); the path needs about 2.2 ns at ss_100C_1v60 | open (pending): FB's duty or the detector must change, with the logic bench rerun against ref_loss; a compare a whole FB period after the sample lets the flag come about four FB periods after the last edge, past the limit once DN slows FB |
+| logic_setup_slow missed by 1.29 ns at the slow corner (bench flow, first run), and by 1.267 ns on the final floorplan | ref_watch's late detector samples on FB's rising edge and compares on its falling edge, and divc held FB high for one CK2 cycle (0.9 ns at the ring's fastest, 2.0 ns in lock at 1 GHz); the path needs about 2.2 ns at ss_100C_1v60. A compare a whole FB period after the sample would let the flag come about four FB periods after the last edge, past the limit once DN slows FB | divc's FF loads nand(J3, J0B) through an inverter, the decode of S6 to S8, so FB is high for three CK2 cycles at every R (2.736 ns at the fastest FB, bench dividers at ff, commit 5b9183b), and the constraints declare that: logic_setup_slow 0.1705 ns (bench flow, `signoff sim` of commit 26e99d0) |
 | signoff refused to run bench flow before build/model/ring.osdi existed | signoff loads the configuration's netlists and model before any bench | make flow depends on netlist, kit, model and layout |
 | detailed routing took 27 of the flow's 37 CPU minutes | the global router put about half its wire on met1 over the cell pins, and cells abutted densely, so the detailed router started near 1750 violations and needed six passes of about 5 minutes, and pin access ran about 5 minutes twice | a roomier, padded floorplan (utilization 25, density 0.40, padding 2 and 1 sites) and met1's global capacity cut to 0.2: 648 violations at the first pass, 18.9 CPU minutes in all, every figure within 0.03 ns |
 | the roomier floorplan alone broke the antenna rule on one net after routing, and the flow's repair routed again (4 CPU minutes more) | longer met1 runs | did not recur with met1's adjustment, which is not a guarantee |

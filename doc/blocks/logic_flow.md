@@ -27,11 +27,11 @@ Synthesis reads the sources through yosys' read_slang, in the order of rtl/files
 | clock | port | period | high time | reason |
 |---|---|---|---|---|
 | clk_ref | clk_ref | 20 ns | 10 ns | the 50 MHz reference |
-| fb | fb | 5 ns | 0.9 ns | four times the reference, above the 184 MHz that the ring's rail at ff gives at N = 12. divc holds FB high for one CK2 cycle, which is 0.9 ns at that rail |
+| fb | fb | 5.435 ns | 2.736 ns | FB at its fastest, band 0 with VCTRL at its fast rail and N = 12 at ff, held high by divc for three CK2 cycles (bench dividers at ff, commit 5b9183b: fb_period_min_ns, fb_high_min_ns) |
 
 The two clocks are asynchronous. The logic crosses between them only through its two-flop synchronisers and
 the Gray-coded reference count that ref_watch samples on FB. Every path between the two clocks is held to
-5 ns, one fb period, with the clock latencies left out, and has no hold check. The asynchronous inputs rst_n,
+one fb period (5.435 ns) with the clock latencies left out, and has no hold check. The asynchronous inputs rst_n,
 cmp_hi and cmp_lo enter through synchronisers and carry the same bound.
 
 Both edges of fb are used. ref_watch's late detector samples the reference count on FB's rising edge and
@@ -82,7 +82,7 @@ fanout count of final.tcl.
 | setup_slack_slow_ns, hold_slack_slow_ns | worst setup and hold slack at the slow corner, recovery and removal included | logic_setup_slow, logic_hold_slow, at least 0 |
 | setup_slack_fast_ns, hold_slack_fast_ns | the same at the fast corner | logic_setup_fast, logic_hold_fast, at least 0 |
 | cell_area_um2, cell_count | every cell but tap and filler cells | for the datasheet |
-| power_slow_mw, power_fast_mw | the flow's power estimate with fb at 50 MHz, as in lock | for the datasheet |
+| power_slow_mw, power_fast_mw | the flow's power estimate with fb at 50 MHz and high for 6 ns, as in lock at N = 20 | for the datasheet |
 | cpu_min | CPU minutes of the bench and the flow it ran | |
 
 The bench stops with an error, and prints no figure, when the flow fails, or when a report is missing, cut
@@ -90,28 +90,37 @@ short or holds a line that is not a plain number under a known name.
 
 ## Results
 
-The flow's own make with the finish and drc targets on one thread, the commands that the bench runs, on the
-RTL of commit a9565e3 with the files above. The run took 18.9 CPU minutes and 18.7 minutes of wall time.
-Global routing took 4.3 minutes, 3.6 of them in pin access, and detailed routing 9.3, 2.6 of them in pin
-access. KLayout DRC took 1.9 minutes.
+Bench flow through `signoff sim` at commit 26e99d0, with fb declared at its fastest period and shortest high
+time. The run took 14.5 CPU minutes on one thread and 14.3 minutes of wall time, beside four other runs on the
+machine's eight cores.
 
 | figure | value | row |
 |---|---|---|
 | violations | 0 (routing, KLayout DRC, antenna, slew, capacitance and fanout each 0) | logic_routed, met |
-| setup_slack_slow_ns | -1.267 | logic_setup_slow, missed |
-| hold_slack_slow_ns | 0.212 | logic_hold_slow, met |
-| setup_slack_fast_ns | 0.223 | logic_setup_fast, met |
-| hold_slack_fast_ns | 0.087 | logic_hold_fast, met |
-| cell_area_um2 | 30323 | |
-| cell_count | 3231 | |
-| power_slow_mw, power_fast_mw | 2.23, 3.24 | |
+| setup_slack_slow_ns | 0.1705 | logic_setup_slow, met |
+| hold_slack_slow_ns | 0.3449 | logic_hold_slow, met |
+| setup_slack_fast_ns | 1.202 | logic_setup_fast, met |
+| hold_slack_fast_ns | 0.1514 | logic_hold_fast, met |
+| cell_area_um2 | 31011 | |
+| cell_count | 3261 | |
+| power_slow_mw, power_fast_mw | 2.22, 3.22 | |
 
-The detailed router starts from 648 violations, mostly met1 spacing and shorts, and reaches 0 in its sixth
-pass. The larger core holds about 60 more cells than the first floorplan, which raises the area and the
-power estimate. Power is the flow's vectorless estimate at its default activity.
+The worst setup path at the slow corner runs from ref_watch's falling-edge lost_fall to the cp_en port, whose
+1 ns budget counts from FB's next rise, so it has FB's low time of 2.70 ns. The late detector's own half
+cycle, sample_rise to good_fall, arrives at 2.54 ns against 2.99 ns required, 0.45 ns of slack. Power is the flow's vectorless estimate at its default activity.
 
-The first row below is the bench run of the first floorplan, the others are runs of the flow's own make on
-the same RTL.
+### The late detector's half cycle
+
+ref_watch's late detector samples on FB's rise and compares on its fall, so its paths have FB's high time.
+While divc held FB high for one CK2 cycle (0.9 ns at the fastest FB, 2.0 ns in lock at N = 20), every such path
+missed at the slow corner. The worst, sample_rise to lost_fall, took 0.88 ns from clock to output in dfrtp_1
+at ss_100C_1v60, 0.90 ns through XNOR2, NAND2, O22AI and AND2, and 0.36 ns of setup, about 2.2 ns in all, and
+even the bare register path to last_rise missed by 0.64 ns. On the RTL of commit a9565e3 with the 0.9 ns
+declaration the bench gave -1.267 ns (18.9 CPU minutes), and with fb at 50 MHz and high for 2.0 ns the same
+block still missed by 0.19 ns. divc now holds FB high for three CK2 cycles, 2.736 ns at the fastest FB.
+
+The floorplan was chosen on the RTL of commit a9565e3 by runs of the flow's own make. The first row is the
+bench run of the first floorplan.
 
 | floorplan | met1 adjustment | CPU min | wall min | routing passes | violations | setup slow | hold slow | setup fast | hold fast |
 |---|---|---|---|---|---|---|---|---|---|
@@ -121,17 +130,3 @@ the same RTL.
 
 Slacks are in ns. Without the met1 adjustment, one net broke the antenna rule after detailed routing, and the
 flow's antenna repair then ran pin access and detailed routing a second time.
-
-### The late detector's half cycle
-
-Every setup path that misses at the slow corner runs from ref_watch's rising-edge sample (sample_rise) to the
-falling-edge registers of the late detector (last_rise, gap_fall, good_fall, lost_fall). The worst of them,
-sample_rise to lost_fall, takes 0.88 ns from clock to output in dfrtp_1 at ss_100C_1v60, 0.90 ns through XNOR2,
-NAND2, O22AI and AND2, and 0.36 ns of setup, which is about 2.2 ns of high time in all. Even the bare register
-to register path to last_rise misses by 0.64 ns. The fast corner meets the same paths with 0.22 ns to spare.
-
-The miss is not confined to the fastest FB. Timed in the routed block of the first floorplan with fb at 50 MHz and high for 2.0 ns,
-which is FB in lock at N = 20 (one CK2 cycle of a 1 GHz ring), the slow corner's worst setup slack is still
--0.19 ns on sample_rise to lost_fall. The late detector therefore needs a longer high phase of FB than divc
-gives, or a structure that has no logic between the two edges of FB. The constraints keep the 0.9 ns high time
-of the fastest FB.
