@@ -18,6 +18,7 @@ namespace eval loop_tr {
     variable step_least 1e-9
     variable step_clear 3e-9
     variable step_target 3.5e-9
+    variable step_far 6.5e-9
     variable run_stop 40e-6
     variable full_stop 12e-6
     variable clock_edge 50e-12
@@ -796,20 +797,25 @@ proc loop_tr::ref_shift {close release shift} {
     return [list $at $shift]
 }
 
-# Move REF while the loop is open when the model's step at the close is small
+# Move REF while the loop is open when the model's step at the close is small or near half a period
 # The step comes from the ring's phase at the dividers' release and from VCTRL's climb towards VM in the
 # four open cycles, so it can fall near zero. Run A's own step lies within about a ring period of the model's,
-# so a model step under step_clear moves REF to make it step_target. Returns the case, with its ref_step if
-# REF moves.
+# so a model step under step_clear moves REF to make it step_target. A step beyond step_far lies so near half
+# a reference period that run A can fall on the other side of the PFD's wrap (at ss, -9.2 ns in the model
+# against +9.7 ns in run A), so REF brings it back to step_far. Returns the case, with its ref_step if REF
+# moves.
 proc loop_tr::choose_step {case model} {
     variable step_clear
     variable step_target
+    variable step_far
     set init [dict get $model step init]
-    if {abs($init) >= $step_clear} { return $case }
-    set shift [expr {($init < 0 ? -$step_target : $step_target) - $init}]
+    if {abs($init) >= $step_clear && abs($init) <= $step_far} { return $case }
+    set goal [expr {abs($init) < $step_clear ? $step_target : $step_far}]
+    set shift [expr {($init < 0 ? -$goal : $goal) - $init}]
     set ref_step [ref_shift [dict get $model times close] [dict get $model times release] $shift]
-    progress [format "run A: the model's step of %.0f ps is under %.0f ps, so REF moves %.0f ps from %.3f us" \
-        [expr {$init * 1e12}] [expr {$step_clear * 1e12}] [expr {$shift * 1e12}] [expr {[lindex $ref_step 0] * 1e6}]]
+    progress [format "run A: the model's step of %.0f ps lies outside %.0f to %.0f ps, so REF moves %.0f ps from %.3f us" \
+        [expr {$init * 1e12}] [expr {$step_clear * 1e12}] [expr {$step_far * 1e12}] [expr {$shift * 1e12}] \
+        [expr {[lindex $ref_step 0] * 1e6}]]
     return [dict merge $case [list ref_step $ref_step]]
 }
 

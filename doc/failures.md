@@ -159,6 +159,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | fit::lock_charge's first version gave -2.6 fC a cycle at VM, tt, against -0.88 fC with 10 ps steps (loop_tr's fit, scratch reruns of its deck) | trap with 50 ps steps, the same numerical charge as run A's | gear with 10 ps steps at most, within 4% of trap with 10 ps steps |
 | run B's correction_sign 0 at tt and ss on the extracted ring (loop_tr, tree of commit 280a79a), 1 at ff | run B starts at the ring fit's 1 GHz voltage, whose fit residual rose from 0.48% to 1 to 1.9% of the period with the new ring; FB drifted by 511 ps (tt) and 896 ps (ss) in ten cycles from a start 200 ps off, passing through zero, so VINT's net change had the other sign | run B is preset from the 1 GHz voltage that a probe of pll_core's own ring, div2, divc and outdrv measures in the same bench run (three VCTRL plateaus, a quadratic through their mean periods): the ring fit's voltage left the ring 0.30% (tt), 0.73% (ss) and 0.05% (ff) slow. correction_sign 1 at every corner, with the error moving from -282 to -338 ps towards -21 to -77 ps (loop_tr, `signoff sim` at each corner) |
 | run A at ff stopped on "gmin stepping failed" (loop_tr with KLU, first ff run) | under KLU, Newton and dynamic gmin stepping failed on the operating point before true gmin stepping found it, and the message voids the run; the sparse solver had needed dynamic gmin stepping there too, and had left the pfd's flip-flops at a mid-rail point | gminsteps=0 in run A and the whole run, as in run B, so that source stepping takes over: the operating point agrees with the sparse solver's within 3 uV at tt and ss and leaves the pfd cleared at ff (scratch operating-point decks) |
+| loop_tr at ss stopped before run A's settling run: "a REF step of 18827 ps is beyond the reference's +-10% over 4 half-periods" (.ci/run of commit 00d10d9) | the model's FB now first rises 6.5 ring cycles short of a period after the dividers' release, as divc's three-cycle FB does, so at ss the step at the close fell at -9.2 ns in the model and +9.7 ns in run A, on either side of the PFD's wrap at half a reference period | a model step beyond 6.5 ns moves REF while the loop is open to bring it to 6.5 ns (loop_tr::choose_step): run A's step -7.7 ns, phase error 64.1 ps, model_agreement 4.7% (loop_tr, `signoff sim` at ss) |
 
 ## pump (bench pump)
 | what failed | cause | fix |
