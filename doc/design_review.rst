@@ -200,10 +200,10 @@ Review of the first transistor cut
      - high
      - the specification's two runs in CI (settling run with the fitted oscillator and dividers, ten
        reference cycles on transistors alone); the whole transistor settling run as a make target
-     - CPU minutes of each bench in the README; loop_tr 12 to 16 CPU minutes a corner in the .ci/run of
-       5c698bb on a shared machine, with a 60-minute time-out; the whole transistor run is `make loop-full`,
+     - CPU minutes of each bench in the README; loop_tr 6.7 to 8.9 CPU minutes a corner in the .ci/run of
+       cf8e2ec on an idle machine, with a 60-minute time-out; the whole transistor run is `make loop-full`,
        on the extracted ring
-     - shown for loop_tr; open: the whole sign-off run at about 219 core-minutes against 120 (pending
+     - shown for loop_tr; open: the whole .ci/run at about 147 core-minutes against 120 (pending
        ci_core_minutes)
    * - T6
      - the measurement library took non-finite values, a last row cut mid-number, logs with ngspice's
@@ -296,8 +296,9 @@ corner of both locked limits with U3.
      - the pending row ci_core_minutes (219) was measured on a machine shared with three long runs
      - medium
      - the CPU time of .ci/run measured on an idle machine
-     - README, CPU time: CIRUN
-     - CISTATUS
+     - README, CPU time: the .ci/run of commit cf8e2ec from a fresh clone on eight idle cores took 35 min 37 s
+       and 8,793 CPU seconds (147 core-minutes), with ss_cold as a fourth corner
+     - shown; over 120 core-minutes, so ci_core_minutes stays on pending
    * - U6
      - the spur and jitter rows count VCTRL alone, while the ring runs from the shared 1.8 V, whose pushing is
        2.5 to 3.8 times its Kvco

@@ -41,12 +41,16 @@ doc/design_review.rst.
 ## Results
 
 Each figure names its run: a bench of signoff/pewband.toml or signoff/ring.toml. Where the run column names
-only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit 5c698bb,
+only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit cf8e2ec,
 a fresh clone with an empty HOME); the others name their own run. "Extracted" marks a run on the drawn ring's
 extracted netlist with the other cells' schematics, "schematic" a run on schematics alone, and "model" a
 figure of the loop model, whose parameters the same bench has just measured on the cells. The block rows (cp,
 pfd, lpf, wcmp, bias, outdrv) come from `make bench-NAME CORNER=c` on the first cut's ring, since no row reads
-those benches. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high), ff (1.89 V, -40 C, R and C low).
+those benches. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high), ff (1.89 V, -40 C, R and C low),
+and ss_cold (1.71 V, -40 C, R and C high). ss_cold is the newest corner of the locked limits. The ring, loop,
+loop_tr, gate and pump benches stop there without a figure, so every row that they carry stands on
+signoff/pending with that corner's cause, and the table gives ss_cold figures in its notes where a bench
+gives them.
 A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.toml) or the project's
 (signoff/pewband.toml). A row not met or not built stands on signoff/pending.
 
@@ -60,33 +64,35 @@ A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.t
 | 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 551.2 | 922.1 | 141.6 | ring; extracted |
 | least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 71.6 | 72.5 | 69.4 | ring; extracted |
 | Kvco at 1 GHz (MHz/V) | - | -379.6 | -510.8 | -270.9 | ring; extracted |
-| divider margin over the ring's fastest (highest passing point of a 487.5 MHz grid) | divider_margin >= 1.2 | 3.08 | 3.15 | 2.74 | dividers; extracted |
-| worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 32.3 | 34.5 | 32.9 | loop; model |
+| divider margin over the ring's fastest (highest passing point of a 487.5 MHz grid) | divider_margin >= 1.2 | 2.51 | 2.44 | 2.74 | dividers; extracted (ss_cold 2.50) |
+| FB's fastest period and shortest high time, band 0 at its fast rail, N = 12 (ns) | - | 7.009 / 3.529 | 8.801 / 4.433 | 5.435 / 2.736 | dividers; extracted (ss_cold 9.037 / 4.570) |
+| FB cycles of the wrong length, across NSEL changes, and pulses not three CK2 cycles | divider_ratio, divider_switch, divider_fb_high = 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dividers; extracted (ss_cold 0, 0, 0) |
+| worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 32.2 | 34.5 | 32.9 | loop; model |
 | least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 1.69 | 2.34 | 1.44 | loop; model |
-| greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.73 | 3.64 | 2.12 | loop; model |
+| greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.73 | 3.64 | 2.11 | loop; model |
 | greatest peaking after trim (dB) | peaking <= 2 | 0.896 | 0.939 | 1.24 | loop; model |
 | loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.25 | 2.00 | 0.916 | loop; model |
-| VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 0 | 0.458 | 0 | loop; model |
-| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 28.8 | 63.3 | 22.3 | loop_tr run A; extracted, ring and dividers fitted |
-| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 2.37 | 19.1 | 0.59 | loop_tr run A; extracted, ring and dividers fitted |
-| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 3.48 | 2.08 | 0.825 | loop_tr; model and run A |
+| VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 1.29 | 3.72 | 3.94 | loop; model |
+| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 35.1 | 64.1 | 31.0 | loop_tr run A; extracted, ring and dividers fitted |
+| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 7.90 | 14.2 | 9.24 | loop_tr run A; extracted, ring and dividers fitted |
+| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 3.93 | 4.72 | 4.00 | loop_tr; model and run A |
 | FB count errors in ten locked cycles | - | 0 | 0 | 0 | loop_tr run B; extracted, all nine |
 | correction of the right sign in ten locked cycles (1: yes) | - | 1 | 1 | 1 | loop_tr run B; extracted, all nine |
 | run B's preset less the ring fit's 1 GHz voltage (mV) | - | -8.0 | -14.5 | -1.7 | loop_tr ring probe; extracted, in pll_core |
 | narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.9 | 49.4 | loop_tr run B; extracted, all nine |
 | supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.80 | 4.07 | loop_tr run B; extracted, all nine |
-| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -86.2 | pump; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
+| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -85.8 | pump; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
 | integrated jitter, 10 kHz to 25 MHz, estimate (ps) | jitter <= 10 (tt); jitter_stretch <= 8 | 2.54 | 3.22 | 2.33 | noise (tt); ss and ff from `signoff sim` of the bench of commit e4ab6fc; extracted ring, estimate |
 | free-running ring L(1 MHz), estimate (dBc/Hz) | - | -101.5 | -100.1 | -102.1 | noise, the same runs; extracted ring, estimate |
-| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.97 | 50.46 | clkout; extracted |
+| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.97 | 50.46 | clkout; extracted (ss_cold 50.98) |
 | the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.87 | | | clkout; extracted, mismatch |
 | clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | clkout; extracted |
-| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.27 | gate; extracted |
+| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.30 | gate; extracted |
 | failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
-| loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.29 | | | logic (Icarus, no corner) |
-| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner), `signoff sim` on a fresh clone of commit 1cd2c9b |
-| worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0 (missed); logic_hold_slow >= 0 | -1.267 / 0.212 | | | flow, the same run |
-| worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 0.223 / 0.087 | | | flow, the same run |
+| loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.36 | | | logic (Icarus, no corner), FB high for six ring periods |
+| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner) |
+| worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0; logic_hold_slow >= 0 | 0.171 / 0.345 | | | flow |
+| worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 1.202 / 0.151 | | | flow |
 | pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring and the first corrector |
 | pump up / down at code 11 (uA); mismatch 0.45..1.35 V (%) | - | 27.3 / 27.1; 2.25 | 28.4 / 28.2; 3.53 | 28.3 / 27.9; 2.77 | cp; schematic |
 | PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
@@ -100,8 +106,11 @@ runs, are in doc/blocks/ (ring, ring_layout, dividers, outdrv, clkout, gate, loo
 fitted parameters at each corner). The lock transient at tt is doc/plots/loop_lock_tt.png, the ring's tuning
 curves at tt doc/plots/ring_tuning_tt.png and the drawn ring doc/plots/ring_layout.png.
 
-Not built yet, and so not measured: the flow's rows. signoff/pending holds them with their reason, with the
-parts not built yet and the gate bench's 100 us ramp. The noise budget is doc/blocks/noise.md, with the phase
+VINT's overshoot in search reads 1.29, 3.72 and 3.94% on this tree, against 0, 0.46 and 0% in the .ci/run of
+commit 5c698bb. Between the two, the model's FB took divc's three-cycle pulse and its earlier first edge after
+the dividers' release, and the band search took its budget of steps. The cause has not been traced, and the
+overshoot stays far under the least band overlap. signoff/pending holds every row not met at
+ss_cold, the parts not built yet and the gate bench's 100 us ramp, each with its reason. The noise budget is doc/blocks/noise.md, with the phase
 noise by source at tt in doc/plots/phase_noise_tt.png, and the pump bench is doc/blocks/pump.md.
 
 ## The transistor loop
@@ -119,73 +128,43 @@ to 2.7 CPU hours at tt, and it has not been run on the drawn ring; doc/blocks/lo
 ## CPU time
 
 Each bench's CPU minutes a corner, one thread a run, from its own cpu_min figure in the `.ci/run` of commit
-5c698bb, where signoff ran eight runs at a time on the machine's eight cores. That machine also carried three
-long gate ramps and, for 19 minutes, one flow run, so every figure here is a fifth to a half above the same
-bench run alone.
+cf8e2ec, where signoff ran eight runs at a time on the machine's eight cores with nothing else running. A
+bench that stops at ss_cold prints no figure there ("stops").
 
-| bench | tt | ss | ff | rows |
-|---|---|---|---|---|
-| ring (signoff/ring.toml, top mode) | 0.240 | 0.276 | 0.284 | ring_range_high |
-| ring | 2.02 | 1.87 | 2.05 | range, overlap, end guards, Kvco window |
-| dividers | 3.93 | 4.24 | 4.80 | divider_margin |
-| loop | 8.30 | 8.37 | 8.93 | lock_time, bandwidth_low, bandwidth_high, peaking |
-| loop_tr | 12.7 | 12.3 | 16.0 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
-| clkout | 2.43 | 4.81 | 1.97 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.66 to 1.32 CPU minutes each (25.0 in all) |
-| gate | 5.17 | 4.45 | 4.45 | pulse_gate |
-| pump | 0.894 | 0.838 | 0.987 | ref_spur |
-| noise | 3.25 | | | jitter, jitter_stretch (tt only, as the rows) |
-| logic | 0.608 | | | logic_bench, logic_reset, ref_loss (no corner) |
-| flow | 35.5 | | | logic_routed, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast (no corner) |
+| bench | tt | ss | ff | ss_cold | rows |
+|---|---|---|---|---|---|
+| ring (signoff/ring.toml, top mode) | 0.242 | 0.215 | 0.209 | 0.221 | ring_range_high |
+| ring | 1.44 | 1.40 | 1.34 | stops | range, overlap, end guards, Kvco window |
+| dividers | 2.81 | 3.05 | 3.30 | 2.85 | divider_margin, divider_ratio, divider_switch, divider_fb_high |
+| loop | 5.63 | 5.40 | 5.99 | stops | lock_time, bandwidth_low, bandwidth_high, peaking |
+| loop_tr | 7.93 | 6.71 | 8.85 | stops | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
+| clkout | 1.54 | 3.02 | 1.18 | 1.93 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.39 to 0.85 CPU minutes each (16.3 in all) |
+| gate | 2.89 | 2.59 | 3.32 | stops | pulse_gate |
+| pump | 0.614 | 0.576 | 0.628 | stops | ref_spur |
+| noise | 1.90 | | | | jitter, jitter_stretch (tt only, as the rows) |
+| logic | 0.854 | | | | logic_bench, logic_reset, ref_loss (no corner) |
+| flow | 14.3 | | | | logic_routed, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast (no corner) |
 
-These add up to about 176 core-minutes. The faults rerun the loop bench at each corner (about 32 core-minutes
-with the pump fault), clkout at each corner (9.5) and the logic bench once (0.6), and signoff/ring.toml's
-layout fault reruns its LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not
-run by `signoff run`. The whole `.ci/run` took 13,154 CPU seconds, about 219 core-minutes, against the 120 that
-a two-core machine allows; that stands on signoff/pending (ci_core_minutes), with the attempts in
-doc/failures.md (CI time). The flow's floorplan of the next commit, 1cd2c9b, takes it from 35.5 to 19.2 CPU
-minutes (`signoff sim` of bench flow on a fresh clone of 1cd2c9b, same five figures as the flow's own run), so
-the same run would come to about 203.
+The faults rerun the loop bench at each corner with the pump fault (5.5 to 6.9 CPU minutes a corner, 18.3 in
+all, although signoff can't count that catch while bandwidth_low fails at ss_cold), clkout at each corner with
+the outdrv fault (6.4 in all) and the logic bench once (0.66), and signoff/ring.toml's layout fault reruns its
+LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not run by `signoff run`. The
+whole `.ci/run` took 35 min 37 s and 8,793 CPU seconds (8,592 user and 201 system), about 147 core-minutes,
+against the 120 that a two-core machine allows; that stands on signoff/pending (ci_core_minutes), with the
+attempts in doc/failures.md (CI time). The same run of commit 00d10d9, whose loop_tr stopped at ss before its
+settling run, took 8,434 CPU seconds. The fourth corner adds the dividers, clkout and the outdrv fault's rerun
+there, and the ring, loop, loop_tr, gate and pump up to where they stop.
 
 ## CI
 
-`.ci/run` from a fresh clone of commit 5c698bb, with an empty HOME and a lower-case path, built every netlist,
-the model and the layout, passed the rtl lint and the measurement tests (run 110, ring 25, dividers 10, fit 68,
-model 51, loop_tr 34, clkout 62, gate 29, pump 17, noise 24 and 26, flow 15 tests), ended
-`signoff run signoff/ring.toml` with SIGNOFF PASS and `signoff run signoff/pewband.toml` with SIGNOFF OPEN (31
-of 32 spec items passed; the one that failed, logic_setup_slow, stands on signoff/pending, and all three faults
-were caught), and exited 0 after 71 min 4 s on a machine shared with the long gate ramps. The commits after it
-change the flow's floorplan (flow/config.mk, flow/post_cts.tcl; the bench's five figures from a fresh clone of
-1cd2c9b are those of the flow's own run in doc/blocks/logic_flow.md), the pending list and docs. A whole
-.ci/run of the final tree was not repeated.
-
-## Commands
-
-The main job, the loop at tt with the logic acting, through bench loop_tr (about 10 minutes on one
-core):
-
-    make loop
-
-The tests, as CI runs them: the lint of the rtl, the measurement scripts' own tests, then
-`signoff run signoff/ring.toml` and `signoff run signoff/pewband.toml` whole, then signoff/pending:
-
-    make test
-
-Other targets:
-
-| target | what it does |
-|---|---|
-| `make bench-NAME [CORNER=ss]` | one bench at one corner |
-| `make rtl-lint` | the rtl through Icarus (-g2012), Yosys (read_slang) and Verilator --lint-only; any warning fails |
-| `make model` | compiles model/ring.va with OpenVAF |
-| `make model-tables` | bench model_fit at tt, ss and ff, copied to tests/cases/model_CORNER.txt for the logic bench |
-| `make loop-full CORNER=c` | the whole transistor settling run on the extracted ring, hours on one core, into build/loop_full/c |
-| `make plots` | the committed PNG plots of doc/plots, from fresh runs at tt |
-| `make noise-plot` | doc/plots/phase_noise_tt.png, the phase noise by source, from a fresh noise bench run at tt (gnuplot) |
-| `make layout` | the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds (about a second) |
-| `make layout-plot` | doc/plots/ring_layout.png from the layout, through KLayout's Python module ($PYTHON_EXE) |
-| `make crossings [CROSSINGS="bias wcmp"]` | the block benches once at each crossing case of benches/crossings.toml (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors), outside CI; results in doc/crossings.md |
-| `make flow` | the control logic through the stock OpenROAD flow, as bench flow runs it (about 19 CPU minutes on one thread) |
-| `make gate-ramps CORNER=c [RAMPS="1e-6 1e-5"]` | the gate bench's long supply ramps on the extracted ring, outside CI (a 10 us ramp takes 30 CPU minutes) |
+`.ci/run` from a fresh clone of commit cf8e2ec, with an empty HOME, a lower-case path and nothing else running
+on the machine, built every netlist, the model and the layout, passed the rtl lint and the measurement tests
+(run 110, ring 25, dividers 16, fit 68, model 51, loop_tr 34, clkout 62, gate 29, pump 17, noise 24 and 26, flow
+15 tests), ended `signoff run signoff/ring.toml` with SIGNOFF PASS and `signoff run signoff/pewband.toml` with
+SIGNOFF OPEN, and exited 0 after 35 min 37 s. 19 of 35 spec items passed. The 16 that failed give no figure at
+ss_cold and stand on signoff/pending. Two faults were caught (ref_loss 4.347 with the logic fault,
+duty_corners 100% at ss with the outdrv fault). The pump fault's catch can't be counted while its row fails at
+ss_cold, and it stands on signoff/pending too. The commits after it change only README and doc/.
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
@@ -194,9 +173,9 @@ Other targets:
 The project needs `signoff`, the machine's sign-off command (`signoff help`). The tests run
 `signoff run signoff/ring.toml` (kind analog: DRC in Magic's full rules and the kit's KLayout deck, LVS
 against cells/ring.sch, capacitance extraction, the ring's one row and the layout fault) and
-`signoff run signoff/pewband.toml` (kind models), which simulates every bench at the three corners on the
+`signoff run signoff/pewband.toml` (kind models), which simulates every bench at the four corners on the
 extracted ring and the other cells' schematics, runs the planted faults and holds each figure to the locked
-limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit 5c698bb, was
+limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit cf8e2ec, was
 SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pewband.toml: everything that failed stands
 on signoff/pending, with its reason.
 
@@ -220,3 +199,8 @@ The budgets of the architecture are targets. These moved with measurements, whil
   inside a threshold from one just outside.
 - Reference watch: a 2-bit Gray count of REF sampled on both FB edges, in place of a toggle, which aliased with
   FB slower than REF / 1.5.
+- FB: high for three CK2 cycles, not one, because ref_watch's late detector compares on FB's falling edge and
+  needs about 2.2 ns at the logic's slow corner (bench flow); FB is 2.736 ns high at its fastest (bench
+  dividers at ff).
+- Band steps: one budget of 32 from PRESET, the trim's included, in place of 40 a search, because a gap in the
+  band map cycled SEARCH, TRIM and RELOCK without end (logic bench, band_gap cases).

@@ -215,7 +215,7 @@ only roughly to the locked total:
 |---|---|---|
 | ring, 1 GHz, with its tap loads | 1989 | bench ring, CI of 8d7ae60; extracted |
 | outdrv with four clkbuf_4 and 60 fF | 974 | bench outdrv; schematic |
-| div2 and divc, 1 GHz in | 154 | bench dividers, CI of 8d7ae60 |
+| div2 and divc, 1 GHz in | 156 | bench dividers, .ci/run of commit cf8e2ec; schematic |
 | bias, with the ladder | 126 | bench bias; schematic |
 | cp, lock pulses | 108 | bench cp; schematic |
 | wcmp | 57 | bench wcmp; schematic |
