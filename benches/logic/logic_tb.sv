@@ -852,21 +852,26 @@ module logic_tb;
   endtask
 
   // A ring that speeds up after lock until CMP_HI trips
-  task automatic trip_after_lock();
-    string detail, after;
-    int b;
+  // Speed the ring up by 35% over 20 us, until the band steps or 40 us pass
+  task automatic drift_to_trip(output int from_band);
     real drift_from;
-    begin_case("trip_after_lock", "tt");
-    power_on(20, 8);
-    check_lock(20, detail);
-    b = band_index(band);
-    trim_seen = 0;
+    from_band = band_index(band);
     drift_from = $realtime;
     model.drift_start_ns = drift_from;
     model.drift_ns = 20000.0;
     model.drift_span = 0.35;
     model.drifting = 1;
-    while (band_index(band) == b && $realtime < drift_from + 40000.0) #20;
+    while (band_index(band) == from_band && $realtime < drift_from + 40000.0) #20;
+  endtask
+
+  task automatic trip_after_lock();
+    string detail, after;
+    int b;
+    begin_case("trip_after_lock", "tt");
+    power_on(20, 8);
+    check_lock(20, detail);
+    trim_seen = 0;
+    drift_to_trip(b);
     if (band_index(band) != b + 1) fail($sformatf("band %0d after the trip, from %0d", band_index(band), b));
     if (out_en || out_en_fall > band_change) fail("out_en did not close before the band step");
     check_lock(20, after);
@@ -878,7 +883,7 @@ module logic_tb;
   task automatic budget_renewal();
     string detail, after;
     int b, spent;
-    real drift_from, step_then;
+    real step_then;
     begin_case("band_budget_renewed", "tt");
     power_on(20, 16);
     check_lock(20, detail);
@@ -895,15 +900,9 @@ module logic_tb;
     if (dut.search.steps != 0) fail($sformatf("budget spent %0d after the renewal", dut.search.steps));
 
     // Speed the ring up until CMP_HI trips, then relock
-    b = band_index(band);
     band_steps = 0;
     trim_steps = 0;
-    drift_from = $realtime;
-    model.drift_start_ns = drift_from;
-    model.drift_ns = 20000.0;
-    model.drift_span = 0.35;
-    model.drifting = 1;
-    while (band_index(band) == b && $realtime < drift_from + 40000.0) #20;
+    drift_to_trip(b);
     check_lock(20, after);
     if (dut.search.steps != band_steps + trim_steps)
       fail($sformatf("budget spent %0d after %0d band steps since the renewal", dut.search.steps, band_steps + trim_steps));
