@@ -152,7 +152,11 @@ LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are
 whole `.ci/run` took 35 min 37 s and 8,793 CPU seconds (8,592 user and 201 system), about 147 core-minutes,
 against the 120 that a two-core machine allows; that stands on signoff/pending (ci_core_minutes), with the
 attempts in doc/failures.md (CI time). The same run of commit 00d10d9, whose loop_tr stopped at ss before its
-settling run, took 8,434 CPU seconds. The fourth corner adds the dividers, clkout and the outdrv fault's rerun
+settling run, took 8,434 CPU seconds. A later idle `.ci/run`, of commit 85e39a4 (the same benches, with one
+task of the logic bench shared by two cases), took 30 min 8 s and 7,062 CPU seconds (6,897 user and 165
+system, about 118 core-minutes). Its benches ran 15 to 28% faster throughout (flow 11.9, loop_tr 5.7 to 6.5),
+so the host's speed moves these figures by about a fifth, and with one of the two idle runs over 120 the row
+stays on pending. The fourth corner adds the dividers, clkout and the outdrv fault's rerun
 there, and the ring, loop, loop_tr, gate and pump up to where they stop.
 
 ## CI
@@ -164,7 +168,10 @@ on the machine, built every netlist, the model and the layout, passed the rtl li
 SIGNOFF OPEN, and exited 0 after 35 min 37 s. 19 of 35 spec items passed. The 16 that failed give no figure at
 ss_cold and stand on signoff/pending. Two faults were caught (ref_loss 4.347 with the logic fault,
 duty_corners 100% at ss with the outdrv fault). The pump fault's catch can't be counted while its row fails at
-ss_cold, and it stands on signoff/pending too. The commits after it change only README and doc/.
+ss_cold, and it stands on signoff/pending too. The `.ci/run` of commit 85e39a4, the last code change (one task of the
+logic bench shared by two cases), ended the same way, with the same 19 of 35 spec items and the same two
+faults caught, and exited 0 after 30 min 8 s. The commits after it change only README, doc/ and the reason
+text of signoff/pending.
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
