@@ -154,7 +154,7 @@ against the 120 that a two-core machine allows; that stands on signoff/pending (
 attempts in doc/failures.md (CI time). The same run of commit 00d10d9, whose loop_tr stopped at ss before its
 settling run, took 8,434 CPU seconds. A later idle `.ci/run`, of commit 85e39a4 (the same benches, with one
 task of the logic bench shared by two cases), took 30 min 8 s and 7,062 CPU seconds (6,897 user and 165
-system, about 118 core-minutes). Its benches ran 14 to 28% faster throughout (flow 11.9, loop_tr 5.7 to 6.5),
+system, about 118 core-minutes). The eight bench runs compared with it ran 14 to 28% faster (flow 11.9, loop_tr 5.7 to 6.5),
 so the host's speed moves these figures by about a fifth, and with one of the two idle runs over 120 the row
 stays on pending. The fourth corner adds the dividers, clkout and the outdrv fault's rerun
 there, and the ring, loop, loop_tr, gate and pump up to where they stop.
