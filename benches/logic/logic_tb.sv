@@ -502,10 +502,19 @@ module logic_tb;
     end_case(detail);
   endtask
 
-  // Targets outside every band
-
-  task automatic out_of_band(input string name, input int ratio, input real scale);
+  // Check the registers and the outputs some time after a failed search
+  task automatic check_search_failed(input real after_ns);
     logic [7:0] status, state;
+    #(after_ns);
+    read_register(ADDR_STATUS, status);
+    read_register(ADDR_STATE, state);
+    if (!status[1]) fail("STATUS.SEARCH_FAIL not set");
+    if (state[3:0] != FAIL) fail($sformatf("state %0d after the failed search", state[3:0]));
+    if (out_en || cp_en) fail("output or pump on after the failed search");
+  endtask
+
+  // Targets outside every band
+  task automatic out_of_band(input string name, input int ratio, input real scale);
     real stop;
     begin_case(name, "tt");
     model.ring_scale = scale;
@@ -514,19 +523,13 @@ module logic_tb;
     wait_failure(LOCK_LIMIT_NS);
     if (!search_fail) fail("search did not report failure");
     if (cal_fail) fail("calibration failure where the search must fail");
-    #10000;
-    read_register(ADDR_STATUS, status);
-    read_register(ADDR_STATE, state);
-    if (!status[1]) fail("STATUS.SEARCH_FAIL not set");
-    if (state[3:0] != FAIL) fail($sformatf("state %0d after the failed search", state[3:0]));
-    if (out_en || cp_en) fail("output or pump on after the failed search");
+    check_search_failed(10000.0);
     end_case($sformatf(", band %0d at failure", band_index(band)));
   endtask
 
   // A band beside the target that cannot reach it. The target lies between the trim's step threshold and a
   // comparator trip in band b, and the neighbour the trim steps into is slowed or sped up past the target.
   task automatic band_gap(input int ratio, input int b, input bit step_up);
-    logic [7:0] status, state;
     int gap, steps;
     real spacing, lock_point;
     gap = step_up ? b + 1 : b - 1;
@@ -546,12 +549,7 @@ module logic_tb;
     if (!search_fail) fail($sformatf("no search failure after %0d band steps", steps));
     if (cal_fail) fail("calibration failure where the search must fail");
     if (steps > BAND_STEP_BUDGET) fail($sformatf("%0d band steps, over the budget of %0d", steps, BAND_STEP_BUDGET));
-    #2000;
-    read_register(ADDR_STATUS, status);
-    read_register(ADDR_STATE, state);
-    if (!status[1]) fail("STATUS.SEARCH_FAIL not set");
-    if (state[3:0] != FAIL) fail($sformatf("state %0d after the failed search", state[3:0]));
-    if (out_en || cp_en) fail("output or pump on after the failed search");
+    check_search_failed(2000.0);
     end_case($sformatf(", lock point %0.3f V, band %0d at %0.3f of its speed, %0d search and %0d trim steps in %0.1f us",
                        lock_point, gap, model.band_speed[gap], band_steps, trim_steps,
                        ($realtime - release_time) / 1000.0));
