@@ -170,8 +170,9 @@ ss_cold and stand on signoff/pending. Two faults were caught (ref_loss 4.347 wit
 duty_corners 100% at ss with the outdrv fault). The pump fault's catch can't be counted while its row fails at
 ss_cold, and it stands on signoff/pending too. The `.ci/run` of commit 85e39a4, the last code change (one task of the
 logic bench shared by two cases), ended the same way, with the same 19 of 35 spec items and the same two
-faults caught, and exited 0 after 30 min 8 s. The commits after it change only README, doc/ and the reason
-text of signoff/pending.
+faults caught, and exited 0 after 30 min 8 s. So did that of commit d8dcbb4, which moves the checks after a failed search
+into one task of the logic bench: exit 0 after 31 min 38 s and 7,769 CPU seconds (about 129 core-minutes).
+The commits after it change only README.
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
