@@ -172,7 +172,7 @@ ss_cold, and it stands on signoff/pending too. The `.ci/run` of commit 85e39a4, 
 logic bench shared by two cases), ended the same way, with the same 19 of 35 spec items and the same two
 faults caught, and exited 0 after 30 min 8 s. So did that of commit d8dcbb4, which moves the checks after a failed search
 into one task of the logic bench: exit 0 after 31 min 38 s and 7,769 CPU seconds (about 129 core-minutes).
-The commits after it change only README.
+The commits after it change only README and the reason text of signoff/pending.
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
