@@ -155,7 +155,7 @@ attempts in doc/failures.md (CI time). The same run of commit 00d10d9, whose loo
 settling run, took 8,434 CPU seconds. A later idle `.ci/run`, of commit 85e39a4 (the same benches, with one
 task of the logic bench shared by two cases), took 30 min 8 s and 7,062 CPU seconds (6,897 user and 165
 system, about 118 core-minutes). The eight bench runs compared with it ran 14 to 28% faster (flow 11.9, loop_tr 5.7 to 6.5),
-so the host's speed moves these figures by about a fifth, and with one of the two idle runs over 120 the row
+so the host's speed moves these figures by about a fifth, and with two of three idle runs over 120 (see the CI section) the row
 stays on pending. The fourth corner adds the dividers, clkout and the outdrv fault's rerun
 there, and the ring, loop, loop_tr, gate and pump up to where they stop.
 
