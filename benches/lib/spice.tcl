@@ -44,6 +44,7 @@ namespace eval spice {
         tt {process tt vdd 1.8 temp 27 rescap typical params nom}
         ss {process ss vdd 1.71 temp 125 rescap high params high}
         ff {process ff vdd 1.89 temp -40 rescap low params low}
+        ss_cold {process ss vdd 1.71 temp -40 rescap high params high}
     }
 }
 
