@@ -255,7 +255,7 @@ proc od::main {} {
     variable step; variable t_reset; variable t_first; variable t_hold; variable t_win
     variable n_toggle; variable toggle_gap
     set vdd [spice::vdd]
-    set vl [expr {0.42 * $vdd}]
+    set vl [expr {0.45 * $vdd}]
     set vh [expr {0.72 * $vdd}]
 
     lassign [search $vl $vh] band vc fvc

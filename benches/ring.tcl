@@ -18,6 +18,11 @@ namespace eval ring {
     variable start_settle 3        ;# the same after the band step from band 0
     variable spare 1.25            ;# periods a hold keeps beyond those it needs
 
+    # A band whose points have not settled is run again with each point's lead this many times longer. At ss,
+    # -40 C band 14 still drifted 1.1 periods after a 0.085 V step, with the tuning NMOS near its threshold.
+    variable settle_growth 4
+    variable settle_tries 3
+
     # Runs are planned for 52 steps a cycle, so that a period predicted up to 4% long still gets the 50
     # that every measurement checks.
     variable steps 52
@@ -36,6 +41,16 @@ namespace eval ring {
     variable start_step 12e-12
     variable start_hold 8e-9
     variable start_tries 3
+
+    # Supply pushing and the period's settling after a VCTRL step, at the 1 GHz lock point
+    variable push_step 0.02        ;# VDD above and below its value
+    variable push_edge 1e-9
+    variable push_periods 60       ;# periods a supply level is held
+    variable vctrl_step 0.01
+    variable step_lead 60          ;# periods before the VCTRL step
+    variable step_periods 120      ;# periods after it
+    variable step_tail 20          ;# last periods, taken as the settled period
+    variable settled_share 0.1     ;# of the period's change, the band that counts as settled
     variable session ""
 }
 
@@ -200,7 +215,7 @@ proc ring::next_bound {periods} {
 # Lay out a run: VCTRL holds each point, then the next code starts at the last one
 # points is a list of {vctrl period} with the period predicted, and next_period is "" for no next code.
 # Returns a dict: pwl, windows ({t0 t1} a point), stop, and next_at and next_window for a next code.
-proc ring::holds {points next_period} {
+proc ring::holds {points next_period {growth 1}} {
     variable settle; variable code_settle; variable start_settle; variable periods; variable probe_periods
     variable spare; variable band_start; variable vctrl_edge
     set pwl {}
@@ -208,7 +223,7 @@ proc ring::holds {points next_period} {
     set from 0.0
     foreach p $points {
         lassign $p v period
-        set lead [expr {[llength $pwl] ? $settle : $start_settle}]
+        set lead [expr {[llength $pwl] ? $settle * $growth : $start_settle * $growth}]
         set begin [expr {[llength $pwl] ? $from : $band_start}]
         set end [expr {$begin + ($lead + $periods + $spare) * $period}]
         lappend pwl $from $v [expr {$end - $vctrl_edge}] $v
@@ -421,10 +436,10 @@ proc ring::start {vh} {
 # Run one band through its points, and the next code at VH after them
 # points is a list of {vctrl period} with the period predicted, and next_period the next code's predicted
 # period or "". Returns {curve next}: the curve as dicts (v f drift power), next the next code's period or "".
-proc ring::band_run {band points step next_period} {
+proc ring::band_run {band points step next_period {growth 1}} {
     variable periods; variable probe_periods
     set vdd [spice::vdd]
-    set plan [holds $points $next_period]
+    set plan [holds $points $next_period $growth]
     set name sweep_$band
     if {$next_period eq ""} {
         set inputs [starts $band]
@@ -447,6 +462,97 @@ proc ring::band_run {band points step next_period} {
         error "$name, code [expr {$band + 1}] at VH: $m"
     }
     return [list $curve [dict get $m period]]
+}
+
+# Measure the supply pushing at one lock point: VDD held, raised and lowered by push_step
+# Each level is held push_periods periods and must have settled by the sweep's rule, against the frequency
+# step between the raised and lowered levels; otherwise the holds are made longer. Returns MHz/V.
+proc ring::push {band v period} {
+    variable push_step; variable push_edge; variable push_periods; variable start_settle; variable band_start
+    variable periods; variable steps; variable drift_share; variable settle_growth; variable settle_tries; variable ramp
+    set vdd [spice::vdd]
+    set step [expr {$period / $steps}]
+    set hold [expr {$push_periods * $period}]
+    for {set try 1} {1} {incr try} {
+        set ta [expr {$band_start + $start_settle * $period + $hold}]
+        set tb [expr {$ta + $push_edge + $hold}]
+        set tc [expr {$tb + $push_edge + $hold}]
+        set up [expr {$vdd + $push_step}]
+        set down [expr {$vdd - $push_step}]
+        send "alter @vdd\[pwl\] = \[ 0 0 [n $ramp] [n $vdd] [n $ta] [n $vdd] [n [expr {$ta + $push_edge}]] [n $up]\
+            [n $tb] [n $up] [n [expr {$tb + $push_edge}]] [n $down] [n $tc] [n $down] \]"
+        lassign [transient push [starts $band] [list 0 $v 1 $v] $step $tc] rises
+        set levels {}
+        foreach t1 [list $ta $tb $tc] {
+            set t0 [expr {$t1 - 0.5 * $hold}]
+            if {[catch {window_period $rises $t0 $t1 [expr {2 * $periods}] $step} m]} { error "push run: $m" }
+            lappend levels $m
+        }
+        set f [lmap m $levels {expr {1e-6 / [dict get $m period]}}]
+        set allowed [expr {$drift_share * abs([lindex $f 1] - [lindex $f 2]) / [lindex $f 0]}]
+        set worst [tcl::mathfunc::max {*}[lmap m $levels {expr {abs([dict get $m drift])}}]]
+        if {$worst <= $allowed} break
+        if {$try >= $settle_tries} {
+            error [format "push run: the period moved %.4f%% within a level, at most %.4f%%" \
+                [expr {100.0 * $worst}] [expr {100.0 * $allowed}]]
+        }
+        set hold [expr {$hold * $settle_growth}]
+        progress [format "push run not settled (%.4f%% against %.4f%%): holds of %.0f periods" \
+            [expr {100.0 * $worst}] [expr {100.0 * $allowed}] [expr {$hold / $period}]]
+    }
+    send "alter @vdd\[pwl\] = \[ 0 0 [n $ramp] [n $vdd] \]"
+    progress [format "push run, band %d at VCTRL %.4f V: %.2f, %.2f and %.2f MHz at VDD %.3f, %.3f and %.3f V" \
+        $band $v {*}$f $vdd $up $down]
+    return [expr {([lindex $f 1] - [lindex $f 2]) / (2 * $push_step)}]
+}
+
+# Measure how long the period takes to settle after a VCTRL step of vctrl_step about a lock point
+# The settled period is the mean of the last step_tail periods, whose own drift must be under settled_share
+# of the change, or the run is made longer. The settling time runs from the step to the end of the last
+# period outside settled_share of the change. Returns {ns change_pct}.
+proc ring::step_settle {band v period} {
+    variable vctrl_step; variable step_lead; variable step_periods; variable step_tail; variable settled_share
+    variable start_settle; variable band_start; variable vctrl_edge; variable steps; variable settle_growth
+    variable settle_tries
+    set step [expr {$period / $steps}]
+    set after $step_periods
+    for {set try 1} {1} {incr try} {
+        set ts [expr {$band_start + ($start_settle + $step_lead) * $period}]
+        set stop [expr {$ts + $after * $period}]
+        set v0 [expr {$v - 0.5 * $vctrl_step}]
+        set v1 [expr {$v + 0.5 * $vctrl_step}]
+        lassign [transient step [starts $band] [list 0 $v0 [expr {$ts - $vctrl_edge}] $v0 $ts $v1] $step $stop] rises
+        set spans {}
+        for {set k 1} {$k < [llength $rises]} {incr k} {
+            lappend spans [list [lindex $rises [expr {$k - 1}]] [lindex $rises $k]]
+        }
+        set before [lmap x $spans {expr {[lindex $x 1] <= $ts ? [lindex $x 1] - [lindex $x 0] : [continue]}}]
+        set later [lmap x $spans {expr {[lindex $x 0] >= $ts ? $x : [continue]}}]
+        if {[llength $before] < $step_tail || [llength $later] < 2 * $step_tail} {
+            error "step run: [llength $before] periods before the step and [llength $later] after it"
+        }
+        set p0 [measure::mean [lrange $before end-[expr {$step_tail - 1}] end]]
+        set tail [lmap x [lrange $later end-[expr {$step_tail - 1}] end] {expr {[lindex $x 1] - [lindex $x 0]}}]
+        set p1 [measure::mean $tail]
+        set change [expr {$p1 - $p0}]
+        set half [expr {$step_tail / 2}]
+        set drift [expr {[measure::mean [lrange $tail $half end]] - [measure::mean [lrange $tail 0 [expr {$half - 1}]]]}]
+        if {abs($drift) <= $settled_share * abs($change)} break
+        if {$try >= $settle_tries} {
+            error [format "step run: the last %d periods still moved %.3f ps against a change of %.3f ps" \
+                $step_tail [expr {$drift * 1e12}] [expr {$change * 1e12}]]
+        }
+        set after [expr {$after * $settle_growth}]
+        progress "step run not settled: $after periods after the step"
+    }
+    set end $ts
+    foreach x $later {
+        if {abs([lindex $x 1] - [lindex $x 0] - $p1) > $settled_share * abs($change)} { set end [lindex $x 1] }
+    }
+    progress [format "step run, band %d: VCTRL %.4f to %.4f V moves the period %.3f ps (%.3f%%), settled within %.0f%% after %.2f ns" \
+        $band $v0 $v1 [expr {$change * 1e12}] [expr {100.0 * $change / $p0}] [expr {100.0 * $settled_share}] \
+        [expr {($end - $ts) * 1e9}]]
+    return [list [expr {($end - $ts) * 1e9}] [expr {100.0 * $change / $p0}]]
 }
 
 # Run the codes from `first` on at VH, each from the one below, and return their periods
@@ -476,7 +582,7 @@ proc ring::rest_run {first vh period step} {
 # Each run is planned from the one before it. Returns {curves bands}: curves a dict of band -> {{v f power} ...}
 # and rail -> f at 0 V.
 proc ring::sweep {levels vh} {
-    variable codes; variable steps; variable same_band
+    variable codes; variable steps; variable same_band; variable settle_growth; variable settle_tries
 
     # estimate band 0
     lassign [start $vh] rail slow
@@ -490,13 +596,21 @@ proc ring::sweep {levels vh} {
     set band 0
     while 1 {
         set next [expr {$band + 1 < $codes ? [next_bound [lmap p $plan {lindex $p 1}]] : ""}]
-        lassign [band_run $band $plan $step $next] curve measured
-        if {$band == 0} {
-            dict set curves rail [dict get [lindex $curve 0] f]
-            set curve [lrange $curve 1 end]
+        set growth 1
+        for {set try 1} {1} {incr try} {
+            lassign [band_run $band $plan $step $next $growth] curve measured
+            if {$band == 0} {
+                dict set curves rail [dict get [lindex $curve 0] f]
+                set curve [lrange $curve 1 end]
+            }
+            lassign [unsettled $curve] reasons used
+            if {![llength $reasons]} break
+            if {$try >= $settle_tries} {
+                error "band $band has not settled with leads $growth times the first: [join $reasons {; }]"
+            }
+            set growth [expr {$growth * $settle_growth}]
+            progress "band $band has not settled ([join $reasons {; }]): run again with leads $growth times longer"
         }
-        lassign [unsettled $curve] reasons used
-        if {[llength $reasons]} { error "band $band has not settled: [join $reasons {; }]" }
         dict set curves $band [lmap p $curve {list [dict get $p v] [dict get $p f] [dict get $p power]}]
         set periods [lmap p $curve {expr {1e-6 / [dict get $p f]}}]
         lappend vh_periods [lindex $periods end]
@@ -605,6 +719,19 @@ proc ring::main {} {
     lassign [lock_point $curves $bands 600.0 $vm] b6 v6 k6
     spice::figure kvco_600_mhz_v $k6
     progress "lock points: 1 GHz in band $b1 at VCTRL [format %.3f $v1] V; 600 MHz in band $b6 at [format %.3f $v6] V"
+
+    # supply pushing and VCTRL step at 1 GHz
+    open_session ring_dynamics "* ring bench: the ring at its 1 GHz lock point\n[spice::preamble]\n[ring_lines $vdd]\n.end"
+    if {[catch {
+        set pushing [push $b1 $v1 1e-9]
+        lassign [step_settle $b1 $v1 1e-9] settle_ns change_pct
+    } message options]} {
+        close_session
+        return -options $options $message
+    }
+    close_session 1
+    spice::figure push_mhz_v $pushing
+    spice::figure vctrl_settle_ns $settle_ns
     spice::figure cpu_min [expr {[spice::cpu_seconds] / 60.0}]
 }
 

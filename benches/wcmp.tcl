@@ -109,7 +109,7 @@ proc expect_edges {name t v vdd dirs windows} {
 proc main {} {
     set vdd [spice::vdd]
     set dir [spice::dir]
-    set vl0 [expr {0.42 * $vdd}]
+    set vl0 [expr {0.45 * $vdd}]
     set vm0 [expr {0.57 * $vdd}]
     set vh0 [expr {0.72 * $vdd}]
 

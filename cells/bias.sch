@@ -205,13 +205,13 @@ C {lab_pin.sym} 1800 310 0 1 {name=l65 lab=VM}
 C {lab_pin.sym} 1800 370 0 1 {name=l66 lab=VTA}
 C {lab_pin.sym} 1780 340 0 0 {name=l67 lab=VSS}
 T {RL3 0.10 VDD: 4.5 k, VM to VTA (0.47)} 1910 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 480 0 0 {name=RL2 W=1.41 L=8.55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 480 0 0 {name=RL2 W=1.41 L=2.70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 450 0 1 {name=l68 lab=VTA}
 C {lab_pin.sym} 1800 510 0 1 {name=l69 lab=VL}
 C {lab_pin.sym} 1780 480 0 0 {name=l70 lab=VSS}
-T {RL2 0.05 VDD: 2.25 k, VTA to VL (0.42)} 1910 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 620 0 0 {name=RL1 W=1.41 L=80.73 model=res_high_po spiceprefix=X mult=1}
+T {RL2 0.02 VDD: 0.9 k, VTA to VL (0.45)} 1910 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 620 0 0 {name=RL1 W=1.41 L=86.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 590 0 1 {name=l71 lab=VL}
 C {lab_pin.sym} 1800 650 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 1780 620 0 0 {name=l73 lab=VSS}
-T {RL1 0.42 VDD: 18.9 k, VL to VSS} 1910 580 0 0 0.15 0.15 {}
+T {RL1 0.45 VDD: 20.25 k, VL to VSS. VL is 0.45, not 0.42: at ss, -40 C the tuning NMOS reaches 0.1 uA/um at 0.652 V, and 0.42 VDD left it 66 mV of overdrive, where Kvco is under half its peak} 1910 580 0 0 0.15 0.15 {}
