@@ -18,8 +18,9 @@ namespace eval ring {
     variable start_settle 3        ;# the same after the band step from band 0
     variable spare 1.25            ;# periods a hold keeps beyond those it needs
 
-    # A band whose points have not settled is run again with each point's lead this many times longer. At ss,
-    # -40 C band 14 still drifted 1.1 periods after a 0.085 V step, with the tuning NMOS near its threshold.
+    # A band whose points have not settled is run again with each point's lead this many times longer and twice
+    # the periods. At ss, -40 C bands 12 to 16 read drifts of either sign near their allowance, which is under
+    # 0.08% there, because 4 periods measured at 52 steps a cycle carry about 2 ps of edge error.
     variable settle_growth 4
     variable settle_tries 3
 
@@ -215,9 +216,10 @@ proc ring::next_bound {periods} {
 # Lay out a run: VCTRL holds each point, then the next code starts at the last one
 # points is a list of {vctrl period} with the period predicted, and next_period is "" for no next code.
 # Returns a dict: pwl, windows ({t0 t1} a point), stop, and next_at and next_window for a next code.
-proc ring::holds {points next_period {growth 1}} {
-    variable settle; variable code_settle; variable start_settle; variable periods; variable probe_periods
+proc ring::holds {points next_period {growth 1} {periods ""}} {
+    variable settle; variable code_settle; variable start_settle; variable probe_periods
     variable spare; variable band_start; variable vctrl_edge
+    if {$periods eq ""} { set periods $ring::periods }
     set pwl {}
     set windows {}
     set from 0.0
@@ -439,7 +441,8 @@ proc ring::start {vh} {
 proc ring::band_run {band points step next_period {growth 1}} {
     variable periods; variable probe_periods
     set vdd [spice::vdd]
-    set plan [holds $points $next_period $growth]
+    set count [expr {$growth > 1 ? 2 * $periods : $periods}]
+    set plan [holds $points $next_period $growth $count]
     set name sweep_$band
     if {$next_period eq ""} {
         set inputs [starts $band]
@@ -450,7 +453,7 @@ proc ring::band_run {band points step next_period {growth 1}} {
     set curve {}
     foreach p $points window [dict get $plan windows] {
         lassign $window t0 t1
-        if {[catch {window_period $rises $t0 $t1 $periods $step} m]} {
+        if {[catch {window_period $rises $t0 $t1 $count $step} m]} {
             error "$name, VCTRL [format %.4f [lindex $p 0]] V: $m"
         }
         lappend curve [dict create v [lindex $p 0] f [expr {1e-6 / [dict get $m period]}] drift [dict get $m drift] \
@@ -509,7 +512,8 @@ proc ring::push {band v period} {
 # Measure how long the period takes to settle after a VCTRL step of vctrl_step about a lock point
 # The settled period is the mean of the last step_tail periods, whose own drift must be under settled_share
 # of the change, or the run is made longer. The settling time runs from the step to the end of the last
-# period outside settled_share of the change. Returns {ns change_pct}.
+# period outside settled_share of the change, and at least to the end of the first whole period after the step.
+# Returns {ns change_pct}.
 proc ring::step_settle {band v period} {
     variable vctrl_step; variable step_lead; variable step_periods; variable step_tail; variable settled_share
     variable start_settle; variable band_start; variable vctrl_edge; variable steps; variable settle_growth
@@ -545,7 +549,7 @@ proc ring::step_settle {band v period} {
         set after [expr {$after * $settle_growth}]
         progress "step run not settled: $after periods after the step"
     }
-    set end $ts
+    set end [lindex $later 0 1]
     foreach x $later {
         if {abs([lindex $x 1] - [lindex $x 0] - $p1) > $settled_share * abs($change)} { set end [lindex $x 1] }
     }
@@ -609,7 +613,7 @@ proc ring::sweep {levels vh} {
                 error "band $band has not settled with leads $growth times the first: [join $reasons {; }]"
             }
             set growth [expr {$growth * $settle_growth}]
-            progress "band $band has not settled ([join $reasons {; }]): run again with leads $growth times longer"
+            progress "band $band has not settled ([join $reasons {; }]): run again with leads $growth times longer and twice the periods"
         }
         dict set curves $band [lmap p $curve {list [dict get $p v] [dict get $p f] [dict get $p power]}]
         set periods [lmap p $curve {expr {1e-6 / [dict get $p f]}}]
