@@ -492,7 +492,9 @@ proc loop_tr::probe_deck {band icp schedule name} {
     lassign [ring_core] subckt ports
     set d "* loop_tr ring probe at [spice::corner]: ring, div2, divc and outdrv as in pll_core, band $band, VCTRL in plateaus\n"
     append d [spice::preamble] $subckt
-    append d "Vvdd vdd 0 $vdd\nVvctrl vctrl 0 PWL([join [dict get $schedule pwl]])\n"
+
+    # Ramp the supply, because from a DC supply the ring sat at its balanced point for 22 ns at ss_cold
+    append d "Vvdd vdd 0 PWL(0 0 1e-9 $vdd)\nVvctrl vctrl 0 PWL([join [dict get $schedule pwl]])\n"
     lassign [held_lines [dict merge [held_codes $band $icp] {OUT_EN 0 OUT_RSTB 0}] $ports] lines nets
     append d $lines
     append d "Vdiv_rstb div_rstb_level 0 PWL(0 0 1e-9 0 1.05e-9 $vdd)\nRdiv_rstb div_rstb_level div_rstb $drive_ohms\n"
