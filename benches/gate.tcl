@@ -324,8 +324,15 @@ proc gate::crossing {coefficients lo hi per} {
     return [expr {0.5 * ($lo + $hi)}]
 }
 
+# Give the band that case 2 steps to from the point's band
+proc gate::step_band {band} {
+    variable last_band
+    return [expr {$band < $last_band ? $band + 1 : $band - 1}]
+}
+
 # Find the band that holds 1 GHz nearest VM between VL and VH, its VCTRL there and the period it gives
-# with div2 and outdrv on CKA. Returns a dict of band, vctrl and period.
+# with div2 and outdrv on CKA, and the step band's period at that VCTRL. Returns a dict of band, vctrl,
+# period and step_period.
 proc gate::find_point {} {
     variable target
     variable probe_bands
@@ -374,12 +381,15 @@ proc gate::find_point {} {
     }
     if {$best eq ""} { error "neither band [join $candidates { nor }] holds [expr {$target / 1e6}] MHz between VL and VH" }
 
-    # Measure the point with the real loads, since the gate events are planned on its period
+    # Measure the point and the step band with the real loads, since the gate events and band steps are
+    # planned on their periods
     lassign $best band vctrl
-    set per [lindex [plateau_run gate_point [list [list $band $vctrl 14e-9 $want]]] 0]
-    progress [format "point: band %d holds 1 GHz at VCTRL %.4f V, where it runs %.2f MHz with div2 and outdrv" \
-        $band $vctrl [expr {1e-6 / $per}]]
-    return [dict create band $band vctrl $vctrl period $per]
+    set step_band [step_band $band]
+    set plan [list [list $band $vctrl 14e-9 $want] [list $step_band $vctrl 14e-9 [expr {1.1 * $want}]]]
+    lassign [plateau_run gate_point $plan] per step_per
+    progress [format "point: band %d holds 1 GHz at VCTRL %.4f V, where it runs %.2f MHz with div2 and outdrv,\
+        and band %d %.2f MHz" $band $vctrl [expr {1e-6 / $per}] $step_band [expr {1e-6 / $step_per}]]
+    return [dict create band $band vctrl $vctrl period $per step_period $step_per]
 }
 
 # ---- pin runs: gate events, band steps, supply ramps -------------------------------------------------
@@ -448,8 +458,26 @@ proc gate::quiet_start {what wave peak excess open} {
     return [list $pin $stray]
 }
 
+# Plan case 2's band steps from hold: a held step to measure the step band, then steps that land
+# 1/band_toggles of a period later in the ring's cycle each time
+# Each gap is counted in periods of the band that runs during it, because the step band runs 7 to 12% off
+# the point's period. Gaps counted on the point's period alone put the steps in four clusters at ss_cold.
+proc gate::band_schedule {hold band per step_per} {
+    variable band_toggles
+    variable band_periods
+    set step_band [step_band $band]
+    set t [expr {$hold + 8 * $per}]
+    set schedule [list [list $hold $step_band] [list $t $band]]
+    for {set j 0} {$j < $band_toggles} {incr j} {
+        set running [expr {$j % 2 ? $step_per : $per}]
+        set t [expr {$t + ($band_periods + 1.0 / $band_toggles) * $running}]
+        lappend schedule [list $t [expr {$j % 2 ? $band : $step_band}]]
+    }
+    return $schedule
+}
+
 # Cases 1 to 3 in one run: a 100 ns ramp, 20 openings and 20 closings, then band steps with the pin open
-proc gate::main_run {band vctrl per} {
+proc gate::main_run {band vctrl per step_per} {
     variable target
     variable main_ramp
     variable release_after
@@ -457,8 +485,6 @@ proc gate::main_run {band vctrl per} {
     variable events
     variable event_periods
     variable band_toggles
-    variable band_periods
-    variable last_band
     variable frequency_tolerance
     variable phase_gap_limit
     variable band_gap_limit
@@ -471,17 +497,12 @@ proc gate::main_run {band vctrl per} {
     set reopen [expr {[lindex $enable end] + $event_periods * $per}]
     lappend enable $reopen
 
-    # Plan the band steps: a held step to measure the far band, then steps at spread phases
-    set step_band [expr {$band < $last_band ? $band + 1 : $band - 1}]
+    # Plan the band steps
+    set step_band [step_band $band]
     set bit [expr {min($band, $step_band)}]
     set hold [expr {$reopen + 4 * $per}]
-    set schedule [list [list $hold $step_band] [list [expr {$hold + 8 * $per}] $band]]
-    set t [expr {$hold + 8 * $per}]
-    for {set j 0} {$j < $band_toggles} {incr j} {
-        set t [expr {$t + ($band_periods + 1.0 / $band_toggles) * $per}]
-        lappend schedule [list $t [expr {$j % 2 ? $band : $step_band}]]
-    }
-    set stop [expr {$t + 5 * $per}]
+    set schedule [band_schedule $hold $band $per $step_per]
+    set stop [expr {[lindex $schedule end 0] + 5 * $per}]
     set run [pin_run gate_main "ramp, gate events and band steps" $main_ramp $band $vctrl $enable $schedule $stop $bit]
     set wave [dict get $run wave]
     set time [dict get $wave time]
@@ -758,7 +779,7 @@ proc gate::main {} {
     set point [find_point]
     dict with point {}
     set point_cpu [expr {[spice::cpu_seconds] - $started}]
-    set pins [main_run $band $vctrl $period]
+    set pins [main_run $band $vctrl $period $step_period]
     set loss [loss_run $band $vctrl]
     set worst [measure::worst [list [dict get $pins gate] [dict get $pins band] [dict get $pins ramp] [dict get $loss pct]] min]
     progress [format "CPU s: point %.1f, cases 1 to 3 %.1f, case 4 %.1f" $point_cpu [dict get $pins cpu] [dict get $loss cpu]]

@@ -195,6 +195,50 @@ test crossing-outside "a period that stays below 1 ns in the window has no cross
     gate::crossing {0.55e-9 0.5e-9 0} 0.7 0.85 1e-9
 } -result {}
 
+# band step schedule
+puts "gate tests: band step schedule"
+
+# Give the rising edges of an ideal ring that runs per in band and step_per in any other band of a schedule
+# The ring keeps its phase across each step and changes period at once.
+proc ideal_rises {schedule band per step_per stop} {
+    set t 0.0
+    set phase 0.0
+    set running $per
+    set rises {}
+    foreach entry [concat $schedule [list [list $stop $band]]] {
+        lassign $entry until next
+        for {set k [expr {int(floor($phase)) + 1}]} {$t + ($k - $phase) * $running <= $until} {incr k} {
+            lappend rises [expr {$t + ($k - $phase) * $running}]
+        }
+        set phase [expr {$phase + ($until - $t) / $running}]
+        set t $until
+        set running [expr {$next == $band ? $per : $step_per}]
+    }
+    return $rises
+}
+
+# Give the widest untried phase of a schedule's steps after the held one, against an ideal ring
+proc schedule_gap {band per step_per planned_step_per} {
+    set schedule [gate::band_schedule 20e-9 $band $per $planned_step_per]
+    set rises [ideal_rises $schedule $band $per $step_per [expr {[lindex $schedule end 0] + 5e-9}]]
+    set steps [lmap entry [lrange $schedule 2 end] {lindex $entry 0}]
+    return [gate::widest_gap [gate::phases $steps $rises $per]]
+}
+
+test schedule-bands "band 16 steps down to 15, the others up, and the steps alternate back to the point's band" -body {
+    set schedule [gate::band_schedule 0 16 1e-9 0.93e-9]
+    list [gate::step_band 3] [gate::step_band 16] [llength $schedule] [lsort -unique [lmap e $schedule {lindex $e 1}]] \
+        [lindex $schedule end 1]
+} -result {4 15 22 {15 16} 16}
+
+test schedule-spread "steps planned on both periods leave a tenth untried with a step band 11.5% slower" -body {
+    near [schedule_gap 1 1e-9 [expr {1e-9 / 0.885}] [expr {1e-9 / 0.885}]] 0.1 0.005
+} -result 1
+
+test schedule-clustered "the same steps planned on the point's period alone leave over a fifth untried" -body {
+    expr {[schedule_gap 1 1e-9 [expr {1e-9 / 0.885}] 1e-9] > 0.2}
+} -result 1
+
 # quiet start and window cut in ngspice
 puts "gate tests: quiet start and window cut (needs ngspice)"
 

@@ -177,6 +177,11 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | crossings paired by their index in a window were misaligned when one moved across the window's edge (test offset-sign) | index pairing | each crossing is paired with the nearest one of the same direction within a quarter of the spacing |
 | the steady-current check of the ISF's mean was up to 44% off with 0.5 uA | a period change under 0.2 ps, lost in the time step's error | 10 uA each way agrees with the ISF within 2.4% at tt |
 
+## gate (bench gate)
+| what failed | cause | fix |
+|---|---|---|
+| case 2's band steps left 0.242 of the period untried against 0.2 (bench gate at ss_cold, commit 9bc7469) | the steps were planned (3 + 1/20) periods of band 1 apart while band 2 ran 11.5% slower, so each pair of steps moved the ring's phase by 0.75 of a period and the steps fell in four clusters. At tt, ss and ff the same plan had left 0.11 to 0.16 | each gap counted in periods of the band that runs during it, with the step band's period measured in the point run: 0.093 to 0.102 at tt, ss, ff and ss_cold (bench gate) |
+
 ## Logic flow (bench flow)
 | what failed | cause | fix |
 |---|---|---|

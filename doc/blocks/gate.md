@@ -23,10 +23,11 @@ does for every bench, works in build/gate_ramps/CORNER and prints one table row 
 
 The ring is found at run time, since its bands move as it is resized and drawn. Two short runs on the ring
 alone, with the ring bench's tap estimates, measure bands 0, 8 and 16 at VM and then the two bands around the
-quadratic estimate of 1 GHz at VL, VM and VH. VL, VM and VH are taken as 0.42, 0.57 and 0.72 of VDD, the bias
+quadratic estimate of 1 GHz at VL, VM and VH. VL, VM and VH are taken as 0.45, 0.57 and 0.72 of VDD, the bias
 ladder's ratios, because the bench has no bias cell. The band kept is the one whose 1 GHz point lies nearest VM,
 and its VCTRL comes from the quadratic through the three points. A third run with div2 and outdrv on CKA
-measures that point's period, on which the gate events are planned. The main run checks that the ring runs
+measures that point's period, on which the gate events are planned, and the step band's period at the same
+VCTRL. The step band is the next band up, or band 15 from band 16. The main run checks that the ring runs
 within 2% of 1 GHz.
 
 ## Cases
@@ -35,15 +36,20 @@ within 2% of 1 GHz.
 |---|---|---|---|
 | 3, supply ramp | gate_main | VDD rises from 0 V in 100 ns with RSTB and OUT_EN low, RSTB is released 10 ns after the ramp, and OUT_EN opens 150 ns later | no pulse before OUT_EN opens, whole pulses after |
 | 1, gate events | gate_main | OUT_EN opens and closes 40 times, (3 + 1/40) periods apart, so that it opens at 20 phases of the ring's period and closes at 20 others | every pulse |
-| 2, band steps | gate_main | with the pin open, the band steps up by one unit for 8 periods, then up and down 20 times, (3 + 1/20) periods apart | every pulse, against the faster band's period |
+| 2, band steps | gate_main | with the pin open, the band steps up by one unit for 8 periods, then up and down 20 times, each step (3 + 1/20) periods of the band then running after the one before | every pulse, against the faster band's period |
 | 4, reference loss | gate_loss | from a 1 ns ramp with RSTB held by the logic's reset, the logic goes to LOCKED and opens the pin, REF stops, the logic flags the loss (CP_EN falls), REF returns 2 ns after the flag, HOLDOVER keeps OUT_EN, and RELOCK closes it | no pulse before OUT_EN opens, every pulse from the opening until the pin has stopped |
 | 3, long ramps | make gate-ramps | VDD ramps of 1, 10 and 100 us, then the same clear, release and one opening, and 20 periods of pin | as case 3 |
 
 OUT_EN, RSTB and each bit of the band code are driven through 1 kOhm with 100 ps edges, as loop_tr drives
 the cells from the logic. Case 1's events are placed on the period that the point search measured, and the
-bench measures where in the ring's cycle each OUT_EN edge landed (after the last rising CKA edge). It fails
-when the openings or the closings leave more than a tenth of the period untried, or the band steps more than a
-fifth.
+bench measures where in the ring's cycle each OUT_EN edge and band step landed (after the last rising CKA
+edge). It fails when the openings or the closings leave more than a tenth of the period untried, or the band
+steps more than a fifth.
+
+Case 2's gaps are counted in periods of the band that runs during each gap, because the step band's period
+differs from the point's by 7 to 12%. Counted on the point's period P1 alone, with the step band at P2, a pair
+of steps moves the phase by 0.05 plus the fractional part of 3.05 P1/P2. At ss_cold that is 0.75, and the
+steps fall in four clusters.
 
 The main run waits 150 ns after the clear's release before its first event, because outdrv's duty corrector
 starts from its hold at VDD/2 and settles over about 100 ns at ss. With a 50 ns wait the first pulses at ss were
@@ -104,6 +110,18 @@ The log gives each case's narrowest pulse, the spread of its phases, the pin's p
 logic's timeline in case 4 and each part's CPU seconds.
 
 ## Results
+
+With case 2 planned on both bands' periods, `signoff sim signoff/pewband.toml gate --corner c` on the cells
+of revision 9bc7469 (VL at 0.45 of VDD) gave the figures below, one run at a time on an otherwise idle machine.
+
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| band, VCTRL (V) | 3, 1.083 | 1, 1.041 | 6, 1.123 | 1, 0.936 |
+| the step band in the point run / the main run (MHz) | 911.73 / 911.7 | 903.25 / 903.2 | 928.16 / 928.3 | 885.50 / 885.4 |
+| case 2: widest untried phase | 0.093 | 0.099 | 0.101 | 0.102 |
+| case 2: narrowest pulse, of the faster / slower band's period (%) | 49.48 / 45.08 | 49.01 / 44.25 | 49.65 / 46.06 | 49.53 / 43.84 |
+| min_pulse_pct | 49.12 | 48.82 | 49.36 | 48.91 |
+| cpu_min | 1.69 | 1.56 | 1.77 | 1.58 |
 
 With outdrv's faster corrector (commit 3597b6d), the `.ci/run` of commit 8d7ae60 gave min_pulse_pct 49.13% at
 tt, 48.86% at ss and 49.27% at ff, in 5.3 to 6.0 CPU minutes a corner on a shared machine. The tables below come
@@ -204,6 +222,7 @@ which no run of this bench sets. The 100 us ramp therefore stays at several CPU 
 | case 4 kept in band 8 at 675 MHz: pulses of 43% (duty 57%) | the corrector's hold puts VC at VDD/2, near its 1 GHz value, and the pin opened 50 ns after the release | as above, with case 4 back at the 1 GHz point | scratch, tt |
 | case 1 at ss: 44.5% with the first event 50 ns after the clear's release | the corrector starts from its hold and settles over about 100 ns at ss | 150 ns between the release and the first event | scratch, ss |
 | case 4 at ss on the extracted ring never reached its first pause (no CKA edge) | powered up from a 1 ns ramp straight into band 8, the ring sat at its balance point (no edge in 80 ns) | the band code applied 5 ns after the ramp, once the ring runs in band 0, and the reset released after CKA's second rise | make bench-gate CORNER=ss, stopped; scratch start runs |
+| case 2's band steps left 0.242 of the period untried (the limit is 0.2) | the steps were planned on band 1's period while band 2 ran 11.5% slower, so every pair of steps moved the phase by 0.75 of a period | each gap counted in periods of the band that runs during it, with the step band measured in the point run: 0.102 | signoff sim at ss_cold, commit 9bc7469 |
 
 ## Open items
 
