@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 
 set config benches/crossings.toml
-set cases {ss_cold ff_hot ff_rc_high ss_rc_low}
+set cases {ff_hot ff_rc_high ss_rc_low}
 set benches {bias wcmp ring dividers cp lpf pfd outdrv}
 
 # Block budgets from the architecture's cell table, as {figure min max}; an empty bound is open

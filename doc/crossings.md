@@ -16,12 +16,13 @@ build/crossings/results.txt. It exits non-zero if any run failed or missed a lim
 
 | case | process | VDD | temperature | res and cap |
 |---|---|---|---|---|
-| ss_cold | ss | 1.71 V | -40 C | high |
 | ff_hot | ff | 1.71 V | 125 C | low |
 | ff_rc_high | ff | 1.89 V | -40 C | high |
 | ss_rc_low | ss | 1.71 V | 125 C | low |
 
-ss_cold and ff_hot cross process and temperature and keep the passives with their process. ff_rc_high and
+ff_hot crosses process and temperature and keeps the passives with their process. ss_cold (ss, 1.71 V, -40 C,
+R and C high) was a crossing case until the locked limits made it a fourth corner, so signoff run now judges it
+with every row. The ss_cold columns below are kept from its crossing runs, before that change. ff_rc_high and
 ss_rc_low keep the process corner's own supply and temperature and turn the passives against the transistors.
 
 ## Limits
