@@ -425,6 +425,14 @@ proc pump::core_lines {icp load delay} {
     # on without the guess, and the first cycle put 9 fC into the filter, whose recovery outlasted the run.
     append d ".nodeset v(cmp_hi)=0 v(cmp_lo)=0 v(up)=0 v(upb)=$vdd v(dn)=0 v(dnb)=$vdd\n"
 
+    # Hold the pfd's flip-flops cleared through the operating point. With REF and FB low each one keeps either
+    # state, and source stepping starts from 0 V, where a node set counts for nothing, so at ss_cold it failed.
+    set pfd_nets [cell_nets pfd [spice::need SIGNOFF_NETLIST]]
+    foreach net {QU QD} {
+        if {$net ni $pfd_nets} { error "pfd has no net $net, which the pump decks hold at the operating point" }
+    }
+    append d ".ic v(xp.qu)=0 v(xp.qd)=0\n"
+
     # Take the operating point by source stepping. Dynamic gmin stepping fails on this deck at ff before true
     # gmin stepping finds the point, and spice::run refuses a log with that warning.
     append d ".options gminsteps=0\n"
@@ -435,6 +443,29 @@ proc pump::core_lines {icp load delay} {
     # growing cycle by cycle, and gear at the default trtol -0.61 fC.
     append d ".options method=gear trtol=1\n"
     return $d
+}
+
+# List the nets inside a cell of a netlist
+proc pump::cell_nets {cell path} {
+    if {![file readable $path]} { error "netlist $path is not readable" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text { } text
+    set nets {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            return [lsort -unique $nets]
+        } elseif {$inside && [regexp {^\s*[A-Za-z]} $line]} {
+            foreach token [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {![string match *=* $token]} { lappend nets [string toupper $token] }
+            }
+        }
+    }
+    error "cell $cell is not in $path, or has no .ends"
 }
 
 # Write a deck's head: its title, the models, the kit's clkbuf_4 and the core lines

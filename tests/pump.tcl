@@ -127,6 +127,21 @@ test trim-reversed "a ring faster at VTB than at VTA gives no code" -body {
     pump::trim_code 956.1e6 1099.1e6
 } -returnCodes error -match glob -result "*give no code*"
 
+puts "pump measurement tests: the nets that the decks hold at the operating point"
+
+set netlist [makeFile ".subckt pfd REF FB UP VDD VSS\n* QX in a comment\nXMN1 QU REF\n+ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n.subckt cp UP QD VDD VSS\n.ends\n" cell_nets.spice]
+
+test cell-nets-known "a cell's nets come from its own lines, continuations included" -body {
+    set nets [pump::cell_nets pfd $netlist]
+    list [expr {"QU" in $nets}] [expr {"VSS" in $nets}] [expr {"QD" in $nets}] [expr {"QX" in $nets}]
+} -result {1 1 0 0}
+
+test cell-nets-missing "a cell that the netlist lacks is refused" -body {
+    pump::cell_nets divc $netlist
+} -returnCodes error -match glob -result "*cell divc is not in*"
+
+removeFile cell_nets.spice
+
 set failed $::tcltest::numTests(Failed)
 set total $::tcltest::numTests(Total)
 cleanupTests
