@@ -166,6 +166,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 |---|---|---|
 | with trap and 100 ps steps the held charge a cycle drifted from -0.36 to -0.63 fC and rang on the held node, against -0.97 fC with 10 ps steps throughout (scratch, tt) | the pfd's edges were not resolved | gear with trtol=1 and 100 ps steps: -0.99 fC, 1.8 CPU s a cycle against 9 |
 | at ff the 50 MHz ripple changed by 374% between the last two cycles, so the settling check stopped the bench | the operating point left DN on, and the first cycle put 9 fC into the filter, which took longer than the run to recover | a node set of the pfd's outputs in their reset state, and operating points by source stepping (gminsteps=0), since the node set then brought a gmin-stepping failure at ff |
+| the hold deck's operating point failed at ss_cold with "source stepping failed" (`signoff sim` at ss_cold, commit b37bc50). The transient op that ngspice tried next dropped the .ic and left VCTRL at 1.70 V with DN on | with REF and FB low each of the pfd's flip-flops keeps either state, so the point has three solutions. Newton did not converge from the node set, and source stepping starts every node from 0 V, where the node set counts for nothing, so it had to choose a state on the way up. The failure came and went with VCTRL's value and the corner (8 of 45 scratch operating points of the hold deck at tt, ss, ff, ss_cold, ss at 0 C and tt at 1.71 V and -40 C, with VL raised to about 0.45 of VDD in 15 of them) | an .ic holds QU and QD at 0 V through the operating point of both pump decks, which leaves one solution, and the bench stops if the pfd has no such nets. ss_cold then converges without stepping, -84.34 dBc in 0.42 CPU minutes, and none of 87 scratch operating points fails (bench pump at ss_cold, tt, ss and ff, commit 2b39a8a). tt and ss read as before. ff reads -90.27 against -85.75 dBc because the search's charge a cycle moved by 1%, which a trtol of 1.01 does as well (doc/blocks/pump.md) |
 
 ## noise (bench noise)
 | what failed | cause | fix |

@@ -32,6 +32,10 @@ bench finds that offset with VCTRL held at the 1 GHz voltage by a source. It run
 for three cycles each and reads the net charge of the second and third cycles, which must agree within 5%.
 The delay of zero charge lies on the line through the two.
 
+Both decks hold the pfd's flip-flops cleared (QU and QD at 0 V, by .ic) through the operating point. With REF
+and FB low each flip-flop keeps either state, and a node set on the outputs alone let the operating point fail
+at ss_cold. The bench stops if the pfd cell has no nets of those names.
+
 The filter then runs free for eight cycles, from VCTRL and VINT at the 1 GHz voltage, with FB at that delay.
 A 0 V source in series with the pump's output reads its charge. The run counts as settled when both of these
 hold, and the bench stops with an error otherwise:
@@ -60,26 +64,31 @@ bench reads the spur 1.9 dB high.
 
 ## Results
 
-Bench pump through `signoff sim signoff/pewband.toml pump --corner C`. The ring is the extracted layout, the
-other cells are schematics.
+Bench pump through `signoff sim signoff/pewband.toml pump --corner C` at commit 2b39a8a, one corner at a time.
+The ring is the extracted layout, the other cells are schematics.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| reference spur, `spur_dbc` (dBc; the specification's limit is -35) | -86.3 | -85.4 | -86.2 |
-| second and third harmonic sidebands (dBc) | -95.3, -99.5 | -94.6, -99.0 | -96.3, -101.2 |
-| ripple at 50 MHz, `ripple_mv` (mV) | 0.0127 | 0.0105 | 0.0181 |
-| ripple peak to peak, `ripple_pp_mv` (mV) | 0.960 | 0.698 | 1.18 |
-| band; 1 GHz voltage, `vctrl_v` (V) | 3; 1.085 | 1; 1.042 | 6; 1.126 |
-| Kvco at 1 GHz, `kvco_mhz_per_v` (MHz/V) | -379.5 | -511.5 | -271.6 |
-| pump code, `icp` | 10 | 8 | 14 |
-| static phase offset, `fb_delay_ps` (ps, FB after REF) | -35.8 | -37.4 | -26.1 |
-| ring's load on VCTRL, `ring_load_pf` (pF) | 0.159 | 0.157 | 0.141 |
-| settling, `settle_pct` (%); `lock_residual_ps` (ps) | 0.49; -2.2 | 1.13; -2.8 | 0.33; -2.2 |
-| CPU time, `cpu_min` (minutes) | 1.04 | 1.04 | 1.10 |
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| reference spur, `spur_dbc` (dBc; the specification's limit is -35) | -86.3 | -85.4 | -90.3 | -84.3 |
+| second and third harmonic sidebands (dBc) | -95.3, -99.5 | -94.6, -99.0 | -98.5, -102.4 | -92.8, -97.0 |
+| ripple at 50 MHz, `ripple_mv` (mV) | 0.0127 | 0.0105 | 0.0113 | 0.0120 |
+| ripple peak to peak, `ripple_pp_mv` (mV) | 0.960 | 0.698 | 1.20 | 0.707 |
+| band; 1 GHz voltage, `vctrl_v` (V) | 3; 1.085 | 1; 1.042 | 6; 1.126 | 1; 0.937 |
+| Kvco at 1 GHz, `kvco_mhz_per_v` (MHz/V) | -379.5 | -511.5 | -271.6 | -507.3 |
+| pump code, `icp` | 10 | 8 | 14 | 8 |
+| static phase offset, `fb_delay_ps` (ps, FB after REF) | -35.8 | -37.4 | -26.7 | -35.7 |
+| ring's load on VCTRL, `ring_load_pf` (pF) | 0.159 | 0.157 | 0.141 | 0.162 |
+| settling, `settle_pct` (%); `lock_residual_ps` (ps) | 0.49; -2.2 | 1.13; -2.8 | 0.01; -1.3 | 0.81; -3.3 |
+| CPU time, `cpu_min` (minutes) | 0.35 | 0.32 | 0.36 | 0.42 |
 
 The ripple is a spike of about 1 mV at the pulses, because the pump's charge injection and the offset that
 balances it fall within the same nanosecond. Little of it lies at 50 MHz, and the row is met with about 50 dB
 to spare at every corner.
+
+Note that the ripple at 50 MHz also carries the lock's residual charge, so the figure follows the search's
+delay. At ff the search at commit b37bc50 found FB 0.47 ps later, and the free run at that delay read
+-85.75 dBc with a residual of -2.3 ps, under either commit's deck. A trtol of 1.01 in place of 1 moves the
+search's charge a cycle by as much (1%), so expect the spur to scatter by a few dB between equivalent runs.
 
 ## Measurement tests
 
