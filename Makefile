@@ -24,7 +24,7 @@ help:
 	@echo "make test            the measurement scripts' tests, signoff run on signoff/ring.toml and signoff/pewband.toml, then signoff/pending"
 	@echo "make bench-NAME      one bench of $(CONFIG) at CORNER (default tt), e.g. make bench-ring"
 	@echo "make plots           the committed PNG plots of doc/plots, from fresh bench runs at tt"
-	@echo "make model-tables    tests/cases/model_tt.txt, _ss, _ff from bench model_fit at each corner"
+	@echo "make model-tables    tests/cases/model_tt.txt, _ss, _ff, _ss_cold from bench model_fit at each corner"
 	@echo "make rtl-lint        the control logic through iverilog, yosys and verilator; any warning fails"
 	@echo "make model           the loop model's ring (model/ring.va) compiled by openvaf into build/model/ring.osdi"
 	@echo "make layout          the drawn ring: Magic runs layout/ring.tcl into build/layout/ring.gds"
@@ -82,7 +82,7 @@ doc/plots/phase_noise_tt.png: benches/noise.tcl benches/noise_budget.py benches/
 
 # The loop model's parameter tables in tests/cases, one bench model_fit run a corner (about 3 CPU minutes each).
 model-tables: netlist kit
-	tclsh tests/cases/gen_model.tcl tt ss ff
+	tclsh tests/cases/gen_model.tcl tt ss ff ss_cold
 
 # The main job: the transistor loop bench at tt, printing its figures.
 loop: bench-loop_tr

@@ -4,9 +4,9 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lib fit.tcl]
 cd $root
 
-set corners [expr {[llength $argv] ? $argv : {tt ss ff}}]
+set corners [expr {[llength $argv] ? $argv : {tt ss ff ss_cold}}]
 foreach corner $corners {
-    if {$corner ni {tt ss ff}} { error "corner $corner is not tt, ss or ff" }
+    if {$corner ni {tt ss ff ss_cold}} { error "corner $corner is not tt, ss, ff or ss_cold" }
 }
 
 foreach corner $corners {
