@@ -58,6 +58,8 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | band 0 at VL only 1209 MHz at ss with the wire-load estimates (bench ring, first cut): an extracted ring at 0.8x of bare would miss 1 GHz (review T1) | inverters at L 0.3 were loaded mainly by the next stage's gates, so width bought no speed | inverters at L 0.2 and half the width (MP 11, MN 5.5), MR 30 um, C_C 3 x 3, units 3.5 x 3.5: 1446 MHz at ss with the same estimates, fmin 549 MHz at ff, overlap >= 48.9%, local Kvco >= 60.8% (bench ring, commit 0c55bbe; a scratch sweep of widths, L 0.15 to 0.3 and unit sizes chose it) |
 | extraction moved the ring against the schematic with its wire-load estimates (bench ring, sizes of commit 0c55bbe, extracted at de4cd3f): band 0 at VL 1446 to 1362 MHz at ss (0.94x) and 2264 to 2160 MHz at ff (0.95x), but the last band at VH 548.5 to 562.3 MHz at ff (1.03x, faster), so fmin missed review R3's 560 MHz | the drawn nodes carry 25.5 to 28.9 fF against the 18 fF estimated, which slows band 0. Why the last band sped up was not traced: the drawn switches carry the schematic's junction areas, and a unit's node 2.8 to 3 fF against 1 fF estimated | inverters 5% narrower (MP 10.4, MN 5.2): fmin 534.2 MHz at ff, band 0 at VL 1316 MHz at ss (bench ring ff and ring.toml's bench at ss, commit c66ddbb, extracted) |
 | the ring bench's settling allowance came out as 0 when the tuning curve held whole numbers (found by tests/ring.tcl) | Tcl's integer division | double() in the allowance |
+| local Kvco at VL 35 to 39% of its band's peak in bands 0, 1 and 3 at ss_cold (ss, 1.71 V, -40 C), below kvco_window's 50% (the review's runs on the extracted ring) | the tuning NMOS reaches 0.1 uA/um at 0.652 V there, against 0.517 V at ss and 0.562 V at tt, so VL at 0.42 VDD (0.7175 V) left it 66 mV of overdrive. A scratch sweep of band 0 at ss_cold in 25 mV steps put the slope at 352 MHz/V at 0.71 V and 740 at 0.76 V against a peak of 812 | the bias ladder's VL moved to 0.45 VDD (RL1 20.25 k, RL2 0.9 k), with VH and the taps where they were: kvco_window 64.6% at ss_cold and 70.6, 75.3 and 72.0% at tt, ss and ff (`signoff sim` of bench ring at commit 9371678). It costs range and overlap margin at every corner: band 0 at VL 1589, 1286 and 2029 MHz (was 1633, 1314 and 2089) and least overlap 39.6, 40.9 and 41.8% (was 45.9, 46.6 and 47.6) at tt, ss and ff, against limits of 1000 MHz and 30% |
+| bench ring stopped at ss_cold: band 14's point at VCTRL 0.974 V had not settled (the period moved -0.090% within the point, 0.074% allowed; `signoff sim` at commit 063cb51) | the allowance, 5% of the frequency step to the neighbouring point, falls under 0.08% in bands 12 to 16 there, where four periods at 52 steps a cycle carry about 2 ps of edge error: a rerun with leads four times longer read drifts of the other sign (-0.099 then +0.087% in band 12) | a band that has not settled is run again with leads 4 and then 16 times longer and twice the periods, the check unchanged: bands 12 and 14 settle at the first rerun (bench ring at ss_cold, commit 9371678) |
 
 ## dividers
 | what failed | cause | fix |
@@ -113,6 +115,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | the ladder's operating point needed gmin stepping at ff, which spice::run refuses (fit::ladder) | the comparators' outputs have two solutions with VINT at VM | a node set guesses both comparators low |
 | a RESULT line split in two by a note on stderr | ngspice writes both streams to one file | stderr kept in NAME.err and checked on its own |
 | a hexadecimal value in a table read as a number | Tcl's `string is double` takes 0x1F | a table value must be a finite decimal number |
+| the ring fit's quadratic left a 2.003% residual of the period at ss_cold against its 2.0% limit, so benches loop and loop_tr stopped (`signoff sim` at commit 063cb51) | the fit spans VL - 0.1 V to VH + 0.1 V, and at ss_cold its low end (0.618 V) lay below the tuning NMOS's onset, where the period stops changing | no change to the fit: with VL at 0.45 VDD its span starts at 0.669 V, and the worst residual is 0.996% (bench loop at ss_cold, commit 9371678) |
 | the model's step at the loop's close 1.25 ns apart from the transistors' at ss (loop_tr, ss) | the model's VCTRL had C2 alone, without the ring's tuning gates (0.17 pF at tt) | fit::ring_gates measures the running ring's capacitance on VCTRL, which the model adds to C2 |
 | the model's frequency step at the close about 7% too large (loop_tr, tt) | the lpf buffer leaves VINT 3.6 mV below VM at tt, while the model forced VINT to the tap | fit::filter measures the forced end against VTA, VM and VTB, and the model forces to tap plus offset |
 | run A's error grew from 2.5 to 3.5 ns after the close, the model's did not (loop_tr, tt) | CP_EN low pulls every unit's gate to its rail, and when it rises the selected gates share charge with VBN and VBP: the pump delivers nothing for 40 to 55 ns at code 11 | fit::pump_delay measures the delay per code and side, and the model's pump waits for it after CP_EN rises; the cp cell keeps the delay (open in doc/blocks/cp.md) |
@@ -160,6 +163,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | run B's correction_sign 0 at tt and ss on the extracted ring (loop_tr, tree of commit 280a79a), 1 at ff | run B starts at the ring fit's 1 GHz voltage, whose fit residual rose from 0.48% to 1 to 1.9% of the period with the new ring; FB drifted by 511 ps (tt) and 896 ps (ss) in ten cycles from a start 200 ps off, passing through zero, so VINT's net change had the other sign | run B is preset from the 1 GHz voltage that a probe of pll_core's own ring, div2, divc and outdrv measures in the same bench run (three VCTRL plateaus, a quadratic through their mean periods): the ring fit's voltage left the ring 0.30% (tt), 0.73% (ss) and 0.05% (ff) slow. correction_sign 1 at every corner, with the error moving from -282 to -338 ps towards -21 to -77 ps (loop_tr, `signoff sim` at each corner) |
 | run A at ff stopped on "gmin stepping failed" (loop_tr with KLU, first ff run) | under KLU, Newton and dynamic gmin stepping failed on the operating point before true gmin stepping found it, and the message voids the run; the sparse solver had needed dynamic gmin stepping there too, and had left the pfd's flip-flops at a mid-rail point | gminsteps=0 in run A and the whole run, as in run B, so that source stepping takes over: the operating point agrees with the sparse solver's within 3 uV at tt and ss and leaves the pfd cleared at ff (scratch operating-point decks) |
 | loop_tr at ss stopped before run A's settling run: "a REF step of 18827 ps is beyond the reference's +-10% over 4 half-periods" (.ci/run of commit 00d10d9) | the model's FB now first rises 6.5 ring cycles short of a period after the dividers' release, as divc's three-cycle FB does, so at ss the step at the close fell at -9.2 ns in the model and +9.7 ns in run A, on either side of the PFD's wrap at half a reference period | a model step beyond 6.5 ns moves REF while the loop is open to bring it to 6.5 ns (loop_tr::choose_step): run A's step -7.7 ns, phase error 64.1 ps, model_agreement 4.7% (loop_tr, `signoff sim` at ss) |
+| loop_tr's ring probe in pll_core stopped at ss_cold: no whole period in its first window, 0 to 20 ns (bench loop_tr, commit 9bc7469) | the probe started from a DC supply, where the ring sits at its balanced operating point until numerical noise starts it: 22 ns at ss_cold, a few ns elsewhere | the probe's supply ramps over 1 ns, as in the ring bench |
 
 ## pump (bench pump)
 | what failed | cause | fix |
@@ -195,7 +199,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 ## Crossing runs (make crossings)
 | what failed | cause | fix |
 |---|---|---|
-| bench ring at ss_cold (ss, 1.71 V, -40 C) stopped at band 14: the point at VCTRL 0.974 V had not settled (period moved -0.090% against 0.074% allowed) | not traced | open (pending crossing_ring_ss_cold) |
+| bench ring at ss_cold (ss, 1.71 V, -40 C) stopped at band 14: the point at VCTRL 0.974 V had not settled (period moved -0.090% against 0.074% allowed) | edge error against a small allowance, found once ss_cold became a corner (section ring) | ss_cold is a corner now, and the ring bench reruns a band that has not settled (section ring) |
 | bench cp's up/down mismatch 6.45% at ff_hot and 9.96% at ss_rc_low, against the 5% budget | IREF goes as T/R and is about 1.45 times nominal there, so code 31 runs the P side out of headroom | open (pending crossing_cp_mismatch) |
 | bench lpf at ss_cold: force settling 134.5 and 170.8 ns against 100 ns, force error 33.8 mV against 6 to 7 mV elsewhere | not traced; likely the force buffer's tail headroom at VTA with its bias lowest | open (pending crossing_lpf_ss_cold) |
 
