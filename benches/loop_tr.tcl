@@ -449,6 +449,10 @@ proc loop_tr::run_b_deck {band icp vlock timing} {
     append d [pin_load]
     append d ".ic v(vctrl)=$vlock v(vint)=$vlock\n"
 
+    # Hold the pfd's flip-flops cleared through the operating point. With REF and FB low either state holds, and
+    # source stepping, which ignores a node set, failed on that choice at ss_cold.
+    append d ".ic v(xcore.xpfd.qu)=0 v(xcore.xpfd.qd)=0\n"
+
     # Guess the comparators low, and take the operating point by source stepping
     # Gmin stepping failed on this circuit at ff before true gmin stepping found the point, and that
     # message voids a run. Source stepping raises every source together, as a power-up does, and converges.
