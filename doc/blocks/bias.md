@@ -28,7 +28,7 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
   MD2 pulls IREF to VSS, MDX holds SX at VSS and ML opens the ladder, whose taps fall to VSS through the
   resistors. PD = 0 releases all of these, and VH's return lifts SX, which starts the core through MSI.
 - **Ladder.** res_high_po, W = 1.41, one resistor a segment, 45 kOhm in all (40 uA at 1.8 V), from LTOP to VSS:
-  RL6 0.28 (VDD to VH), RL5 0.05, RL4 0.10, RL3 0.10, RL2 0.05 and RL1 0.42 (VL to VSS). At W = 1.41 the kit's model
+  RL6 0.28 (VDD to VH), RL5 0.05, RL4 0.10, RL3 0.10, RL2 0.02 and RL1 0.45 (VL to VSS). At W = 1.41 the kit's model
   gives R = 278 + 230.7 L ohm, so a share s of VDD needs L = (s x 45k - 278)/230.7 um. RL6 also gives up the
   ~170 ohm of switch ML. To move VL, change RL1 and RL2 and keep their sum; to move VH, change RL6 and RL5.
 
@@ -49,7 +49,7 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
 | MD1, MD2 | nfet 1/0.5 | NG and IREF to VSS in PD; L = 0.5 keeps their leakage small when off |
 | MD3 | pfet 1/0.5 | PG to VDD in PD |
 | ML | pfet 20/0.15 | ladder switch: 7 mV drop at 40 uA, taken out of RL6 |
-| RL6..RL1 | res_high_po 1.41 x 52.71, 8.55, 18.30, 18.30, 8.55, 80.73 | the ratios 0.28, 0.05, 0.10, 0.10, 0.05, 0.42 of 45 kOhm |
+| RL6..RL1 | res_high_po 1.41 x 52.71, 8.55, 18.30, 18.30, 2.70, 86.57 | the ratios 0.28, 0.05, 0.10, 0.10, 0.02, 0.45 of 45 kOhm. VL was 0.42 VDD until the ring's tuning onset at ss, -40 C needed more overdrive at VL (doc/blocks/ring.md) |
 
 ## Measured (bench bias, netlist build/bias.spice from cells/bias.sch, schematic)
 
@@ -74,28 +74,29 @@ The bench prints every figure and then exits non-zero if the start-up misses its
 2 us, a drive under 1 uA, or other than one operating point. A run that does not end within 1% of the
 operating point's IREF is an error as well.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| iref_ua | 10.01 | 10.39 | 10.33 |
-| vl_v (share of VDD) | 0.7556 (0.4198) | 0.7188 (0.4204) | 0.7925 (0.4193) |
-| vta_v | 0.8456 (0.4698) | 0.8039 (0.4701) | 0.8873 (0.4695) |
-| vm_v | 1.025 (0.5694) | 0.9746 (0.5699) | 1.076 (0.5693) |
-| vtb_v | 1.205 (0.6694) | 1.145 (0.6696) | 1.265 (0.6693) |
-| vh_v | 1.295 (0.7194) | 1.23 (0.7193) | 1.36 (0.7196) |
-| ladder_ua | 40.04 | 31.79 | 50.29 |
-| power_uw | 126.2 | 107.7 | 153.7 |
-| startup_leak_na | 0.0132 | 0.856 | 0.000204 |
-| startup_drive_ua | 39.82 | 27.32 | 58.98 |
-| operating_points | 1 | 1 | 1 |
-| startup_fast_us | 0.071 | 0.061 | 0.100 |
-| startup_slow_us | 0 | 0 | 0 |
-| startup_pd_us | 0.057 | 0.065 | 0.047 |
-| pd_na | 2.409 | 39.77 | 0.6078 |
-| CPU minutes of the run | 0.27 | 0.24 | 0.28 |
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| iref_ua | 10.01 | 10.39 | 10.33 | 7.323 |
+| vl_v (share of VDD) | 0.8095 (0.4497) | 0.7701 (0.4504) | 0.849 (0.4492) | 0.7687 (0.4495) |
+| vta_v | 0.8456 (0.4698) | 0.8039 (0.4701) | 0.8873 (0.4695) | 0.8031 (0.4696) |
+| vm_v | 1.025 (0.5694) | 0.9746 (0.5699) | 1.076 (0.5693) | 0.974 (0.5696) |
+| vtb_v | 1.205 (0.6694) | 1.145 (0.6696) | 1.265 (0.6693) | 1.145 (0.6696) |
+| vh_v | 1.295 (0.7194) | 1.23 (0.7193) | 1.36 (0.7196) | 1.231 (0.7199) |
+| ladder_ua | 40.04 | 31.8 | 50.29 | 34.64 |
+| power_uw | 126.2 | 107.7 | 153.7 | 96.88 |
+| startup_leak_na | 0.0132 | 0.855 | 0.000204 | 3.67e-07 |
+| startup_drive_ua | 39.81 | 27.32 | 58.98 | 31.12 |
+| operating_points | 1 | 1 | 1 | 1 |
+| startup_fast_us | 0.071 | 0.061 | 0.1 | 0.687 |
+| startup_slow_us | 0 | 0 | 0 | 0 |
+| startup_pd_us | 0.057 | 0.067 | 0.047 | 0.081 |
+| pd_na | 2.409 | 39.77 | 0.6078 | 0.02883 |
 
-IREF moves by +3.8% at ss and +3.2% at ff from its tt value: the corners' temperature and resistor shifts
+The figures come from `signoff sim` of bench bias at commit 6c176f8,
+one corner a run. IREF moves by +3.8% at ss and +3.2% at ff from its tt value: the corners' temperature and resistor shifts
 cancel as the core's near-weak-inversion law predicts. They do not cancel when temperature and resistor move
-apart, and IREF then spans 7.3 to 14.6 uA (see Crossing runs). The power splits into 54 uW at tt for the core and the
+apart: at ss_cold (ss, -40 C, R high) IREF is 7.32 uA, and over the crossing cases it spans 7.3 to 14.6 uA
+(see Crossing runs). The 1 ns ramp's start takes 0.69 us at ss_cold, inside the sequencer's 2 us wait. The power splits into 54 uW at tt for the core and the
 IREF branch (3 x 10 uA, bias budget 100 uW) and 72 uW for the ladder (the ladder and wcmp share 400 uW).
 In PD the leakage is mostly ML's (32 of 40 nA at ss, 125 C).
 
