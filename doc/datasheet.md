@@ -186,11 +186,14 @@ ring, other cells as schematics; estimate):
 The ring sets the noise from about 50 kHz up and the pump's flicker below it. The plot phase_noise_tt.png
 in doc/plots shows the spectra.
 
-| figure (estimate) | tt | ss | ff |
-|---|---|---|---|
-| integrated jitter, 10 kHz to 25 MHz (ps rms; limit 10) | 2.54 | 3.22 | 2.33 |
-| free-running ring, L(1 MHz) (dBc/Hz) | -101.5 | -100.1 | -102.1 |
-| loop bandwidth of the budget's loop (MHz) | 2.31 | 2.80 | 1.76 |
+| figure (estimate) | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| integrated jitter, 10 kHz to 25 MHz (ps rms; limit 10 at tt) | 2.54 | 3.22 | 2.33 | 3.01 |
+| free-running ring, L(1 MHz) (dBc/Hz) | -101.5 | -100.1 | -102.1 | -102.0 |
+| loop bandwidth of the budget's loop (MHz) | 2.31 | 2.80 | 1.76 | 1.74 |
+
+The tt column is the bench as CI ran it. The ss, ff and ss_cold columns come from `signoff sim` of bench noise
+at commit 1c29504, one corner a run (ss 3.217 ps, ff 2.330 ps, ss_cold 3.005 ps).
 
 
 ## Reference spur
