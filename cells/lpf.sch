@@ -234,7 +234,7 @@ C {lab_pin.sym} 3140 -490 0 1 {name=l143 lab=ENB}
 C {lab_pin.sym} 3100 -460 0 0 {name=l144 lab=EN}
 C {lab_pin.sym} 3140 -430 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 3140 -460 0 1 {name=l146 lab=VSS}
-T {Tap gates: each tap drives only M1 gate and CVP (~0.7 pF); ladder ~13 kOhm + TG ~3 kOhm: ~11 ns} 0 -270 0 0 0.3 0.3 {}
+T {Tap gates: each tap drives only M1 gate and CVP (~0.7 pF); ladder ~13 kOhm + TG 2 to 21 kOhm: tau up to 24 ns} 0 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MTVMN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -180 0 1 {name=l147 lab=VM}
@@ -242,13 +242,13 @@ C {lab_pin.sym} -20 -150 0 0 {name=l148 lab=SM}
 C {lab_pin.sym} 20 -120 0 1 {name=l149 lab=VP}
 C {lab_pin.sym} 20 -150 0 1 {name=l150 lab=VSS}
 T {VM to VP, NMOS half} 90 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -20 0 0 {name=MTVMP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -20 0 0 {name=MTVMP L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -50 0 1 {name=l151 lab=VP}
 C {lab_pin.sym} -20 -20 0 0 {name=l152 lab=SMB}
 C {lab_pin.sym} 20 10 0 1 {name=l153 lab=VM}
 C {lab_pin.sym} 20 -20 0 1 {name=l154 lab=VDD}
-T {VM to VP, PMOS half (2x for equal on-resistance)} 90 -45 0 0 0.15 0.15 {}
+T {VM to VP, PMOS half: lvt 1.5/0.35. At ss and -40 C a standard 2/0.15 left this gate at 0.2 MOhm (both halves off); 12 kOhm now} 90 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -150 0 0 {name=MTVTAN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 580 -180 0 1 {name=l155 lab=VTA}
@@ -256,13 +256,13 @@ C {lab_pin.sym} 540 -150 0 0 {name=l156 lab=SA}
 C {lab_pin.sym} 580 -120 0 1 {name=l157 lab=VP}
 C {lab_pin.sym} 580 -150 0 1 {name=l158 lab=VSS}
 T {VTA to VP, NMOS half} 650 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -20 0 0 {name=MTVTAP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -20 0 0 {name=MTVTAP L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 580 -50 0 1 {name=l159 lab=VP}
 C {lab_pin.sym} 540 -20 0 0 {name=l160 lab=SAB}
 C {lab_pin.sym} 580 10 0 1 {name=l161 lab=VTA}
 C {lab_pin.sym} 580 -20 0 1 {name=l162 lab=VDD}
-T {VTA to VP, PMOS half (2x for equal on-resistance)} 650 -45 0 0 0.15 0.15 {}
+T {VTA to VP, PMOS half: lvt 1.5/0.35, as for VM. At ss and -40 C the gate was 39 kOhm with a standard PMOS, 21 kOhm now} 650 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -150 0 0 {name=MTVTBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 -180 0 1 {name=l163 lab=VTB}
@@ -270,13 +270,13 @@ C {lab_pin.sym} 1100 -150 0 0 {name=l164 lab=SB}
 C {lab_pin.sym} 1140 -120 0 1 {name=l165 lab=VP}
 C {lab_pin.sym} 1140 -150 0 1 {name=l166 lab=VSS}
 T {VTB to VP, NMOS half} 1210 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -20 0 0 {name=MTVTBP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -20 0 0 {name=MTVTBP L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 -50 0 1 {name=l167 lab=VP}
 C {lab_pin.sym} 1100 -20 0 0 {name=l168 lab=SBB}
 C {lab_pin.sym} 1140 10 0 1 {name=l169 lab=VTB}
 C {lab_pin.sym} 1140 -20 0 1 {name=l170 lab=VDD}
-T {VTB to VP, PMOS half (2x for equal on-resistance)} 1210 -45 0 0 0.15 0.15 {}
+T {VTB to VP, PMOS half: lvt 1.5/0.35, as for VM. Not wider: a faster gate draws more of the turn-on kick from the ladder} 1210 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -90 0 0 {name=CVP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -120 0 1 {name=l171 lab=VP}
 C {lab_pin.sym} 1700 -60 0 1 {name=l172 lab=VSS}
