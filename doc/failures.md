@@ -36,6 +36,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 |---|---|---|
 | force error -31 to -146 mV at VTB, settling 108 ns (scratch, tt) | five-transistor OTA with a 1 mA tail: the ~1 V pfet threshold pushed the input pair into triode | symmetric OTA with a 0.22 mA tail and x5 output mirrors |
 | 150 to 190 mV kick on the selected ladder tap at turn-on (bench lpf, tt) | the input pair's channel charge is drawn from the tap | 0.52 pF on the buffer's input: 36 mV, VSEL-step settling 44 ns |
+| force settling 134.5 and 170.8 ns against 100 ns and force error 33.8 mV (bench lpf at ss_cold) | the tap gates, not the buffer. At ss and -40 C both halves of the VM gate are below threshold (0.2 MOhm) and the VTA gate is 39 kOhm, so VP took about 180 ns to recover from the turn-on kick and from a VSEL step | the gates' PMOS halves are pfet_01v8_lvt 1.5 / 0.35 (2 to 21 kOhm at every corner): 73.2 and 70.7 ns and 5.2 mV at ss_cold. tt, ss and ff are unchanged or better, apart from 0.07 ns more settle_ns at ss and 1.1 mV more tap kick at ff (bench lpf, commit 91ca823) |
 
 ## wcmp
 | what failed | cause | fix |
@@ -196,7 +197,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 |---|---|---|
 | bench ring at ss_cold (ss, 1.71 V, -40 C) stopped at band 14: the point at VCTRL 0.974 V had not settled (period moved -0.090% against 0.074% allowed) | not traced | open (pending crossing_ring_ss_cold) |
 | bench cp's up/down mismatch 6.45% at ff_hot and 9.96% at ss_rc_low, against the 5% budget | IREF goes as T/R and is about 1.45 times nominal there, so code 31 runs the P side out of headroom | open (pending crossing_cp_mismatch) |
-| bench lpf at ss_cold: force settling 134.5 and 170.8 ns against 100 ns, force error 33.8 mV against 6 to 7 mV elsewhere | not traced; likely the force buffer's tail headroom at VTA with its bias lowest | open (pending crossing_lpf_ss_cold) |
+| bench lpf at ss_cold: force settling 134.5 and 170.8 ns against 100 ns, force error 33.8 mV against 6 to 7 mV elsewhere | the tap gates were off at VM and slow at VTA (see lpf) | low-threshold PMOS in the tap gates: 73.2 and 70.7 ns and 5.2 mV (commit 91ca823) |
 
 ## CI time
 | what failed | cause | fix |

@@ -13,14 +13,14 @@ Ports, in subcircuit order: `VCTRL VINT VM VTA VTB VFORCE VSEL1 VSEL0 VDD VSS`.
   - M6 feeds the NMOS mirror M7/M8, which sinks from X.
   
   X reaches VINT through a transmission gate (MSN, MSP). The feedback is sensed at VINT, after the gate, so the gate's on-resistance lies inside the loop. The 52 pF load makes the only low-frequency pole: there is no compensation capacitor.
-- **Tap select**. VSEL is decoded by static CMOS into three transmission gates that join VM (00), VTA (01) or VTB (10) to VP. CVP (0.52 pF) holds VP. The taps drive only gates and CVP.
+- **Tap select**. VSEL is decoded by static CMOS into three transmission gates that join VM (00), VTA (01) or VTB (10) to VP. Their PMOS halves are low-threshold devices (pfet_01v8_lvt). CVP (0.52 pF) holds VP. The taps drive only gates and CVP.
 - **Enable**. EN = VFORCE and not (VSEL1 and VSEL0). When EN = 0:
   - the bias resistor's switch MPS opens;
   - NB, D7 and X are pulled to VSS, and D1, D2 to VDD, so every branch is off;
   - the output gate is open. X at VSS gives the gate's PMOS a negative Vgs whatever VINT is, and this sets the leakage.
   
   VSEL = 11 with VFORCE = 1 also leaves the buffer off.
-- **Own bias**. Iref = (VDD - Vgs(MNB)) / RB, with RB = res_high_po 1 x 80 um (~26 kOhm) and MNB an NMOS diode. The tail MT is 6 units of MNB, about 0.22 mA at tt. Iref falls at ss (VDD -5%, R +19% at high sheet resistance and 125 C) and rises at ff (VDD +5%, R -16%). The forcing current follows it: i_force_ua is 1079 uA at ss, 1327 uA at tt and 1654 uA at ff (-19% and +25%). Settling follows with it, and so does C1 (+12% at ss).
+- **Own bias**. Iref = (VDD - Vgs(MNB)) / RB, with RB = res_high_po 1 x 80 um (~26 kOhm) and MNB an NMOS diode. The tail MT is 6 units of MNB, about 0.22 mA at tt. Iref falls at ss (VDD -5%, R +19% at high sheet resistance and 125 C) and rises at ff (VDD +5%, R -16%). The forcing current follows it: i_force_ua is 1013 uA at ss_cold, 1079 uA at ss, 1327 uA at tt and 1654 uA at ff (-24%, -19% and +25%). Settling follows with it, and so does C1 (+12% at ss).
 
 ## Sizes and reasons
 
@@ -38,7 +38,7 @@ Ports, in subcircuit order: `VCTRL VINT VM VTA VTB VFORCE VSEL1 VSEL0 VDD VSS`.
 | RB | res_high_po 1 / 80 | ~26 kOhm; sets Iref ~ 40 uA at tt |
 | MPS | pfet 4 / 0.15 | bias switch, ~0.2 kOhm against RB |
 | MSN, MSP | nfet 20 / 0.15, pfet 40 / 0.15 | output gate, ~0.14 kOhm: X is at most 0.15 V above VINT while sourcing 1.1 mA |
-| MTxN, MTxP | nfet 1 / 0.15, pfet 2 / 0.15 | tap gates, ~3 kOhm into VP |
+| MTxN, MTxP | nfet 1 / 0.15, pfet_01v8_lvt 1.5 / 0.35 | tap gates, 2 to 21 kOhm into VP at every corner. With a standard pfet 2 / 0.15 the gate at VM was 0.2 MOhm at ss_cold, where both halves are below threshold. The lvt PMOS is no wider because a faster gate draws more of the turn-on kick from the ladder |
 | CVP | cap_mim_m3_1 16 x 16 | VP holds 0.52 pF, which takes M1's channel charge at turn-on. A larger CVP slows a VSEL step |
 | M3O, M4O, M7O, MNBO, MXO | 0.84 / 0.15 p, 0.42 / 0.15 n | the off-state clamps |
 | logic | n 0.42, p 0.84 (NOR p 1.68, NAND n 0.84); EN n 1 p 2, ENB n 2 p 4 | minimum size; the EN and ENB drivers drive the 20 and 40 um switch gates in < 0.2 ns |
@@ -47,22 +47,24 @@ About 26,000 um2 of MIM in all (C1, C2, CVP).
 
 ## Measured (bench lpf, netlist build/lpf.spice with build/bias.spice for the taps)
 
-Commands: `make bench-lpf`, `make bench-lpf CORNER=ss`, `make bench-lpf CORNER=ff`.
+Every figure below comes from `signoff sim signoff/pewband.toml lpf --corner CORNER` at commit 91ca823, one run a corner. Each run took 0.5 to 0.6 CPU minutes (ss_cold 0.51, tt 0.56, ss 0.56, ff 0.60).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| r_kohm | 20.00 | 23.88 | 16.76 |
-| c1_pf | 50.08 | 56.21 | 44.27 |
-| c2_pf | 1.603 | 1.799 | 1.417 |
-| settle_ns (VFORCE rises; worst of VM, VTA, VTB from 0.3 V and 1.5 V) | 47.4 | 62.6 | 35.7 |
-| settle_sel_ns (VSEL steps VTA to VTB and back while forcing) | 43.9 | 59.8 | 29.1 |
-| force_err_mv | 6.8 | 6.8 | 7.1 |
-| i_force_ua | 1327 | 1079 | 1654 |
-| leak_na (VFORCE = 0, VINT 0.5 and 1.3 V) | 0.0018 | 0.23 | 0.0010 |
-| i_off_na | 1.75 | 38.6 | 0.39 |
-| tap_kick_mv | 36.3 | 33.5 | 42.0 |
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| r_kohm | 20.00 | 23.88 | 16.76 | 21.89 |
+| c1_pf | 50.08 | 56.21 | 44.27 | 56.21 |
+| c2_pf | 1.603 | 1.799 | 1.417 | 1.799 |
+| settle_ns (VFORCE rises; worst of VM, VTA, VTB from 0.3 V and 1.5 V) | 47.4 | 62.6 | 35.7 | 73.2 |
+| settle_sel_ns (VSEL steps VTA to VTB and back while forcing) | 39.6 | 59.1 | 26.0 | 70.7 |
+| force_err_mv | 6.8 | 6.8 | 7.1 | 5.2 |
+| i_force_ua | 1327 | 1079 | 1654 | 1013 |
+| leak_na (VFORCE = 0, VINT 0.5 and 1.3 V) | 0.0018 | 0.23 | 0.0010 | 0.00089 |
+| i_off_na | 1.75 | 38.5 | 0.39 | 0.073 |
+| tap_kick_mv | 35.7 | 30.1 | 43.1 | 27.2 |
 
-- **Settling**. It is the time from VFORCE's mid-swing until VINT stays within 5% of the step around its final value. The logic's 4-cycle force (80 ns) covers 62.6 ns at ss, with 17 ns to spare. Any comparator delay that must fit inside the force comes out of those 17 ns. VINT crosses VL or VH much earlier than it settles. In the tt run's waveform (lpf_force.txt), VINT entered the VL..VH window between 14 and 35 ns after VFORCE.
+The crossing cases were run the same way with `signoff sim benches/crossings.toml lpf --corner CORNER`. At ff_hot settle_ns is 37.8 and settle_sel_ns 34.1 (33.2 with the standard tap gates), and at ss_rc_low they are 40.6 and 39.8.
+
+- **Settling**. It is the time from VFORCE's mid-swing until VINT stays within 5% of the step around its final value. The logic's 4-cycle force (80 ns) covers 73.2 ns at ss_cold, with 7 ns to spare, and 62.6 ns at ss, with 17 ns. Any comparator delay that must fit inside the force comes out of that margin. The worst case at ss_cold is the force to VTA from 0.3 V. There the tail's Vds falls to 0.06 V and MT gives only 0.13 mA (0.17 mA at VM), so the buffer slews more slowly. VINT crosses VL or VH much earlier than it settles. In the tt run's waveform (lpf_force.txt), VINT entered the VL..VH window between 14 and 35 ns after VFORCE.
 - **Force error**. It is the systematic offset of the class-A mirrors, which have unequal Vds: -1 mV at VTA, -3.5 mV at VM and -7 mV at VTB. Across VTA to VTB it adds about 6 mV to the 0.36 V difference the trim divides by: 1.7%.
 - **Tap kick**. The selected tap (the bias ladder's output) dips while the buffer turns on and slews. Without CVP it was 150 to 190 mV for a few ns, in a tt run of the same deck. The ladder carries this to VL and VH. By the ladder's ratios that is about 0.65 to 0.75 of the kick; this is an estimate, not a run.
 
@@ -75,6 +77,9 @@ Commands: `make bench-lpf`, `make bench-lpf CORNER=ss`, `make bench-lpf CORNER=f
 2. **Tap kick of 150 to 190 mV** at turn-on (bench lpf at tt, before CVP).
    - Cause: with VINT far below the tap, M1 takes the whole tail at once, and its channel charge is drawn from the ladder tap through the tap gate.
    - Fix: CVP = 0.52 pF on VP. The kick fell to 36 mV, at the cost of a slower VSEL step: 44 ns rather than ~25 ns at tt. A 0.98 pF CVP gave 22 mV and 71 ns.
+3. **Slow and inaccurate force at ss_cold** (bench lpf at ss_cold, before commit 91ca823): settle_ns 134.5, settle_sel_ns 170.8 and force_err_mv 33.8.
+   - Cause: the tap gates, not the buffer. At ss, 1.71 V and -40 C the standard NMOS half needs about 0.95 V of Vgs and the PMOS half about 1.1 V of Vsg, so at VM (0.97 V) both halves were off and the gate measured 0.2 MOhm. At VTA it was 39 kOhm. VP then drifted with M1's turn-on charge and recovered with a time constant of about 180 ns, and after a VSEL step to VTA it was still 17 mV off at 400 ns. An operating point there shows the buffer itself holding VINT within 5.2 mV of each tap.
+   - Fix: the three PMOS halves became pfet_01v8_lvt 1.5 / 0.35. The gates now measure 2 to 21 kOhm at every corner. At tt, ss and ff the figures are the same or better, except a tap kick 1.1 mV larger at ff and a settle_ns 0.07 ns longer at ss, about one time step of the run.
 
 ## Notes on the bench
 
@@ -85,6 +90,6 @@ Commands: `make bench-lpf`, `make bench-lpf CORNER=ss`, `make bench-lpf CORNER=f
 
 ## Open
 
-- The tap kick (33 to 42 mV) disturbs the ladder's VL and VH when forcing starts. wcmp and the band-search logic should not read a comparator in the first ~10 ns of a force. A lower ladder impedance in bias would also cut the kick.
+- The tap kick (27 to 43 mV) disturbs the ladder's VL and VH when forcing starts. wcmp and the band-search logic should not read a comparator in the first ~10 ns of a force. A lower ladder impedance in bias would also cut the kick.
 - The buffer is class A: 1.1 to 1.7 mA while VFORCE = 1, and none otherwise.
 - Mismatch (offset of M1/M2 and of the mirrors) has not been run yet. There is no layout yet.
