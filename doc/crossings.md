@@ -187,10 +187,10 @@ Every miss below is left as it is and is listed for the pending list. None was m
 
 | bench, case | figure (budget) | likely cause |
 |---|---|---|
-| ring, ss_cold | no figures: the bench stopped at band 14 because a point had not settled (VCTRL 0.974 V, the period moved -0.0903% within the point against 0.0737% allowed) | not traced. The check bounds a point's drift by 5% of the frequency step to its neighbours, so a flat stretch of the tuning curve or a slowly settling VCTRL point trips it. The bench needs a longer hold at ss_cold, or the band a look at its Kvco there |
+| ring, ss_cold | no figures: the bench stopped at band 14 because a point had not settled (VCTRL 0.974 V, the period moved -0.0903% within the point against 0.0737% allowed) | ss_cold is now a corner. The allowance falls under 0.08% in the slow bands there, near the edge error of four periods, and the bench reruns such a band with longer leads and twice the periods (doc/failures.md, ring) |
 | cp, ff_hot | mismatch_pct 6.45 (at most 5) | IREF is 14.3 uA (1.43x), so code 31 asks about 110 uA and the P side runs out of headroom at VCTRL 1.35 V, the failure the pump's notes record at ss |
 | cp, ss_rc_low | mismatch_pct 9.96 (at most 5) | the same with IREF at 14.6 uA (1.46x) and the ss pfet |
-| lpf, ss_cold | settle_ns 134.5, settle_sel_ns 170.8 (at most 100); force_err_mv 33.8 against 6.4 to 7.5 elsewhere | not traced. The buffer's own bias is lowest here (i_force_ua 1013) and the input pair's Vgs is highest, which leaves the tail the least headroom at VTA |
+| lpf, ss_cold | settle_ns 134.5, settle_sel_ns 170.8 (at most 100); force_err_mv 33.8 against 6.4 to 7.5 elsewhere | the tap gates were off at VM and slow at VTA at -40 C. Their PMOS halves are now low-threshold devices: 73.2 and 70.7 ns and 5.2 mV at ss_cold (bench lpf, commit 91ca823; doc/failures.md, lpf) |
 
 The bias is the common thread. Its current is about n.kT/q.ln(8)/R1, which the sign-off corners hold within
 4% of 10 uA because they pair high R with 125 C and low R with -40 C. At the crossings the two move together,
