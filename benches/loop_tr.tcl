@@ -335,6 +335,9 @@ proc loop_tr::loop_deck {params vvp case ring} {
             VSEL1 vsel1 VSEL0 vsel0}]]
         append d [fit::instance XW wcmp [dict merge $nets {VINT vint VL vl VH vh CMP_HI cmp_hi CMP_LO cmp_lo IREF iref}]]
         append d [fit::instance XB bias [dict merge $nets {PD pd IREF iref VL vl VM vm VH vh VTA vta VTB vtb}]]
+
+        # Hold the pfd's flip-flops cleared through the operating point, as in run B
+        append d ".ic v(xp.qu)=0 v(xp.qd)=0\n"
     }
 
     # Guess the comparators low and the filter at VM, which spares the operating point gmin stepping at tt
