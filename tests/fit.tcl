@@ -382,7 +382,7 @@ puts "fit tests: the committed tables"
 
 test tables "each committed table reads, with its own corner and a ring slower at VH in the last band" -body {
     set out {}
-    foreach corner {tt ss ff} {
+    foreach corner {tt ss ff ss_cold} {
         set m [fit::read_table [file join $cases model_$corner.txt]]
         set ladder [dict get $m ladder]
         set last [lindex [lsort -integer [dict keys [dict get $m ring]]] end]
@@ -391,7 +391,7 @@ test tables "each committed table reads, with its own corner and a ring slower a
             [expr {[fit::kvco $m 0 [dict get $ladder vm]] < 0}]
     }
     set out
-} -result {tt 16 1 1 ss 16 1 1 ff 16 1 1}
+} -result {tt 16 1 1 ss 16 1 1 ff 16 1 1 ss_cold 16 1 1}
 
 set failed $::tcltest::numTests(Failed)
 set total $::tcltest::numTests(Total)

@@ -131,7 +131,7 @@ copies the table it writes behind a first line that names the generator, the ben
 
 | file | content |
 |---|---|
-| model_tt.txt, model_ss.txt, model_ff.txt | ladder taps, comparator levels and delays, filter R, C1 and C2, force time constant, PFD reset pulse, pump current per code over VCTRL, ring frequency per band over VCTRL and its period fit (doc/model.md) |
+| model_tt.txt, model_ss.txt, model_ff.txt, model_ss_cold.txt | ladder taps, comparator levels and delays, filter R, C1 and C2, force time constant, PFD reset pulse, pump current per code over VCTRL, ring frequency per band over VCTRL and its period fit (doc/model.md) |
 
 ## Spur tables
 
