@@ -136,6 +136,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | trip_after_lock missed on the extracted ring's tables (bench logic, model tables from bench model_fit at commit c66ddbb): no band step after a 15% speed-up | the redesigned ring's bands span about 30% of their frequency, so 15% moved the lock point inside the window and no comparator tripped; the logic did what it should | the case's drift is 35% over 20 us, enough to leave the band from any lock point (bench logic: failures 0) |
 | a band map with a gap beside the target made 238 to 259 band steps in 2 ms and raised no flag (bench logic, band_gap cases on the logic of commit f296cae) | band_search's limit of 40 steps restarted at every SEARCH, and the trim's step was not counted, so SEARCH, TRIM and RELOCK cycled without end | one budget of 32 band steps from PRESET, the trim's step included, renewed after 2^16 cycles of LOCKED: every gap case ends in SEARCH_FAIL at 32 steps, 162 to 286 us after the reset's release, with OUT_EN low throughout (bench logic at commit b683c33) |
 | ref_slow_compare_n20 and ref_slow_compare_n18 missed with FB high for one CK2 cycle (the logic bench's image built at commit fd70241, `vvp -n build/logic.vvp +tables=tests/cases +case=loss +fb_high=2`): ref_lost rose with the reference present at 240.2 us at N = 20, and four times from 333.0 us at N = 18 | the cases model ref_watch's late compare at the flow's slow corner (2.2 ns), which outlasts FB's high time of one CK2 cycle, so every window reads as a gap | divc holds FB high for three CK2 cycles: both cases pass, holding lock for 1000 periods, with losses flagged in 3.14 and 3.15 periods (bench logic at commit b683c33) |
+| trip_after_lock and band_budget_renewed missed, "no lock within 80 us", on the model tables regenerated for VL at 0.45 VDD (logic bench, commit 0477e03) | each case speeds the ring up by 35% over 20 us to trip CMP_HI after lock, and the drift still runs through the relock's trim: dcount 14 against 30 and 36 in the trims without it, so the code would pass 31 and the trim fails (CAL_FAIL). On the 0.42 VDD tables the same cases passed | open: the logic's refusal is kept, and both cases stay as listed misses (pending pewband:spec:logic_bench) |
 
 ## Loop model (ngspice with d_cosim)
 | what failed | cause | fix |
@@ -165,6 +166,8 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | run A at ff stopped on "gmin stepping failed" (loop_tr with KLU, first ff run) | under KLU, Newton and dynamic gmin stepping failed on the operating point before true gmin stepping found it, and the message voids the run; the sparse solver had needed dynamic gmin stepping there too, and had left the pfd's flip-flops at a mid-rail point | gminsteps=0 in run A and the whole run, as in run B, so that source stepping takes over: the operating point agrees with the sparse solver's within 3 uV at tt and ss and leaves the pfd cleared at ff (scratch operating-point decks) |
 | loop_tr at ss stopped before run A's settling run: "a REF step of 18827 ps is beyond the reference's +-10% over 4 half-periods" (.ci/run of commit 00d10d9) | the model's FB now first rises 6.5 ring cycles short of a period after the dividers' release, as divc's three-cycle FB does, so at ss the step at the close fell at -9.2 ns in the model and +9.7 ns in run A, on either side of the PFD's wrap at half a reference period | a model step beyond 6.5 ns moves REF while the loop is open to bring it to 6.5 ns (loop_tr::choose_step): run A's step -7.7 ns, phase error 64.1 ps, model_agreement 4.7% (loop_tr, `signoff sim` at ss) |
 | loop_tr's ring probe in pll_core stopped at ss_cold: no whole period in its first window, 0 to 20 ns (bench loop_tr, commit 9bc7469) | the probe started from a DC supply, where the ring sits at its balanced operating point until numerical noise starts it: 22 ns at ss_cold, a few ns elsewhere | the probe's supply ramps over 1 ns, as in the ring bench |
+| model_agreement 34.78% at ss_cold against 20% (bench loop_tr, commit 6c176f8) | run A settled to 100 ps 5.18 us after the close against the model's 3.38 us, because lpf's force left VINT 8 mV short of its forced value when the loop closed (0.946 against 0.954 V), while the model's force reaches it | first attempt was the ring's window (which let the bench run); second, lpf's tap gates with low-threshold PMOS halves (section lpf): VINT at the close now agrees within 0.4 mV |
+| model_agreement 54.16% at ss_cold after that (bench loop_tr, commit 0477e03) | run A's phase error holds at -113 to -116 ps from 3.4 to 4.6 us and then falls to -35 ps within 0.4 us, while the model's decays smoothly and crosses 100 ps at 3.45 us (2.22 against 1.02 us after the close). Not traced | open (pending pewband:spec:model_agreement) |
 
 ## pump (bench pump)
 | what failed | cause | fix |
