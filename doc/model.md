@@ -221,27 +221,27 @@ comment.
 
 ### Values at each corner
 
-From `make model-tables`, bench model_fit at each corner, cells as schematics (netlists built from cells/ by
-`make netlist`).
+From `make model-tables` on the tree of commit 7fe870f (tests/cases/model_tt.txt to model_ss_cold.txt),
+bench model_fit at each corner, cells as schematics (netlists built from cells/ by `make netlist`) and the
+extracted ring.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| VL / VM / VH (V) | 0.756 / 1.025 / 1.295 | 0.719 / 0.975 / 1.230 | 0.793 / 1.076 / 1.360 |
-| CMP_HI trip / release (V) | 1.2949 / 1.2390 | 1.2299 / 1.1584 | 1.3600 / 1.3114 |
-| CMP_LO trip / release (V) | 0.7554 / 0.8120 | 0.7187 / 0.7889 | 0.7922 / 0.8413 |
-| comparator delays, HI trip / release, LO trip / release (ns) | 19.8 / 14.3 / 25.7 / 28.1 | 22.5 / 18.7 / 28.5 / 33.3 | 16.5 / 10.3 / 22.2 / 23.1 |
-| R (kOhm) / C1 (pF) / C2 (pF) | 20.00 / 50.08 / 1.603 | 23.88 / 56.21 / 1.799 | 16.76 / 44.27 / 1.417 |
-| force time constant (ns) | 15.0 | 19.5 | 11.2 |
-| PFD reset pulse (ps) | 212.9 | 267.0 | 170.5 |
-| pump at code 11 and VM, up / dn (uA) | 27.37 / 27.02 | 28.37 / 28.17 | 28.44 / 27.87 |
-| band 0 at VL / band 16 at VH (MHz) | 1465 / 421.2 | 1195 / 344.9 | 1835 / 540.4 |
-| Kvco of band 0 at VM (MHz/V) | -562 | -473 | -675 |
-| worst ring fit residual (% of the period) | 0.50 | 1.26 | 0.15 |
-| ring's tuning gates on VCTRL (pF) | 0.151 | 0.137 | 0.183 |
-| rest level of VINT with PD high (V) | 0.777 | 0.301 | 0.945 |
-| forced end less the tap, VTA / VM / VTB (mV) | -0.74 / -3.60 / -6.81 | -0.62 / -3.54 / -6.85 | -0.96 / -3.85 / -7.10 |
-| pump delay after CP_EN at code 11, up / dn (ns) | 55.1 / 41.0 | 30.2 / 70.8 | 59.5 / 37.6 |
-| CPU time of bench model_fit (min, one thread) | 4.19 | 4.45 | 5.40 |
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| VL / VM / VH (V) | 0.810 / 1.025 / 1.295 | 0.770 / 0.975 / 1.230 | 0.849 / 1.076 / 1.360 | 0.769 / 0.974 / 1.231 |
+| CMP_HI trip / release (V) | 1.2950 / 1.2379 | 1.2298 / 1.1583 | 1.3600 / 1.3109 | 1.2298 / 1.1817 |
+| CMP_LO trip / release (V) | 0.8093 / 0.8650 | 0.7700 / 0.8391 | 0.8488 / 0.8969 | 0.7683 / 0.8156 |
+| comparator delays, HI trip / release, LO trip / release (ns) | 19.7 / 13.9 / 25.4 / 26.5 | 22.5 / 18.5 / 28.0 / 31.7 | 16.5 / 10.2 / 21.7 / 21.7 | 25.0 / 13.5 / 32.8 / 29.0 |
+| R (kOhm) / C1 (pF) / C2 (pF) | 20.00 / 50.08 / 1.603 | 23.88 / 56.21 / 1.799 | 16.76 / 44.27 / 1.417 | 21.89 / 56.21 / 1.799 |
+| force time constant (ns) | 15.0 | 19.7 | 11.2 | 21.4 |
+| PFD reset pulse (ps) | 212.9 | 267.0 | 170.5 | 281.7 |
+| pump at code 11 and VM, up / dn (uA) | 27.37 / 27.02 | 28.37 / 28.17 | 28.44 / 27.87 | 19.37 / 19.31 |
+| band 0 at VL / band 16 at VH (MHz) | 1585 / 405.1 | 1278 / 324.9 | 2030 / 534.1 | 1251 / 303.0 |
+| Kvco of band 0 at VM (MHz/V) | -707 | -590 | -862 | -601 |
+| ring's tuning gates on VCTRL (pF) | 0.146 | 0.141 | 0.149 | 0.129 |
+| rest level of VINT with PD high (V) | 0.777 | 0.301 | 0.945 | 0.855 |
+| forced end less the tap, VTA / VM / VTB (mV) | -0.74 / -3.59 / -6.81 | -0.63 / -3.54 / -6.85 | -0.96 / -3.85 / -7.10 | 0.02 / -2.41 / -5.23 |
+| pump delay after CP_EN at code 11, up / dn (ns) | 49.3 / 47.0 | 24.2 / 64.9 | 48.1 / 46.3 | 75.5 / 69.8 |
+| worst ring fit residual (% of the period) | 0.35 | 1.00 | 0.10 | 1.00 |
 
 ## How each parameter is measured
 
