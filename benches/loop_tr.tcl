@@ -31,10 +31,6 @@ namespace eval loop_tr {
     variable probe_least 8
     variable probe_rounds 3
     variable steps_per_cycle 50
-
-    # Largest step of the model run and run A. At 4 ns, run A at ss_cold held its phase error at -114 ps for
-    # 1.2 us before it fell, where runs at 1, 0.25 and 0.125 ns agree within 10 ps through the tail.
-    variable max_step 1e-9
 }
 
 proc loop_tr::progress {text} {
@@ -1000,7 +996,6 @@ proc loop_tr::run_b {params band icp} {
 proc loop_tr::main {} {
     set started [spice::cpu_seconds]
     progress "loop_tr at corner [spice::corner]: fit, model run, run A, run B"
-    set model::max_step $loop_tr::max_step
     set p [prepare]
     dict with p {}
 
