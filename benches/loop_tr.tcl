@@ -363,8 +363,11 @@ proc loop_tr::loop_deck {params vvp case ring} {
     # flip-flops at their mid-rail metastable point.
     append d ".options klu gminsteps=0\n"
 
-    # Set trtol back to 7. XSPICE lowers it to 1 for the whole circuit, which costs four times the time points.
-    append d ".control\nset xtrtol=7\n"
+    # Set trtol to 7 for the transistor ring and 3 for the behavioural one. XSPICE lowers it to 1 for the whole
+    # circuit, which costs four times the time points. At 7, run A at ss_cold held its phase error at -114 ps
+    # for 1.2 us and then dropped it, at 4 ns and at 0.125 ns steps alike; at 1, 2 and 3 the tail decays
+    # smoothly and the three agree within 15 ps, for about 2.5 times the CPU time of 7.
+    append d ".control\nset xtrtol=[expr {$ring eq "transistor" ? 7 : 3}]\n"
     if {$until ne ""} {
         append d "save [join $vectors]\nrun\nset wr_singlescale\nset wr_vecnames\n"
         append d "wrdata [file join [spice::dir] $name.txt] [join $vectors]\necho PEWBAND_DONE\n.endc\n.end\n"
