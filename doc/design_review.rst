@@ -309,7 +309,8 @@ corner of both locked limits with U3.
      - medium
      - the ring's supply pushing measured per corner, and the datasheet giving the supply ripple and noise
        that the spur and jitter rows allow
-     - ring bench figure; datasheet
+     - ring bench figure push_mhz_v (1525, 1433, 1508 and 1887 MHz/V at tt, ss, ff and ss_cold, `signoff sim`
+       of bench ring at commit 9371678); the datasheet's allowance not yet written
      - open (pending supply_allowance)
    * - U7
      - stale figures: the README's block rows from the first cut's ring, the pin edges from the first duty
