@@ -279,13 +279,16 @@ corner of both locked limits with U3.
      - ss_cold is a fourth corner of both locked limits. The bias ladder's VL moved from 0.42 to 0.45 VDD
        (RL1, RL2), so the tuning NMOS has about 120 mV of overdrive at VL there. The ring bench reruns a band
        that has not settled with longer leads and more periods, the gate bench plans its band steps on both
-       bands' periods, the pump and run B decks hold the pfd cleared at the operating point, and loop_tr's
-       ring probe ramps its supply (doc/failures.md)
+       bands' periods, the pump and loop_tr decks hold the pfd cleared at the operating point, loop_tr's
+       ring probe ramps its supply, lpf's tap gates take low-threshold PMOS halves, and run A is integrated
+       at trtol 3 (doc/failures.md)
      - every row at ss_cold in signoff run. `signoff sim` at ss_cold: ring kvco_window 64.6% and overlap
        37.4% (commit 9371678), loop lock 36.3 us and bandwidth 1.61 to 2.16 MHz (commit 9371678), gate 48.91%
        (commit 05b17e8), pump -84.3 dBc (commit 2b39a8a), loop_tr phase error 44.1 ps and pulse 40.01%
-       (commit 6c176f8); at tt, ss and ff kvco_window 70.6, 75.3 and 72.0% (bench ring, commit 9371678)
-     - shown, except model_agreement at ss_cold (34.78%, the filter's force), which stays on pending
+       (commit 6c176f8); model_agreement 4.90% after lpf's tap gates and run A at trtol 3 (commit 3fef225);
+       at tt, ss and ff kvco_window 70.6, 75.3 and 72.0% (bench ring, commit 9371678); the whole signoff
+       run in the README's CI section
+     - shown
    * - U4
      - model_agreement compares the model with run A, whose ring and dividers are the fitted module, so it
        says nothing of the ring's tuning dynamics or of divc's real FB in a settling loop; the model's ring

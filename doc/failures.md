@@ -167,7 +167,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | loop_tr at ss stopped before run A's settling run: "a REF step of 18827 ps is beyond the reference's +-10% over 4 half-periods" (.ci/run of commit 00d10d9) | the model's FB now first rises 6.5 ring cycles short of a period after the dividers' release, as divc's three-cycle FB does, so at ss the step at the close fell at -9.2 ns in the model and +9.7 ns in run A, on either side of the PFD's wrap at half a reference period | a model step beyond 6.5 ns moves REF while the loop is open to bring it to 6.5 ns (loop_tr::choose_step): run A's step -7.7 ns, phase error 64.1 ps, model_agreement 4.7% (loop_tr, `signoff sim` at ss) |
 | loop_tr's ring probe in pll_core stopped at ss_cold: no whole period in its first window, 0 to 20 ns (bench loop_tr, commit 9bc7469) | the probe started from a DC supply, where the ring sits at its balanced operating point until numerical noise starts it: 22 ns at ss_cold, a few ns elsewhere | the probe's supply ramps over 1 ns, as in the ring bench |
 | model_agreement 34.78% at ss_cold against 20% (bench loop_tr, commit 6c176f8) | run A settled to 100 ps 5.18 us after the close against the model's 3.38 us, because lpf's force left VINT 8 mV short of its forced value when the loop closed (0.946 against 0.954 V), while the model's force reaches it | first attempt was the ring's window (which let the bench run); second, lpf's tap gates with low-threshold PMOS halves (section lpf): VINT at the close now agrees within 0.4 mV |
-| model_agreement 54.16% at ss_cold after that (bench loop_tr, commit 0477e03) | run A's phase error holds at -113 to -116 ps from 3.4 to 4.6 us and then falls to -35 ps within 0.4 us, while the model's decays smoothly and crosses 100 ps at 3.45 us (2.22 against 1.02 us after the close). Not traced | open (pending pewband:spec:model_agreement) |
+| model_agreement 54.16% at ss_cold after that (bench loop_tr, commit 0477e03) | run A's phase error held at -113 to -116 ps from 3.4 to 4.6 us and then fell to -35 ps within 0.4 us, while the model's decays smoothly and crosses 100 ps at 3.45 us (2.22 against 1.02 us after the close). The plateau is numerical: reruns of run A's deck kept it at 4, 1 and 0.125 ns steps with trtol 7 (52.94% in the bench at 1 ns, commit 0d9bea8, since reverted), and lost it at trtol 1, 2 and 3, which agree within 15 ps through the tail (scratch reruns) | run A at trtol 3 (the transistor ring of run B keeps 7): 4.90% at ss_cold and 2.54, 5.84 and 6.92% at tt, ss and ff (`signoff sim` of bench loop_tr at commit 3fef225), run A 134 to 145 CPU s against about 105 |
 
 ## pump (bench pump)
 | what failed | cause | fix |
