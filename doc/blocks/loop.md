@@ -110,7 +110,10 @@ Run A is integrated by gear. With trap at trtol 7 (the setting that spares XSPIC
 time points) and 4 ns steps between edges, the pump's charge a lock cycle came out at twice its value, and run
 A settled to a static offset of -82 ps at tt where the cells need about -35 ps. Gear at the same settings
 gives -34.5 ps. The model carries the same charge a lock cycle, measured by the fit (doc/model.md, lock
-charge), so that both settle to the same offset.
+charge), so that both settle to the same offset. Run A now runs at trtol 3. At 7, its tail at ss_cold held the phase
+error at -114 ps for about a microsecond and then dropped it, at 4 ns and at 0.125 ns steps alike, which put
+model_agreement at 53%. At trtol 1, 2 and 3 the tail decays as the model's does, and the three agree within
+15 ps. Run A then takes about 140 CPU seconds in place of 105. Run B's transistor ring keeps trtol 7.
 
 Every transistor run of the bench is solved by KLU, which takes the same time points as Sparse 1.3 for 23%
 less CPU in run A and 14% less in run B (run A's deck and the first 60 ns of run B's at tt, each run under both
