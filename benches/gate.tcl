@@ -11,7 +11,7 @@ namespace eval gate {
     variable step 20e-12            ;# 50 steps a cycle at 1 GHz
     variable drive_ohms 1000        ;# a logic gate's output resistance, as loop_tr drives the cells
     variable edge 100e-12
-    variable ladder {vl 0.45 vm 0.57 vh 0.72}
+    variable ladder {vl 0.45 vm 0.60 vh 0.75}
     variable last_band 16
     variable probe_bands {0 8 16}
     variable low_share 0.2          ;# pin levels of a full edge, shares of VDD

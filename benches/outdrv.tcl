@@ -256,7 +256,7 @@ proc od::main {} {
     variable n_toggle; variable toggle_gap
     set vdd [spice::vdd]
     set vl [expr {0.45 * $vdd}]
-    set vh [expr {0.72 * $vdd}]
+    set vh [expr {0.75 * $vdd}]
 
     lassign [search $vl $vh] band vc fvc
 

@@ -110,8 +110,8 @@ proc main {} {
     set vdd [spice::vdd]
     set dir [spice::dir]
     set vl0 [expr {0.45 * $vdd}]
-    set vm0 [expr {0.57 * $vdd}]
-    set vh0 [expr {0.72 * $vdd}]
+    set vm0 [expr {0.60 * $vdd}]
+    set vh0 [expr {0.75 * $vdd}]
 
     # ---- run 1: triangle ----
     set rate 1e4 ;# V/s, 10 mV/us
@@ -221,7 +221,7 @@ echo PEWBAND_DONE
 
     # ---- run 3: bias powered down ----
     set deck "* wcmp with the bias powered down
-[circuit "VIN vint 0 [expr {0.57 * $vdd}]" $vdd]
+[circuit "VIN vint 0 [expr {0.60 * $vdd}]" $vdd]
 .control
 set num_threads=1
 op

@@ -185,33 +185,33 @@ C {lab_pin.sym} 1820 -220 0 1 {name=l54 lab=LTOP}
 C {lab_pin.sym} 1820 -250 0 1 {name=l55 lab=VDD}
 T {ML 20/0.15: ladder switch, off for PD = 1;} 1910 -290 0 0 0.15 0.15 {}
 T {7 mV drop at 40 uA (about 170 ohm, taken from RL6)} 1910 -278 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 -80 0 0 {name=RL6 W=1.41 L=52.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -80 0 0 {name=RL6 W=1.41 L=46.87 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -110 0 1 {name=l56 lab=LTOP}
 C {lab_pin.sym} 1800 -50 0 1 {name=l57 lab=VH}
 C {lab_pin.sym} 1780 -80 0 0 {name=l58 lab=VSS}
-T {RL6 0.28 VDD: 12.6 k - 0.16 k, VDD to VH (0.72)} 1910 -120 0 0 0.15 0.15 {}
+T {RL6 0.25 VDD: 11.25 k - 0.16 k, VDD to VH (0.75). Leaves the pump's P side 0.25 VDD at VH} 1910 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 60 0 0 {name=RL5 W=1.41 L=8.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 30 0 1 {name=l59 lab=VH}
 C {lab_pin.sym} 1800 90 0 1 {name=l60 lab=VTB}
 C {lab_pin.sym} 1780 60 0 0 {name=l61 lab=VSS}
-T {RL5 0.05 VDD: 2.25 k, VH to VTB (0.67)} 1910 20 0 0 0.15 0.15 {}
+T {RL5 0.05 VDD: 2.25 k, VH to VTB (0.70)} 1910 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=RL4 W=1.41 L=18.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l62 lab=VTB}
 C {lab_pin.sym} 1800 230 0 1 {name=l63 lab=VM}
 C {lab_pin.sym} 1780 200 0 0 {name=l64 lab=VSS}
-T {RL4 0.10 VDD: 4.5 k, VTB to VM (0.57)} 1910 160 0 0 0.15 0.15 {}
+T {RL4 0.10 VDD: 4.5 k, VTB to VM (0.60)} 1910 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 340 0 0 {name=RL3 W=1.41 L=18.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 310 0 1 {name=l65 lab=VM}
 C {lab_pin.sym} 1800 370 0 1 {name=l66 lab=VTA}
 C {lab_pin.sym} 1780 340 0 0 {name=l67 lab=VSS}
-T {RL3 0.10 VDD: 4.5 k, VM to VTA (0.47)} 1910 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 480 0 0 {name=RL2 W=1.41 L=2.70 model=res_high_po spiceprefix=X mult=1}
+T {RL3 0.10 VDD: 4.5 k, VM to VTA (0.50)} 1910 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 480 0 0 {name=RL2 W=1.41 L=8.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 450 0 1 {name=l68 lab=VTA}
 C {lab_pin.sym} 1800 510 0 1 {name=l69 lab=VL}
 C {lab_pin.sym} 1780 480 0 0 {name=l70 lab=VSS}
-T {RL2 0.02 VDD: 0.9 k, VTA to VL (0.45)} 1910 440 0 0 0.15 0.15 {}
+T {RL2 0.05 VDD: 2.25 k, VTA to VL (0.45)} 1910 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 620 0 0 {name=RL1 W=1.41 L=86.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 590 0 1 {name=l71 lab=VL}
 C {lab_pin.sym} 1800 650 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 1780 620 0 0 {name=l73 lab=VSS}
-T {RL1 0.45 VDD: 20.25 k, VL to VSS. VL is 0.45, not 0.42: at ss, -40 C the tuning NMOS reaches 0.1 uA/um at 0.652 V, and 0.42 VDD left it 66 mV of overdrive, where Kvco is under half its peak} 1910 580 0 0 0.15 0.15 {}
+T {RL1 0.45 VDD: 20.25 k, VL to VSS. The ladder sits 0.03 VDD higher than first drawn: at ss, -40 C the tuning NMOS reaches 0.1 uA/um at 0.652 V, and VL at 0.42 VDD left it 66 mV of overdrive, where Kvco is under half its peak. The taps moved with VL, because the relock from VTA dips about 40 mV} 1910 580 0 0 0.15 0.15 {}

@@ -10,7 +10,7 @@ T {and a thermometer bank of 16 equal MIM units, each through an NMOS switch gat
 T {17 bands (BAND15..BAND0 switch units); BAND18..BAND16 are ports that connect to nothing, so codes above 16 equal band 16.} -40 -524 0 0 0.15 0.15 {}
 T {Every node goes through an equal two-inverter tap buffer to CKA, CKB, CKC (full swing, in phase with the node).} -40 -512 0 0 0.15 0.15 {}
 T {Wire loads are not drawn here: the benches simulate the extracted layout (layout/ring.tcl).} -40 -500 0 0 0.15 0.15 {}
-T {Sizes from the ring bench (make bench-ring, CORNER=tt/ss/ff): range, overlap and local Kvco at the bias ladder's VL and VH (0.45, 0.72 VDD).} -40 -488 0 0 0.15 0.15 {}
+T {Sizes from the ring bench (make bench-ring, CORNER=tt/ss/ff): range, overlap and local Kvco at the bias ladder's VL and VH (0.45, 0.75 VDD).} -40 -488 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -440 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -300 -420 0 0 {name=p2 lab=BAND18}
 C {ipin.sym} -300 -400 0 0 {name=p3 lab=BAND17}

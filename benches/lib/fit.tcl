@@ -217,7 +217,7 @@ proc fit::ladder {} {
     set vdd [spice::vdd]
     progress "ladder, operating point with PD low"
     set deck [deck_head "bias ladder at the operating point"]
-    append deck "VDD vdd 0 $vdd\n[bias_lines]VINT vint 0 [expr {0.57 * $vdd}]\n"
+    append deck "VDD vdd 0 $vdd\n[bias_lines]VINT vint 0 [expr {0.60 * $vdd}]\n"
     append deck [instance XW wcmp {VINT vint VL vl VH vh CMP_HI cmp_hi CMP_LO cmp_lo IREF iref VDD vdd VSS 0}]
     append deck [instance XL lpf {VCTRL vctrl VINT vint VM vm VTA vta VTB vtb VFORCE 0 VSEL1 0 VSEL0 0 VDD vdd VSS 0}]
     append deck [instance XC cp {UP 0 UPB vdd DN 0 DNB vdd VCTRL vctrl ICP4 0 ICP3 0 ICP2 0 ICP1 0 ICP0 0

@@ -47,10 +47,8 @@ extracted netlist with the other cells' schematics, "schematic" a run on schemat
 figure of the loop model, whose parameters the same bench has just measured on the cells. The block rows (cp,
 pfd, lpf, wcmp, bias, outdrv) come from `make bench-NAME CORNER=c` on the first cut's ring, since no row reads
 those benches. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high), ff (1.89 V, -40 C, R and C low),
-and ss_cold (1.71 V, -40 C, R and C high). ss_cold is the newest corner of the locked limits. The ring, loop,
-loop_tr, gate and pump benches stop there without a figure, so every row that they carry stands on
-signoff/pending with that corner's cause, and the table gives ss_cold figures in its notes where a bench
-gives them.
+and ss_cold (1.71 V, -40 C, R and C high). ss_cold is the newest corner of the locked limits, and every bench
+runs there.
 A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.toml) or the project's
 (signoff/pewband.toml). A row not met or not built stands on signoff/pending.
 
