@@ -193,10 +193,11 @@ The budgets of the architecture are targets. These moved with measurements, whil
 - Ring corner factors: the plan guessed 0.6 (ss) and 1.45 (ff) of tt, and the ring bench measures 0.80 and
   1.28 to 1.32 on the extracted ring. The range at tt is 0.41 to 1.63 GHz, and div2 needs 2.64 GHz at ff
   (1.2 times the ring's fastest, 2.20 GHz), not 3.3.
-- Bands: 17, not up to 20 (BAND[18:16] connect to nothing). VH stays 0.72 VDD.
-- VL: 0.45 VDD, not 0.42, because at ss, -40 C the tuning NMOS turns on near 0.65 V, and 0.42 VDD left its
-  Kvco at VL under half its peak (review U3). The window is 0.27 VDD wide, and the least band overlap falls
-  from about 46% to 40% at tt, ss and ff (bench ring, doc/failures.md, ring).
+- Bands: 17, not up to 20 (BAND[18:16] connect to nothing).
+- Window: VL 0.45 and VH 0.75 VDD, with VTA, VM and VTB at 0.50, 0.60 and 0.70 VDD, all 0.03 VDD above the
+  first ladder. At ss, -40 C the tuning NMOS turns on near 0.65 V, and VL at 0.42 VDD left its Kvco at VL
+  under half its peak (review U3). The pump's P side keeps 0.25 VDD at VH; its up/down mismatch at code 11
+  reaches 3.1% at 1.45 V at ff (a scratch rerun of the cp bench's sweep up to 1.45 V).
 - Trim constant K: 358, not 406. On the extracted ring the greatest bandwidth at ss reached 4.07 MHz with 406.
 - Ring: inverters at L 0.2, not 0.3, because at 0.3 the next stage's gates set band 0's speed (review T1).
 - Search code: round(275 / N), 1.25 times the nominal code, not twice it (review T3). At twice, the loop gain in

@@ -37,43 +37,43 @@ OUT_RSTB, FB, CMP_HI, CMP_LO) are internal. The note Control logic (section Port
 ## Band map
 
 Each band's frequency at the comparator thresholds, VH (slow end) to VL (fast end), in MHz. The ring is the
-extracted layout, loaded as in the loop (`signoff sim` of bench ring at commit 9371678, one corner a run). The
-thresholds are VL 0.810, 0.770, 0.849 and 0.769 V and VH 1.295, 1.230, 1.360 and 1.231 V at tt, ss, ff and
+extracted layout, loaded as in the loop (`signoff sim` of bench ring at commit bdc10fe, one corner a run). The
+thresholds are VL 0.810, 0.770, 0.849 and 0.769 V and VH 1.349, 1.282, 1.417 and 1.282 V at tt, ss, ff and
 ss_cold.
 
 | band | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
-| 0 | 1244 to 1589 | 1007 to 1286 | 1594 to 2029 | 976 to 1267 |
-| 1 | 1119 to 1403 | 911 to 1152 | 1437 to 1791 | 868 to 1097 |
-| 2 | 1014 to 1246 | 827 to 1029 | 1304 to 1593 | 779 to 960 |
-| 3 | 924 to 1114 | 755 to 923 | 1191 to 1428 | 706 to 851 |
-| 4 | 847 to 1004 | 692 to 832 | 1094 to 1291 | 644 to 762 |
-| 5 | 780 to 912 | 637 to 755 | 1010 to 1175 | 591 to 689 |
-| 6 | 723 to 834 | 589 to 688 | 937 to 1077 | 546 to 628 |
-| 7 | 672 to 767 | 547 to 632 | 873 to 994 | 506 to 576 |
-| 8 | 628 to 709 | 510 to 583 | 817 to 921 | 472 to 532 |
-| 9 | 588 to 658 | 477 to 540 | 767 to 857 | 442 to 493 |
-| 10 | 553 to 614 | 448 to 502 | 722 to 801 | 415 to 460 |
-| 11 | 522 to 576 | 422 to 470 | 682 to 753 | 391 to 431 |
-| 12 | 493 to 542 | 398 to 440 | 647 to 710 | 370 to 405 |
-| 13 | 468 to 511 | 377 to 415 | 614 to 671 | 350 to 382 |
-| 14 | 445 to 484 | 358 to 392 | 585 to 636 | 333 to 361 |
-| 15 | 424 to 459 | 341 to 371 | 558 to 605 | 317 to 343 |
-| 16 | 405 to 437 | 325 to 352 | 534 to 576 | 303 to 326 |
+| 0 | 1214 to 1589 | 982 to 1286 | 1554 to 2029 | 951 to 1267 |
+| 1 | 1094 to 1403 | 890 to 1152 | 1403 to 1791 | 848 to 1097 |
+| 2 | 992 to 1246 | 809 to 1029 | 1275 to 1593 | 763 to 960 |
+| 3 | 906 to 1114 | 739 to 923 | 1167 to 1428 | 692 to 851 |
+| 4 | 831 to 1004 | 678 to 832 | 1074 to 1291 | 632 to 763 |
+| 5 | 767 to 912 | 626 to 755 | 992 to 1175 | 581 to 689 |
+| 6 | 711 to 834 | 579 to 689 | 922 to 1077 | 537 to 628 |
+| 7 | 662 to 767 | 539 to 632 | 860 to 994 | 499 to 576 |
+| 8 | 619 to 709 | 503 to 583 | 806 to 921 | 466 to 532 |
+| 9 | 580 to 658 | 471 to 540 | 757 to 857 | 436 to 493 |
+| 10 | 546 to 614 | 442 to 502 | 713 to 802 | 410 to 460 |
+| 11 | 516 to 576 | 417 to 470 | 674 to 753 | 387 to 431 |
+| 12 | 488 to 542 | 394 to 440 | 640 to 710 | 366 to 405 |
+| 13 | 463 to 511 | 373 to 415 | 608 to 671 | 347 to 382 |
+| 14 | 441 to 484 | 354 to 392 | 579 to 636 | 330 to 361 |
+| 15 | 420 to 459 | 337 to 371 | 553 to 605 | 314 to 343 |
+| 16 | 402 to 437 | 322 to 352 | 529 to 576 | 300 to 326 |
 
 The target lies in these bands (bench ring, same runs):
 
 | output | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
-| 1 GHz | band 3, VCTRL 1.085 V | band 1, 1.041 V | band 6, 1.125 V | band 1, 0.936 V |
-| 600 MHz | band 10, 0.919 V | band 7, 0.937 V | band 14, 1.213 V | band 6, 0.914 V |
-| Kvco at 1 GHz (MHz/V) | -380 | -510 | -270 | -510 |
-| Kvco at 600 MHz (MHz/V) | -129 | -190 | -100 | -179 |
-| supply pushing at 1 GHz, VDD +-20 mV (MHz/V) | 1525 | 1433 | 1508 | 1887 |
-| period settled within 10% of its change after a 10 mV VCTRL step (ns) | 1.96 | 1.01 | 1.27 | 1.26 |
+| 1 GHz | band 3, VCTRL 1.084 V | band 1, 1.041 V | band 6, 1.126 V | band 1, 0.936 V |
+| 600 MHz | band 9, 1.210 V | band 7, 0.937 V | band 14, 1.213 V | band 6, 0.914 V |
+| Kvco at 1 GHz (MHz/V) | -380 | -511 | -271 | -511 |
+| Kvco at 600 MHz (MHz/V) | -142 | -190 | -100 | -179 |
+| supply pushing at 1 GHz, VDD +-20 mV (MHz/V) | 1524 | 1433 | 1508 | 1887 |
+| period settled within 10% of its change after a 10 mV VCTRL step (ns) | 1.95 | 2.00 | 1.27 | 1.26 |
 
 The period follows VCTRL within two ring periods, so the loop can take the ring as static. The ring runs from
-VDD, and a supply step moves it about four times as far as the same step on VCTRL.
+VDD, and a supply step moves it three to four times as far as the same step on VCTRL.
 
 ## Start-up and lock
 

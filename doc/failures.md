@@ -59,7 +59,8 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | band 0 at VL only 1209 MHz at ss with the wire-load estimates (bench ring, first cut): an extracted ring at 0.8x of bare would miss 1 GHz (review T1) | inverters at L 0.3 were loaded mainly by the next stage's gates, so width bought no speed | inverters at L 0.2 and half the width (MP 11, MN 5.5), MR 30 um, C_C 3 x 3, units 3.5 x 3.5: 1446 MHz at ss with the same estimates, fmin 549 MHz at ff, overlap >= 48.9%, local Kvco >= 60.8% (bench ring, commit 0c55bbe; a scratch sweep of widths, L 0.15 to 0.3 and unit sizes chose it) |
 | extraction moved the ring against the schematic with its wire-load estimates (bench ring, sizes of commit 0c55bbe, extracted at de4cd3f): band 0 at VL 1446 to 1362 MHz at ss (0.94x) and 2264 to 2160 MHz at ff (0.95x), but the last band at VH 548.5 to 562.3 MHz at ff (1.03x, faster), so fmin missed review R3's 560 MHz | the drawn nodes carry 25.5 to 28.9 fF against the 18 fF estimated, which slows band 0. Why the last band sped up was not traced: the drawn switches carry the schematic's junction areas, and a unit's node 2.8 to 3 fF against 1 fF estimated | inverters 5% narrower (MP 10.4, MN 5.2): fmin 534.2 MHz at ff, band 0 at VL 1316 MHz at ss (bench ring ff and ring.toml's bench at ss, commit c66ddbb, extracted) |
 | the ring bench's settling allowance came out as 0 when the tuning curve held whole numbers (found by tests/ring.tcl) | Tcl's integer division | double() in the allowance |
-| local Kvco at VL 35 to 39% of its band's peak in bands 0, 1 and 3 at ss_cold (ss, 1.71 V, -40 C), below kvco_window's 50% (the review's runs on the extracted ring) | the tuning NMOS reaches 0.1 uA/um at 0.652 V there, against 0.517 V at ss and 0.562 V at tt, so VL at 0.42 VDD (0.7175 V) left it 66 mV of overdrive. A scratch sweep of band 0 at ss_cold in 25 mV steps put the slope at 352 MHz/V at 0.71 V and 740 at 0.76 V against a peak of 812 | the bias ladder's VL moved to 0.45 VDD (RL1 20.25 k, RL2 0.9 k), with VH and the taps where they were: kvco_window 64.6% at ss_cold and 70.6, 75.3 and 72.0% at tt, ss and ff (`signoff sim` of bench ring at commit 9371678). It costs range and overlap margin at every corner: band 0 at VL 1589, 1286 and 2029 MHz (was 1633, 1314 and 2089) and least overlap 39.6, 40.9 and 41.8% (was 45.9, 46.6 and 47.6) at tt, ss and ff, against limits of 1000 MHz and 30% |
+| local Kvco at VL 35 to 39% of its band's peak in bands 0, 1 and 3 at ss_cold (ss, 1.71 V, -40 C), below kvco_window's 50% (the review's runs on the extracted ring) | the tuning NMOS reaches 0.1 uA/um at 0.652 V there, against 0.517 V at ss and 0.562 V at tt, so VL at 0.42 VDD (0.7175 V) left it 66 mV of overdrive. A scratch sweep of band 0 at ss_cold in 25 mV steps put the slope at 352 MHz/V at 0.71 V and 740 at 0.76 V against a peak of 812 | first, the bias ladder's VL moved alone to 0.45 VDD (RL1 20.25 k, RL2 0.9 k): kvco_window 64.6% at ss_cold and 70.6, 75.3 and 72.0% at tt, ss and ff (`signoff sim` of bench ring at commit 9371678), at a cost in overlap (39.6 to 41.8% against 45.9 to 47.6%) and in lock time (next row). Then the whole ladder 0.03 VDD higher (next row) |
+| lock_time 41.11 us at tt (N = 12 from band 16) and 40.73 us at ff, against 40 (bench loop in the .ci/run of commit 255658e, stopped once this was seen) | with VL moved alone to 0.45 VDD, VTA (0.47 VDD) lay 0.02 VDD above it. The trim forces VINT to VTA before the relock, and the relock's first cycles dipped VINT by about 40 mV (0.845 to 0.807 V at tt), under CMP_LO's trip, so the loop stepped a band and trimmed again (10 us more) | the whole ladder 0.03 VDD higher (VTA 0.50, VM 0.60, VTB 0.70, VH 0.75 VDD), which restores 0.05 VDD between VL and VTA and between VTB and VH: least overlap 44.7 to 48.6% and kvco_window 62.8 to 73.0% (bench ring at commit bdc10fe) |
 | bench ring stopped at ss_cold: band 14's point at VCTRL 0.974 V had not settled (the period moved -0.090% within the point, 0.074% allowed; `signoff sim` at commit 063cb51) | the allowance, 5% of the frequency step to the neighbouring point, falls under 0.08% in bands 12 to 16 there, where four periods at 52 steps a cycle carry about 2 ps of edge error: a rerun with leads four times longer read drifts of the other sign (-0.099 then +0.087% in band 12) | a band that has not settled is run again with leads 4 and then 16 times longer and twice the periods, the check unchanged: bands 12 and 14 settle at the first rerun (bench ring at ss_cold, commit 9371678) |
 
 ## dividers

@@ -28,7 +28,7 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
   MD2 pulls IREF to VSS, MDX holds SX at VSS and ML opens the ladder, whose taps fall to VSS through the
   resistors. PD = 0 releases all of these, and VH's return lifts SX, which starts the core through MSI.
 - **Ladder.** res_high_po, W = 1.41, one resistor a segment, 45 kOhm in all (40 uA at 1.8 V), from LTOP to VSS:
-  RL6 0.28 (VDD to VH), RL5 0.05, RL4 0.10, RL3 0.10, RL2 0.02 and RL1 0.45 (VL to VSS). At W = 1.41 the kit's model
+  RL6 0.25 (VDD to VH), RL5 0.05, RL4 0.10, RL3 0.10, RL2 0.05 and RL1 0.45 (VL to VSS). At W = 1.41 the kit's model
   gives R = 278 + 230.7 L ohm, so a share s of VDD needs L = (s x 45k - 278)/230.7 um. RL6 also gives up the
   ~170 ohm of switch ML. To move VL, change RL1 and RL2 and keep their sum; to move VH, change RL6 and RL5.
 
@@ -49,7 +49,7 @@ Cell `cells/bias.sch` (symbol `cells/bias.sym`), netlisted by `make build/bias.s
 | MD1, MD2 | nfet 1/0.5 | NG and IREF to VSS in PD; L = 0.5 keeps their leakage small when off |
 | MD3 | pfet 1/0.5 | PG to VDD in PD |
 | ML | pfet 20/0.15 | ladder switch: 7 mV drop at 40 uA, taken out of RL6 |
-| RL6..RL1 | res_high_po 1.41 x 52.71, 8.55, 18.30, 18.30, 2.70, 86.57 | the ratios 0.28, 0.05, 0.10, 0.10, 0.02, 0.45 of 45 kOhm. VL was 0.42 VDD until the ring's tuning onset at ss, -40 C needed more overdrive at VL (doc/blocks/ring.md) |
+| RL6..RL1 | res_high_po 1.41 x 46.87, 8.55, 18.30, 18.30, 8.55, 86.57 | the ratios 0.25, 0.05, 0.10, 0.10, 0.05, 0.45 of 45 kOhm. The ladder was 0.03 VDD lower until the ring's tuning onset at ss, -40 C needed more overdrive at VL (doc/blocks/ring.md) |
 
 ## Measured (bench bias, netlist build/bias.spice from cells/bias.sch, schematic)
 
@@ -92,7 +92,8 @@ operating point's IREF is an error as well.
 | startup_pd_us | 0.057 | 0.067 | 0.047 | 0.081 |
 | pd_na | 2.409 | 39.77 | 0.6078 | 0.02883 |
 
-The figures come from `signoff sim` of bench bias at commit 6c176f8,
+The figures come from `signoff sim` of bench bias at commit 6c176f8, before the taps and VH moved up with VL
+(VL 0.45, VTA 0.47, VM 0.57, VTB 0.67 and VH 0.72 VDD then),
 one corner a run. IREF moves by +3.8% at ss and +3.2% at ff from its tt value: the corners' temperature and resistor shifts
 cancel as the core's near-weak-inversion law predicts. They do not cancel when temperature and resistor move
 apart: at ss_cold (ss, -40 C, R high) IREF is 7.32 uA, and over the crossing cases it spans 7.3 to 14.6 uA

@@ -54,11 +54,11 @@ Every run starts from the supply rising from 0 V in band 0 and steps to its band
 condition inside the cell. Tap loads are CKA 25 fF, CKB and CKC 15 fF. The bench fails a point with fewer
 than 50 time steps a cycle, and a band in which a point has not settled. A point has settled when the mean
 of its first two periods and that of its last two differ by at most 5% of the frequency step to its nearer
-neighbour. The bench prints how much of that allowance each band used, at most 67% on the extracted ring. A band that has
+neighbour. The bench prints how much of that allowance each band used, at most 96% on the extracted ring (ss_cold). A band that has
 not settled is run again with leads 4 and then 16 times longer and with twice the periods, because in the slow
 bands at ss_cold the allowance falls under 0.08%, close to the edge error of four periods.
 
-The figures come from `signoff sim signoff/pewband.toml ring --corner c` at commit 9371678, one corner a run on
+The figures come from `signoff sim signoff/pewband.toml ring --corner c` at commit bdc10fe, one corner a run on
 the extracted layout.
 The time step gives 52 to 72 steps a cycle, and trap's truncation error at that step puts
 every frequency about 0.1% below its value at 150 steps a cycle (at tt, band 0 at VL reads 1633.3 MHz
@@ -67,20 +67,20 @@ against 1634.9 MHz). Figures that differ by less than that are not resolved by t
 | figure | tt | ss | ff | ss_cold | wanted |
 |---|---|---|---|---|---|
 | fmax_mhz (band 0 at VL) | 1589 | 1286 | 2029 | 1267 | >= 1070 (review R3) |
-| fmin_mhz (band 16 at VH) | 405.1 | 324.7 | 534 | 302.9 | <= 560 (review R3) |
-| guard_high_pct (1 GHz inside band 0; over 100: an inner band) | 170.9 | 102.6 | 236.7 | 91.72 | >= 30 |
-| guard_low_pct (600 MHz inside band 16; over 100: an inner band) | 615.4 | 1018 | 157.3 | 1286 | >= 30 |
-| overlap_min_pct | 39.63 | 40.9 | 41.81 | 37.38 | >= 30 (row) |
+| fmin_mhz (band 16 at VH) | 401.5 | 321.7 | 529.1 | 300.3 | <= 560 (review R3) |
+| guard_high_pct (1 GHz inside band 0; over 100: an inner band) | 156.9 | 94.13 | 216.9 | 84.43 | >= 30 |
+| guard_low_pct (600 MHz inside band 16; over 100: an inner band) | 563.5 | 926.4 | 151.4 | 1170 | >= 30 |
+| overlap_min_pct | 46.77 | 48.27 | 48.58 | 44.74 | >= 30 (row) |
 | nbands | 17 | 17 | 17 | 17 | <= 20 |
-| kvco_local_min_pct | 70.64 | 75.28 | 71.95 | 64.62 | >= 50 |
-| kvco_1g_mhz_v | -379.9 | -509.8 | -270.2 | -510 |  |
-| kvco_600_mhz_v | -128.8 | -190 | -100 | -179.3 |  |
-| vl_v / vh_v | 0.8095 / 1.295 | 0.7701 / 1.23 | 0.849 / 1.36 | 0.7687 / 1.231 | 0.45 / 0.72 VDD |
-| power_mw_1g | 1.992 | 1.571 | 2.595 | 1.453 |  |
+| kvco_local_min_pct | 68.55 | 72.97 | 70.51 | 62.76 | >= 50 |
+| kvco_1g_mhz_v | -379.9 | -511 | -270.5 | -510.9 |  |
+| kvco_600_mhz_v | -142 | -190.1 | -100.4 | -179.2 |  |
+| vl_v / vh_v | 0.8095 / 1.349 | 0.7701 / 1.282 | 0.849 / 1.417 | 0.7687 / 1.282 | 0.45 / 0.75 VDD |
+| power_mw_1g | 1.992 | 1.568 | 2.591 | 1.45 |  |
 | f_rail_mhz (band 0, VCTRL = 0 V) | 1708 | 1360 | 2203 | 1325 | for the dividers |
-| push_mhz_v (supply pushing at 1 GHz, VDD +-20 mV) | 1525 | 1433 | 1508 | 1887 |  |
-| vctrl_settle_ns (period within 10% of its change after a 10 mV VCTRL step) | 1.957 | 1.006 | 1.266 | 1.262 |  |
-| CPU minutes | 1.079 | 1.036 | 1.12 | 1.288 |  |
+| push_mhz_v (supply pushing at 1 GHz, VDD +-20 mV) | 1524 | 1433 | 1508 | 1887 |  |
+| vctrl_settle_ns (period within 10% of its change after a 10 mV VCTRL step) | 1.949 | 1.998 | 1.274 | 1.255 |  |
+| CPU minutes | 1.079 | 1.018 | 1.11 | 1.164 |  |
 
 CPU time grows with the load on the machine, and another run at tt took 1.92 CPU minutes.
 
@@ -94,11 +94,13 @@ and the last band by 1.03x, and the inverters were narrowed by 5% for the bottom
 
 ## Thresholds VL and VH
 
-VL is 0.45 VDD and VH 0.72 VDD. At 0.42 VDD, VL left the tuning NMOS about 66 mV of overdrive at ss_cold,
-where it reaches 0.1 uA/um at 0.652 V, and the local Kvco at VL fell to 35 to 39% of its band's peak. At 0.45
-VDD the local |Kvco| stays at or above 64% of each band's peak across the window at every corner. The
-narrower window costs range and overlap: band 0 at VL is 3% slower and the least overlap about 6 points lower
-at tt, ss and ff.
+VL is 0.45 VDD and VH 0.75 VDD, and the taps VTA, VM and VTB lie at 0.50, 0.60 and 0.70 VDD. At 0.42 VDD, VL
+left the tuning NMOS about 66 mV of overdrive at ss_cold, where it reaches 0.1 uA/um at 0.652 V, and the local
+Kvco at VL fell to 35 to 39% of its band's peak. The whole ladder therefore moved up by 0.03 VDD. Moving VL
+alone narrowed the gap between VL and VTA to 0.02 VDD, and the relock after the trim, which starts from VTA
+and dips by about 40 mV, then tripped CMP_LO and cost a second trim (doc/failures.md, ring). At 0.45 to 0.75
+VDD the local |Kvco| stays at or above 62% of each band's peak across the window at every corner, and the
+least overlap is 44.7%.
 
 ## Supply pushing and the period's settling
 
