@@ -276,18 +276,17 @@ corner of both locked limits with U3.
      - ss at -40 C: the tuning NMOS had about 66 mV of overdrive at VL, the local Kvco at VL fell to 35 to 39%
        of its band's peak, and the ring, loop, loop_tr, gate and pump benches stopped there
      - high
-     - ss_cold is a fourth corner of both locked limits. The bias ladder's VL moved from 0.42 to 0.45 VDD
-       (RL1, RL2), so the tuning NMOS has about 120 mV of overdrive at VL there. The ring bench reruns a band
+     - ss_cold is a fourth corner of both locked limits. The bias ladder moved up by 0.03 VDD (VL 0.45, VTA
+       0.50, VM 0.60, VTB 0.70, VH 0.75 VDD), so the tuning NMOS has about 120 mV of overdrive at VL there and
+       the relock from VTA keeps 0.05 VDD above CMP_LO's trip. The ring bench reruns a band
        that has not settled with longer leads and more periods, the gate bench plans its band steps on both
        bands' periods, the pump and loop_tr decks hold the pfd cleared at the operating point, loop_tr's
        ring probe ramps its supply, lpf's tap gates take low-threshold PMOS halves, and run A is integrated
        at trtol 3 (doc/failures.md)
-     - every row at ss_cold in signoff run. `signoff sim` at ss_cold: ring kvco_window 64.6% and overlap
-       37.4% (commit 9371678), loop lock 36.3 us and bandwidth 1.61 to 2.16 MHz (commit 9371678), gate 48.91%
-       (commit 05b17e8), pump -84.3 dBc (commit 2b39a8a), loop_tr phase error 44.1 ps and pulse 40.01%
-       (commit 6c176f8); model_agreement 4.90% after lpf's tap gates and run A at trtol 3 (commit 3fef225);
-       at tt, ss and ff kvco_window 70.6, 75.3 and 72.0% (bench ring, commit 9371678); the whole signoff
-       run in the README's CI section
+     - every row at ss_cold in signoff run. `signoff sim` of bench ring at commit bdc10fe: kvco_window
+       62.8, 68.6, 73.0 and 70.5% and least overlap 44.7, 46.8, 48.3 and 48.6% at ss_cold, tt, ss and ff;
+       bench loop at the same commit: worst lock 39.75 us at ss_cold (N = 20 from band 16), 31.9 to 34.4 us
+       elsewhere. The whole signoff run is in the README's CI section
      - shown
    * - U4
      - model_agreement compares the model with run A, whose ring and dividers are the fitted module, so it
