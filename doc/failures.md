@@ -137,7 +137,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | trip_after_lock missed on the extracted ring's tables (bench logic, model tables from bench model_fit at commit c66ddbb): no band step after a 15% speed-up | the redesigned ring's bands span about 30% of their frequency, so 15% moved the lock point inside the window and no comparator tripped; the logic did what it should | the case's drift is 35% over 20 us, enough to leave the band from any lock point (bench logic: failures 0) |
 | a band map with a gap beside the target made 238 to 259 band steps in 2 ms and raised no flag (bench logic, band_gap cases on the logic of commit f296cae) | band_search's limit of 40 steps restarted at every SEARCH, and the trim's step was not counted, so SEARCH, TRIM and RELOCK cycled without end | one budget of 32 band steps from PRESET, the trim's step included, renewed after 2^16 cycles of LOCKED: every gap case ends in SEARCH_FAIL at 32 steps, 162 to 286 us after the reset's release, with OUT_EN low throughout (bench logic at commit b683c33) |
 | ref_slow_compare_n20 and ref_slow_compare_n18 missed with FB high for one CK2 cycle (the logic bench's image built at commit fd70241, `vvp -n build/logic.vvp +tables=tests/cases +case=loss +fb_high=2`): ref_lost rose with the reference present at 240.2 us at N = 20, and four times from 333.0 us at N = 18 | the cases model ref_watch's late compare at the flow's slow corner (2.2 ns), which outlasts FB's high time of one CK2 cycle, so every window reads as a gap | divc holds FB high for three CK2 cycles: both cases pass, holding lock for 1000 periods, with losses flagged in 3.14 and 3.15 periods (bench logic at commit b683c33) |
-| trip_after_lock and band_budget_renewed missed, "no lock within 80 us", on the model tables regenerated for VL at 0.45 VDD (logic bench, commit 0477e03) | each case speeds the ring up by 35% over 20 us to trip CMP_HI after lock, and the drift still runs through the relock's trim: dcount 14 against 30 and 36 in the trims without it, so the code would pass 31 and the trim fails (CAL_FAIL). On the 0.42 VDD tables the same cases passed, but their relock's trim already read dcount 22 against 28 and set code 21, a loop gain of 1.60 (logic bench rerun on the tables of commit 32e2f36), so the drift had corrupted that trim too and only the code's range let it pass | open: the logic's refusal is kept, and both cases stay as listed misses (pending pewband:spec:logic_bench) |
+| trip_after_lock and band_budget_renewed missed, "no lock within 80 us", on the model tables regenerated for VL at 0.45 VDD (logic bench, commit 0477e03) and again for the window at 0.45 to 0.75 VDD (commit bdc10fe) | each case speeds the ring up by 35% over 20 us to trip CMP_HI after lock, and the drift still runs through the relock's trim: dcount 14 against 30 and 36 in the trims without it (15 against 29 on the later tables), so the code would pass 31 and the trim fails (CAL_FAIL). On the 0.42 VDD tables the same cases passed, but their relock's trim already read dcount 22 against 28 and set code 21, a loop gain of 1.60 (logic bench rerun on the tables of commit 32e2f36), so the drift had corrupted that trim too and only the code's range let it pass | open: the logic's refusal is kept, and both cases stay as listed misses (pending pewband:spec:logic_bench) |
 
 ## Loop model (ngspice with d_cosim)
 | what failed | cause | fix |

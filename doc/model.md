@@ -221,27 +221,27 @@ comment.
 
 ### Values at each corner
 
-From `make model-tables` on the tree of commit 7fe870f (tests/cases/model_tt.txt to model_ss_cold.txt),
+From `make model-tables` on the tree of commit bdc10fe (tests/cases/model_tt.txt to model_ss_cold.txt),
 bench model_fit at each corner, cells as schematics (netlists built from cells/ by `make netlist`) and the
 extracted ring.
 
 | figure | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
-| VL / VM / VH (V) | 0.810 / 1.025 / 1.295 | 0.770 / 0.975 / 1.230 | 0.849 / 1.076 / 1.360 | 0.769 / 0.974 / 1.231 |
-| CMP_HI trip / release (V) | 1.2950 / 1.2379 | 1.2298 / 1.1583 | 1.3600 / 1.3109 | 1.2298 / 1.1817 |
-| CMP_LO trip / release (V) | 0.8093 / 0.8650 | 0.7700 / 0.8391 | 0.8488 / 0.8969 | 0.7683 / 0.8156 |
-| comparator delays, HI trip / release, LO trip / release (ns) | 19.7 / 13.9 / 25.4 / 26.5 | 22.5 / 18.5 / 28.0 / 31.7 | 16.5 / 10.2 / 21.7 / 21.7 | 25.0 / 13.5 / 32.8 / 29.0 |
+| VL / VM / VH (V) | 0.809 / 1.079 / 1.349 | 0.770 / 1.026 / 1.282 | 0.849 / 1.133 / 1.417 | 0.769 / 1.025 / 1.282 |
+| CMP_HI trip / release (V) | 1.3486 / 1.2918 | 1.2809 / 1.2099 | 1.4160 / 1.3669 | 1.2785 / 1.2281 |
+| CMP_LO trip / release (V) | 0.8093 / 0.8650 | 0.7700 / 0.8391 | 0.8488 / 0.8969 | 0.7682 / 0.8156 |
+| comparator delays, HI trip / release, LO trip / release (ns) | 19.5 / 12.2 / 25.4 / 26.5 | 22.3 / 16.5 / 28.0 / 31.7 | 16.4 / 8.8 / 21.9 / 21.7 | 24.3 / 12.0 / 32.5 / 29.0 |
 | R (kOhm) / C1 (pF) / C2 (pF) | 20.00 / 50.08 / 1.603 | 23.88 / 56.21 / 1.799 | 16.76 / 44.27 / 1.417 | 21.89 / 56.21 / 1.799 |
-| force time constant (ns) | 15.0 | 19.7 | 11.2 | 21.4 |
+| force time constant (ns) | 16.0 | 20.7 | 11.9 | 22.4 |
 | PFD reset pulse (ps) | 212.9 | 267.0 | 170.5 | 281.7 |
-| pump at code 11 and VM, up / dn (uA) | 27.37 / 27.02 | 28.37 / 28.17 | 28.44 / 27.87 | 19.37 / 19.31 |
-| band 0 at VL / band 16 at VH (MHz) | 1585 / 405.1 | 1278 / 324.9 | 2030 / 534.1 | 1251 / 303.0 |
-| Kvco of band 0 at VM (MHz/V) | -707 | -590 | -862 | -601 |
-| ring's tuning gates on VCTRL (pF) | 0.146 | 0.141 | 0.149 | 0.129 |
+| pump at code 11 and VM, up / dn (uA) | 27.38 / 27.01 | 28.38 / 28.14 | 28.46 / 27.85 | 19.38 / 19.30 |
+| band 0 at VL / band 16 at VH (MHz) | 1585 / 401.6 | 1277 / 321.8 | 2030 / 529.4 | 1250 / 300.4 |
+| Kvco of band 0 at VM (MHz/V) | -681 | -574 | -830 | -582 |
+| ring's tuning gates on VCTRL (pF) | 0.164 | 0.145 | 0.155 | 0.170 |
 | rest level of VINT with PD high (V) | 0.777 | 0.301 | 0.945 | 0.855 |
-| forced end less the tap, VTA / VM / VTB (mV) | -0.74 / -3.59 / -6.81 | -0.63 / -3.54 / -6.85 | -0.96 / -3.85 / -7.10 | 0.02 / -2.41 / -5.23 |
-| pump delay after CP_EN at code 11, up / dn (ns) | 49.3 / 47.0 | 24.2 / 64.9 | 48.1 / 46.3 | 75.5 / 69.8 |
-| worst ring fit residual (% of the period) | 0.35 | 1.00 | 0.10 | 1.00 |
+| forced end less the tap, VTA / VM / VTB (mV) | -1.54 / -4.51 / -7.92 | -1.43 / -4.49 / -7.94 | -1.79 / -4.77 / -8.28 | -0.56 / -3.18 / -6.48 |
+| pump delay after CP_EN at code 11, up / dn (ns) | 49.2 / 46.8 | 24.3 / 65.6 | 48.2 / 46.0 | 74.6 / 70.1 |
+| worst ring fit residual (% of the period) | 0.33 | 1.04 | 0.10 | 0.94 |
 
 ## How each parameter is measured
 
