@@ -464,8 +464,8 @@ proc loop_tr::run_b_deck {band icp vlock timing} {
     # message voids a run. Source stepping raises every source together, as a power-up does, and converges.
     append d ".nodeset v(cmp_hi)=0 v(cmp_lo)=0\n.options gminsteps=0\n"
 
-    # Solve by KLU, which takes the same time points as Sparse 1.3 for a seventh less CPU here
-    append d ".options klu\n"
+    # Solve by Sparse 1.3, not KLU. Under KLU source stepping failed on this operating point at ss_cold, with
+    # the ladder at 0.45 to 0.75 VDD, where Sparse converges at every corner, for about a seventh more CPU.
     return $d
 }
 
