@@ -115,12 +115,14 @@ error at -114 ps for about a microsecond and then dropped it, at 4 ns and at 0.1
 model_agreement at 53%. At trtol 1, 2 and 3 the tail decays as the model's does, and the three agree within
 15 ps. Run A then takes about 140 CPU seconds in place of 105. Run B's transistor ring keeps trtol 7.
 
-Every transistor run of the bench is solved by KLU, which takes the same time points as Sparse 1.3 for 23%
-less CPU in run A and 14% less in run B (run A's deck and the first 60 ns of run B's at tt, each run under both
-solvers one after the other). The operating point is
-taken by source stepping wherever Newton alone fails, as in run B. Under KLU, gmin stepping failed on run A's
-operating point at ff, and Sparse 1.3 had needed gmin stepping there too and had left the pfd's flip-flops at
-their metastable mid-rail point (UP and DN at 1.36 V).
+Run A is solved by KLU, which takes the same time points as Sparse 1.3 for 23% less CPU (run A's deck at tt
+under both solvers one after the other). Run B is solved by Sparse 1.3, although KLU saved 14% there, because
+KLU's source stepping failed on run B's operating point at ss_cold with the ladder at 0.45 to 0.75 VDD, where
+Sparse 1.3 converges at every corner. The operating point is taken by source stepping wherever Newton alone
+fails. Under KLU, gmin stepping failed on run A's operating point at ff, and Sparse 1.3 had needed gmin
+stepping there too and had left the pfd's flip-flops at their metastable mid-rail point (UP and DN at 1.36 V).
+Both runs now also hold the pfd's flip-flops cleared through the operating point (`.ic` on QU and QD), where
+REF and FB low leave either state possible.
 
 ## Run B
 
