@@ -459,13 +459,15 @@ proc loop_tr::run_b_deck {band icp vlock timing} {
     # source stepping, which ignores a node set, failed on that choice at ss_cold.
     append d ".ic v(xcore.xpfd.qu)=0 v(xcore.xpfd.qd)=0\n"
 
-    # Guess the comparators low, and take the operating point by source stepping
+    # Guess the comparators low, and take the operating point by source stepping from the start
     # Gmin stepping failed on this circuit at ff before true gmin stepping found the point, and that
-    # message voids a run. Source stepping raises every source together, as a power-up does, and converges.
-    append d ".nodeset v(cmp_hi)=0 v(cmp_lo)=0\n.options gminsteps=0\n"
+    # message voids a run. Source stepping raises every source together, as a power-up does. At ss_cold it
+    # failed after the first Newton attempt had failed, and it converges at every corner when it starts at
+    # once (noopiter).
+    append d ".nodeset v(cmp_hi)=0 v(cmp_lo)=0\n.options gminsteps=0 noopiter\n"
 
-    # Solve by Sparse 1.3, not KLU. Under KLU source stepping failed on this operating point at ss_cold, with
-    # the ladder at 0.45 to 0.75 VDD, where Sparse converges at every corner, for about a seventh more CPU.
+    # Solve by Sparse 1.3, not KLU. Under KLU source stepping failed on this operating point at ss_cold even
+    # with noopiter, for about a seventh less CPU.
     return $d
 }
 

@@ -169,7 +169,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | loop_tr's ring probe in pll_core stopped at ss_cold: no whole period in its first window, 0 to 20 ns (bench loop_tr, commit 9bc7469) | the probe started from a DC supply, where the ring sits at its balanced operating point until numerical noise starts it: 22 ns at ss_cold, a few ns elsewhere | the probe's supply ramps over 1 ns, as in the ring bench |
 | model_agreement 34.78% at ss_cold against 20% (bench loop_tr, commit 6c176f8) | run A settled to 100 ps 5.18 us after the close against the model's 3.38 us, because lpf's force left VINT 8 mV short of its forced value when the loop closed (0.946 against 0.954 V), while the model's force reaches it | first attempt was the ring's window (which let the bench run); second, lpf's tap gates with low-threshold PMOS halves (section lpf): VINT at the close now agrees within 0.4 mV |
 | model_agreement 54.16% at ss_cold after that (bench loop_tr, commit 0477e03) | run A's phase error held at -113 to -116 ps from 3.4 to 4.6 us and then fell to -35 ps within 0.4 us, while the model's decays smoothly and crosses 100 ps at 3.45 us (2.22 against 1.02 us after the close). The plateau is numerical: reruns of run A's deck kept it at 4, 1 and 0.125 ns steps with trtol 7 (52.94% in the bench at 1 ns, commit 0d9bea8, since reverted), and lost it at trtol 1, 2 and 3, which agree within 15 ps through the tail (scratch reruns) | run A at trtol 3 (the transistor ring of run B keeps 7): 4.90% at ss_cold and 2.54, 5.84 and 6.92% at tt, ss and ff (`signoff sim` of bench loop_tr at commit 3fef225), run A 134 to 145 CPU s against about 105 |
-| run B stopped at ss_cold with "source stepping failed" after the ladder moved to 0.45 to 0.75 VDD (`signoff sim` of bench loop_tr at commit bdc10fe), with the pfd already held cleared | under KLU, source stepping failed on pll_core's operating point there. Short reruns of the deck found the point by Newton alone under Sparse 1.3 at tt and ss_cold and by source stepping at ss and ff | run B solved by Sparse 1.3 (about a seventh more CPU) |
+| run B stopped at ss_cold with "source stepping failed" after the ladder moved to 0.45 to 0.75 VDD (`signoff sim` of bench loop_tr at commit bdc10fe), with the pfd already held cleared | source stepping failed on pll_core's operating point there after the first Newton attempt had failed, under KLU and under Sparse 1.3 alike with signoff's ngspice settings (ngbehavior hsa). A first scratch rerun without those settings had misled, converging by Newton alone | run B's source stepping starts at once (noopiter) and runs on Sparse 1.3: it converges at every corner (short reruns of run B's deck with signoff's settings); under KLU it still failed at ss_cold |
 
 ## pump (bench pump)
 | what failed | cause | fix |

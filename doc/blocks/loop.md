@@ -117,8 +117,9 @@ model_agreement at 53%. At trtol 1, 2 and 3 the tail decays as the model's does,
 
 Run A is solved by KLU, which takes the same time points as Sparse 1.3 for 23% less CPU (run A's deck at tt
 under both solvers one after the other). Run B is solved by Sparse 1.3, although KLU saved 14% there, because
-KLU's source stepping failed on run B's operating point at ss_cold with the ladder at 0.45 to 0.75 VDD, where
-Sparse 1.3 converges at every corner. The operating point is taken by source stepping wherever Newton alone
+KLU's source stepping failed on run B's operating point at ss_cold with the ladder at 0.45 to 0.75 VDD. Run
+B's source stepping starts at once, without a first Newton attempt (noopiter): after a failed first attempt it
+failed at ss_cold under either solver, and started at once it converges at every corner under Sparse 1.3. The operating point is taken by source stepping wherever Newton alone
 fails. Under KLU, gmin stepping failed on run A's operating point at ff, and Sparse 1.3 had needed gmin
 stepping there too and had left the pfd's flip-flops at their metastable mid-rail point (UP and DN at 1.36 V).
 Both runs now also hold the pfd's flip-flops cleared through the operating point (`.ic` on QU and QD), where
