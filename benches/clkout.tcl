@@ -27,7 +27,9 @@ namespace eval clkout {
     variable min_cycles 10
     variable drift_max 0.05        ;# duty, percentage points between the two windows
     variable sense_drift_max 0.4e-3 ;# VS, volts between the two windows
-    variable run_drift_max 0.04    ;# the same, judged inside the run on the pin's mean voltage
+    # The same, judged inside the run on the pin's mean voltage. At 0.04 a stop of sample 5 at tt ended with
+    # its duty still moving 0.055 points between the windows that the final check reads.
+    variable run_drift_max 0.03
     variable run_sense_drift_max 0.3e-3
 }
 
