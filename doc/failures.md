@@ -93,6 +93,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | what failed | cause | fix |
 |---|---|---|
 | the outdrv fault was not caught in the .ci/run of commit 06dd71c: at ss bench clkout failed with "measure edge_a when(WHEN) : out of interval", so duty_corners had no value there and the fault's item did not go from pass to fail | with the corrector's feedback positive the pin stopped, the run's edge search failed and its error message failed the run; a stop that did not settle would have failed the bench as well | a stopped pin reads 0 or 100% over fixed windows, and the edge searches' own misses are dropped; a stop that does not settle is counted (rows duty_settled_corners and duty_settled) and ends the tour. The fault then read 100% at ss (doc/blocks/clkout.md) |
+| duty_settled 1 at tt: sample 5's stop in band 3 ended with its duty moving 0.055 points between the last two windows, against 0.050 (bench clkout in the .ci/run of commit 26675d4) | the run ends a stop on the pin's mean voltage over whole cycles (0.04 points), which read the stop as settled while the final check on the duty from the edges did not | the in-run check at 0.03 points: every stop of the 30 samples settles at tt (`signoff sim` of bench clkout at tt, commit of this change) |
 
 ## loop (behavioural steps)
 | what failed | cause | fix |
