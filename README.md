@@ -41,7 +41,7 @@ doc/design_review.rst.
 ## Results
 
 Each figure names its run: a bench of signoff/pewband.toml or signoff/ring.toml. Where the run column names
-only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit cf8e2ec,
+only the bench, it is the bench as `make test` ran it in the `.ci/run` of the CI section below (commit 59db6ad,
 a fresh clone with an empty HOME); the others name their own run. "Extracted" marks a run on the drawn ring's
 extracted netlist with the other cells' schematics, "schematic" a run on schematics alone, and "model" a
 figure of the loop model, whose parameters the same bench has just measured on the cells. The block rows (cp,
@@ -52,63 +52,68 @@ runs there.
 A row is the specification's (signoff/pewband.limits.toml, signoff/ring.limits.toml) or the project's
 (signoff/pewband.toml). A row not met or not built stands on signoff/pending.
 
-| figure | row and limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| lowest frequency, last band at VH (MHz) | range_low <= 600 | 405.1 | 324.7 | 533.9 | ring; extracted |
-| highest frequency, band 0 at VL (MHz) | range_high >= 1000 | 1633 | 1314 | 2089 | ring; extracted |
-| the ring alone, band 0 at VL (MHz) | ring_range_high >= 1000 (signoff/ring.toml) | 1635 | 1316 | 2091 | ring top; extracted |
-| least band overlap (%) | band_overlap >= 30 | 45.9 | 46.6 | 47.6 | ring; extracted |
-| 1 GHz inside band 0, share of span (%; over 100: an inner band) | end_guard_high >= 30 | 162.8 | 102.4 | 220.1 | ring; extracted |
-| 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 551.2 | 922.1 | 141.6 | ring; extracted |
-| least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 71.6 | 72.5 | 69.4 | ring; extracted |
-| Kvco at 1 GHz (MHz/V) | - | -379.6 | -510.8 | -270.9 | ring; extracted |
-| divider margin over the ring's fastest (highest passing point of a 487.5 MHz grid) | divider_margin >= 1.2 | 2.51 | 2.44 | 2.74 | dividers; extracted (ss_cold 2.50) |
-| FB's fastest period and shortest high time, band 0 at its fast rail, N = 12 (ns) | - | 7.009 / 3.529 | 8.801 / 4.433 | 5.435 / 2.736 | dividers; extracted (ss_cold 9.037 / 4.570) |
-| FB cycles of the wrong length, across NSEL changes, and pulses not three CK2 cycles | divider_ratio, divider_switch, divider_fb_high = 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dividers; extracted (ss_cold 0, 0, 0) |
-| worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 32.2 | 34.5 | 32.9 | loop; model |
-| least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 1.69 | 2.34 | 1.44 | loop; model |
-| greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.73 | 3.64 | 2.11 | loop; model |
-| greatest peaking after trim (dB) | peaking <= 2 | 0.896 | 0.939 | 1.24 | loop; model |
-| loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.25 | 2.00 | 0.916 | loop; model |
-| VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 1.29 | 3.72 | 3.94 | loop; model |
-| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 35.1 | 64.1 | 31.0 | loop_tr run A; extracted, ring and dividers fitted |
-| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 7.90 | 14.2 | 9.24 | loop_tr run A; extracted, ring and dividers fitted |
-| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 3.93 | 4.72 | 4.00 | loop_tr; model and run A |
-| FB count errors in ten locked cycles | - | 0 | 0 | 0 | loop_tr run B; extracted, all nine |
-| correction of the right sign in ten locked cycles (1: yes) | - | 1 | 1 | 1 | loop_tr run B; extracted, all nine |
-| run B's preset less the ring fit's 1 GHz voltage (mV) | - | -8.0 | -14.5 | -1.7 | loop_tr ring probe; extracted, in pll_core |
-| narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.9 | 49.4 | loop_tr run B; extracted, all nine |
-| supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.32 | 2.80 | 4.07 | loop_tr run B; extracted, all nine |
-| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.3 | -85.4 | -85.8 | pump; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
-| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | jitter <= 10 (tt); jitter_stretch <= 8 | 2.54 | 3.22 | 2.33 | noise (tt); ss and ff from `signoff sim` of the bench of commit e4ab6fc; extracted ring, estimate |
-| free-running ring L(1 MHz), estimate (dBc/Hz) | - | -101.5 | -100.1 | -102.1 | noise, the same runs; extracted ring, estimate |
-| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.58 | 50.97 | 50.46 | clkout; extracted (ss_cold 50.98) |
-| the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.28 to 50.87 | | | clkout; extracted, mismatch |
-| clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | clkout; extracted |
-| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.13 | 48.86 | 49.30 | gate; extracted |
-| failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 0; 0 | | | logic (Icarus, no corner) |
-| loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.36 | | | logic (Icarus, no corner), FB high for six ring periods |
-| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | | flow (no corner) |
-| worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0; logic_hold_slow >= 0 | 0.171 / 0.345 | | | flow |
-| worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 1.202 / 0.151 | | | flow |
-| pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 | outdrv; schematic, first-cut ring and the first corrector |
-| pump up / down at code 11 (uA); mismatch 0.45..1.35 V (%) | - | 27.3 / 27.1; 2.25 | 28.4 / 28.2; 3.53 | 28.3 / 27.9; 2.77 | cp; schematic |
-| PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 | pfd; schematic |
-| filter R (kOhm), C1 (pF); force settling to 5% (ns) | - | 20.0, 50.1; 47.4 | 23.9, 56.2; 62.6 | 16.8, 44.3; 35.7 | lpf; schematic |
-| comparator hysteresis HI / LO (mV); delay (ns) | - | 57.1 / 56.7; 28.1 | 71.6 / 70.2; 33.3 | 49.1 / 49.0; 23.1 | wcmp; schematic |
-| IREF (uA); start after a 1 ns / 100 us ramp's end, PD's fall (us); start-up drive with the core off (uA) | - | 10.01; 0.071 / 0 / 0.057; 39.8 | 10.39; 0.061 / 0 / 0.065; 27.3 | 10.33; 0.100 / 0 / 0.047; 59.0 | bias; schematic, with the start-up of commit b3cccbe |
+| figure | row and limit | tt | ss | ff | ss_cold | run |
+|---|---|---|---|---|---|---|
+| lowest frequency, last band at VH (MHz) | range_low <= 600 | 401.5 | 321.7 | 529.1 | 300.3 | ring; extracted |
+| highest frequency, band 0 at VL (MHz) | range_high >= 1000 | 1589 | 1286 | 2029 | 1267 | ring; extracted |
+| the ring alone, band 0 at VL (MHz) | ring_range_high >= 1000 (signoff/ring.toml) | 1591 | 1287 | 2031 | 1268 | ring top; extracted |
+| least band overlap (%) | band_overlap >= 30 | 46.77 | 48.27 | 48.58 | 44.74 | ring; extracted |
+| 1 GHz inside band 0, share of span (%; over 100: an inner band) | end_guard_high >= 30 | 156.9 | 94.13 | 216.9 | 84.43 | ring; extracted |
+| 600 MHz inside the last band (%; over 100: an inner band) | end_guard_low >= 30 | 563.5 | 926.4 | 151.4 | 1170 | ring; extracted |
+| least local Kvco across VL..VH over its band's peak (%) | kvco_window >= 50 | 68.55 | 72.97 | 70.51 | 62.76 | ring; extracted |
+| Kvco at 1 GHz (MHz/V) | - | -379.9 | -511 | -270.5 | -510.9 | ring; extracted |
+| supply pushing at 1 GHz, VDD +-20 mV (MHz/V) | - | 1524 | 1433 | 1508 | 1887 | ring; extracted |
+| period within 10% of its change after a 10 mV VCTRL step at 1 GHz (ns) | - | 1.949 | 1.998 | 1.274 | 1.255 | ring; extracted |
+| divider margin over the ring's fastest (highest passing point of a 487.5 MHz grid) | divider_margin >= 1.2 | 2.511 | 2.439 | 2.740 | 2.504 | dividers; extracted |
+| FB's fastest period and shortest high time, band 0 at its fast rail, N = 12 (ns) | - | 7.009 / 3.529 | 8.801 / 4.433 | 5.435 / 2.736 | 9.037 / 4.570 | dividers; extracted |
+| FB cycles of the wrong length, across NSEL changes, and pulses not three CK2 cycles | divider_ratio, divider_switch, divider_fb_high = 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | dividers; extracted |
+| worst lock time from power-on release, every N and start band (us) | lock_time <= 40 | 31.87 | 34.35 | 33.93 | 39.75 | loop; model |
+| least loop bandwidth after trim, every N and usable band (MHz) | bandwidth_low >= 1 | 1.876 | 2.331 | 1.472 | 1.606 | loop; model |
+| greatest loop bandwidth after trim (MHz) | bandwidth_high <= 4 | 2.487 | 3.415 | 1.976 | 2.083 | loop; model |
+| greatest peaking after trim (dB) | peaking <= 2 | 0.8386 | 0.8081 | 1.217 | 0.81 | loop; model |
+| loop gain in search over 27.5 uA x 400 MHz/V / 20, worst N and band (review T3) | - | 1.272 | 1.877 | 0.9823 | 1.265 | loop; model |
+| VINT's overshoot in search past the lock point (% of a span) | under the least band overlap | 0 | 0 | 12.51 | 3.53 | loop; model |
+| residual phase error, last 1 us (ps) | loop_lock_tt, loop_lock <= 100 | 42.95 | 50.48 | 30.25 | 27.54 | loop_tr run A; extracted, ring and dividers fitted |
+| frequency error of FB, last 1 us (ppm) | loop_frequency <= 100 | 4.653 | 2.756 | 0.01893 | 8.849 | loop_tr run A; extracted, ring and dividers fitted |
+| model against run A on the step at the close, worst of peak and settling (%) | model_agreement <= 20 | 6.361 | 6.723 | 5.772 | 6.206 | loop_tr; model and run A |
+| FB count errors in ten locked cycles | - | 0 | 0 | 0 | 0 | loop_tr run B; extracted, all nine |
+| correction of the right sign in ten locked cycles (1: yes) | - | 1 | 1 | 1 | 1 | loop_tr run B; extracted, all nine |
+| run B's preset less the ring fit's 1 GHz voltage (mV) | - | -2.867 | -7.642 | -0.3792 | -2.276 | loop_tr ring probe; extracted, in pll_core |
+| narrowest pin pulse with OUT_EN open (% of 1 ns) | pulse_loop >= 40 | 49.3 | 48.93 | 49.38 | 40.03 | loop_tr run B; extracted, all nine |
+| supply power locked at 1 GHz, driver and load included (mW) | power <= 20 (tt) | 3.318 | 2.797 | 4.067 | 2.542 | loop_tr run B; extracted, all nine |
+| reference spur at 1 GHz, VCTRL's 50 MHz ripple in lock through the measured Kvco (dBc) | ref_spur <= -35 | -86.31 | -85.39 | -90.42 | -84.22 | pump; extracted ring, schematic pfd, cp, lpf, wcmp and bias |
+| integrated jitter, 10 kHz to 25 MHz, estimate (ps) | jitter <= 10 (tt); jitter_stretch <= 8 | 2.646 | 3.22 | 2.33 | 3.01 | noise (tt); ss, ff and ss_cold from `signoff sim` of the bench at commit 26675d4; extracted ring, estimate |
+| free-running ring L(1 MHz), estimate (dBc/Hz) | - | -101.5 | -100.1 | -102.1 | -102.0 | noise, the same runs; extracted ring, estimate |
+| pin duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%) | duty_corners 45 to 55 | 50.67 | 50.94 | 50.47 | 50.96 | clkout; extracted |
+| the same at 1 GHz in each of 30 mismatch samples at tt, least and greatest (%) | duty 45 to 55 | 50.26 to 50.89 |  |  |  | clkout; extracted, mismatch |
+| clkout points whose corrector had not settled | duty_settled_corners = 0; duty_settled = 0 (every sample) | 0 | 0 | 0 | 0 | clkout; extracted |
+| narrowest pin pulse: OUT_EN at 20 phases, band step, ramps, reference loss (% of the period) | pulse_gate >= 40 | 49.11 | 48.84 | 49.32 | 48.9 | gate; extracted |
+| failed checks of the logic bench; unknown outputs after reset | logic_bench = 0; logic_reset = 0 | 2; 0 | | | | logic (Icarus, no corner); the two misses stand on signoff/pending |
+| loss flag after the last reference edge, worst case (reference periods) | ref_loss <= 4 | 3.417 | | | | logic (Icarus, no corner), FB high for six ring periods |
+| routing and DRC violations after the stock OpenROAD flow | logic_routed = 0 | 0 | | |  | flow (no corner) |
+| worst setup / hold slack at the slow corner, 5% derate (ns) | logic_setup_slow >= 0; logic_hold_slow >= 0 | 0.171 / 0.345 | | |  | flow |
+| worst setup / hold slack at the fast corner, 5% derate (ns) | logic_setup_fast >= 0; logic_hold_fast >= 0 | 1.202 / 0.151 | | |  | flow |
+| pin 10-90% edges, rise / fall (ps) | - | 68 / 63 | 84 / 82 | 56 / 52 |  | outdrv; schematic, first-cut ring and the first corrector |
+| pump up / down at code 11 (uA); mismatch 0.45..1.35 V (%) | - | 27.3 / 27.1; 2.25 | 28.4 / 28.2; 3.53 | 28.3 / 27.9; 2.77 |  | cp; schematic |
+| PFD minimum pulse (ps); dead zone (ps) | - | 212.5; 0 | 267.7; 0 | 169.9; 0 |  | pfd; schematic |
+| filter R (kOhm), C1 (pF); force settling to 5% (ns) | - | 20.0, 50.1; 47.4 | 23.9, 56.2; 62.6 | 16.8, 44.3; 35.7 |  | lpf; schematic |
+| comparator hysteresis HI / LO (mV); delay (ns) | - | 57.1 / 56.7; 28.1 | 71.6 / 70.2; 33.3 | 49.1 / 49.0; 23.1 |  | wcmp; schematic |
+| IREF (uA); start after a 1 ns / 100 us ramp's end, PD's fall (us); start-up drive with the core off (uA) | - | 10.01; 0.071 / 0 / 0.057; 39.8 | 10.39; 0.061 / 0 / 0.065; 27.3 | 10.33; 0.100 / 0 / 0.047; 59.0 |  | bias; schematic, with the start-up of commit b3cccbe |
 
-The loop bench's worst lock time names its N and start band: N = 20 from band 16 at tt, N = 20 from band 16 at ss, N = 12 from band 0 at ff. Over its 85 cold starts a corner
-(N = 12, 14, 16, 18 and 20 from each of the 17 start bands) every start locked. Further figures, with their
+The loop bench's worst lock time names its N and start band: N = 20 from band 16 at tt, N = 20 from band 16 at ss, N = 12 from band 0 at ff, N = 20 from band 16 at ss_cold. Over its 85 cold starts a corner
+(N = 12, 14, 16, 18 and 20 from each of the 17 start bands) every start locked. The worst lock at ss_cold,
+39.75 us, is the row with the least margin: 15 search steps from band 16 at ss_cold's lower pump current (IREF
+7.3 uA there, bench bias). Further figures, with their
 runs, are in doc/blocks/ (ring, ring_layout, dividers, outdrv, clkout, gate, loop) and doc/model.md (the
 fitted parameters at each corner). The lock transient at tt is doc/plots/loop_lock_tt.png, the ring's tuning
 curves at tt doc/plots/ring_tuning_tt.png and the drawn ring doc/plots/ring_layout.png.
 
-VINT's overshoot in search reads 1.29, 3.72 and 3.94% on this tree, against 0, 0.46 and 0% in the .ci/run of
-commit 5c698bb. Between the two, the model's FB took divc's three-cycle pulse and its earlier first edge after
-the dividers' release, and the band search took its budget of steps. The cause has not been traced, and the
-overshoot stays far under the least band overlap. signoff/pending holds every row not met at
-ss_cold, the parts not built yet and the gate bench's 100 us ramp, each with its reason. The noise budget is doc/blocks/noise.md, with the phase
+VINT's overshoot in search reads 0, 0, 12.51 and 3.53% at tt, ss, ff and ss_cold, under the least band overlap
+(44.48 to 49.12%). The cause of the larger figure at ff, where the search gain is 0.98, has not been traced. Run B's
+narrowest pin pulse at ss_cold, 40.03%, sits at the row's limit because run B opens OUT_EN 60 ns after
+outdrv's clear, long before the sequencer would, and the corrector's first pulses there are 400 and 600 ps
+(scratch reading of run B's pin at commit 6c176f8). signoff/pending holds every row not met,
+the parts not built yet and the gate bench's 100 us ramp, each with its reason. The noise budget is doc/blocks/noise.md, with the phase
 noise by source at tt in doc/plots/phase_noise_tt.png, and the pump bench is doc/blocks/pump.md.
 
 ## The transistor loop
@@ -126,51 +131,40 @@ to 2.7 CPU hours at tt, and it has not been run on the drawn ring; doc/blocks/lo
 ## CPU time
 
 Each bench's CPU minutes a corner, one thread a run, from its own cpu_min figure in the `.ci/run` of commit
-cf8e2ec, where signoff ran eight runs at a time on the machine's eight cores with nothing else running. A
-bench that stops at ss_cold prints no figure there ("stops").
+59db6ad, where signoff ran eight runs at a time on the machine's eight cores with nothing else running.
 
 | bench | tt | ss | ff | ss_cold | rows |
 |---|---|---|---|---|---|
-| ring (signoff/ring.toml, top mode) | 0.242 | 0.215 | 0.209 | 0.221 | ring_range_high |
-| ring | 1.44 | 1.40 | 1.34 | stops | range, overlap, end guards, Kvco window |
-| dividers | 2.81 | 3.05 | 3.30 | 2.85 | divider_margin, divider_ratio, divider_switch, divider_fb_high |
-| loop | 5.63 | 5.40 | 5.99 | stops | lock_time, bandwidth_low, bandwidth_high, peaking |
-| loop_tr | 7.93 | 6.71 | 8.85 | stops | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
-| clkout | 1.54 | 3.02 | 1.18 | 1.93 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt, 0.39 to 0.85 CPU minutes each (16.3 in all) |
-| gate | 2.89 | 2.59 | 3.32 | stops | pulse_gate |
-| pump | 0.614 | 0.576 | 0.628 | stops | ref_spur |
-| noise | 1.90 | | | | jitter, jitter_stretch (tt only, as the rows) |
-| logic | 0.854 | | | | logic_bench, logic_reset, ref_loss (no corner) |
-| flow | 14.3 | | | | logic_routed, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast (no corner) |
+| ring | 1.20 | 1.09 | 1.15 | 1.27 | range, overlap, end guards, Kvco window |
+| dividers | 1.87 | 2.00 | 2.27 | 1.95 | divider_margin, divider_ratio, divider_switch, divider_fb_high |
+| loop | 3.77 | 3.80 | 4.06 | 4.05 | lock_time, bandwidth_low, bandwidth_high, peaking |
+| loop_tr | 6.23 | 5.55 | 6.85 | 6.14 | loop_lock, loop_frequency, model_agreement, pulse_loop, power |
+| clkout | 1.41 | 1.76 | 1.32 | 1.25 | duty_corners, duty_settled_corners; duty and duty_settled take 30 more runs at tt |
+| gate | 1.69 | 1.61 | 2.00 | 1.72 | pulse_gate |
+| pump | 0.33 | 0.32 | 0.35 | 0.32 | ref_spur |
+| noise | 1.37 | | | | jitter, jitter_stretch (tt only, as the rows) |
+| logic | 0.55 | | | | logic_bench, logic_reset, ref_loss (no corner) |
+| flow | 10.10 | | | | logic_routed, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast (no corner) |
 
-The faults rerun the loop bench at each corner with the pump fault (5.5 to 6.9 CPU minutes a corner, 18.3 in
-all, although signoff can't count that catch while bandwidth_low fails at ss_cold), clkout at each corner with
-the outdrv fault (6.4 in all) and the logic bench once (0.66), and signoff/ring.toml's layout fault reruns its
-LVS. Benches that no row reads (pfd, cp, lpf, wcmp, bias, outdrv, model_fit) are not run by `signoff run`. The
-whole `.ci/run` took 35 min 37 s and 8,793 CPU seconds (8,592 user and 201 system), about 147 core-minutes,
-against the 120 that a two-core machine allows; that stands on signoff/pending (ci_core_minutes), with the
-attempts in doc/failures.md (CI time). The same run of commit 00d10d9, whose loop_tr stopped at ss before its
-settling run, took 8,434 CPU seconds. A later idle `.ci/run`, of commit 85e39a4 (the same benches, with one
-task of the logic bench shared by two cases), took 30 min 8 s and 7,062 CPU seconds (6,897 user and 165
-system, about 118 core-minutes). The eight bench runs compared with it ran 14 to 28% faster (flow 11.9, loop_tr 5.7 to 6.5),
-so the host's speed moves these figures by about a fifth, and with two of three idle runs over 120 (see the CI section) the row
-stays on pending. The fourth corner adds the dividers, clkout and the outdrv fault's rerun
-there, and the ring, loop, loop_tr, gate and pump up to where they stop.
+The faults rerun the loop bench at each corner with the pump fault, clkout at each corner with the outdrv fault
+and the logic bench once, and signoff/ring.toml's layout fault reruns its LVS. Benches that no row reads (pfd,
+cp, lpf, wcmp, bias, outdrv, model_fit) are not run by `signoff run`. The whole `.ci/run` took 28 min 22 s and 7,245 CPU
+seconds (6,867 user and 378 system), about 121 core-minutes, against the 120 that a two-core machine allows. The idle run of
+commit 26675d4, the same benches but for clkout's settling check, took 7,117 CPU seconds (119). Earlier
+idle runs took 7,062 to 8,793 CPU seconds (118 to 147 core-minutes) with ss_cold's benches stopping early, and
+the host's speed moved such figures by about a fifth, so ci_core_minutes stays on signoff/pending with the
+attempts in doc/failures.md (CI time).
 
 ## CI
 
-`.ci/run` from a fresh clone of commit cf8e2ec, with an empty HOME, a lower-case path and nothing else running
-on the machine, built every netlist, the model and the layout, passed the rtl lint and the measurement tests
-(run 110, ring 25, dividers 16, fit 68, model 51, loop_tr 34, clkout 62, gate 29, pump 17, noise 24 and 26, flow
-15 tests), ended `signoff run signoff/ring.toml` with SIGNOFF PASS and `signoff run signoff/pewband.toml` with
-SIGNOFF OPEN, and exited 0 after 35 min 37 s. 19 of 35 spec items passed. The 16 that failed give no figure at
-ss_cold and stand on signoff/pending. Two faults were caught (ref_loss 4.347 with the logic fault,
-duty_corners 100% at ss with the outdrv fault). The pump fault's catch can't be counted while its row fails at
-ss_cold, and it stands on signoff/pending too. The `.ci/run` of commit 85e39a4, the last code change (one task of the
-logic bench shared by two cases), ended the same way, with the same 19 of 35 spec items and the same two
-faults caught, and exited 0 after 30 min 8 s. So did that of commit d8dcbb4, which moves the checks after a failed search
-into one task of the logic bench: exit 0 after 31 min 38 s and 7,769 CPU seconds (about 129 core-minutes).
-The commits after it change only README and the reason text of signoff/pending.
+`.ci/run` from a fresh clone of commit 59db6ad, with an empty HOME, a lower-case path and nothing else running on
+the machine, built every netlist, the model and the layout, passed the rtl lint and the measurement tests,
+ended `signoff run signoff/ring.toml` with SIGNOFF PASS and `signoff run signoff/pewband.toml` with SIGNOFF
+OPEN, and exited 0 after 28 min 22 s. 34 of 35 spec items passed at all four corners. The one that failed,
+logic_bench (two drift cases of the logic bench), stands on signoff/pending. All three faults were caught (the
+pump fault's bandwidth_low, the outdrv fault's duty_corners and the logic fault's ref_loss). The run before it,
+of commit 26675d4, ended SIGNOFF FAIL on duty_settled (one clkout sample's stop unsettled at tt,
+doc/failures.md, clkout), which the next commit mends.
 
 `.ci/run` installs what it needs, builds every netlist and the model from source and calls `make test`.
 
@@ -181,7 +175,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). Th
 against cells/ring.sch, capacitance extraction, the ring's one row and the layout fault) and
 `signoff run signoff/pewband.toml` (kind models), which simulates every bench at the four corners on the
 extracted ring and the other cells' schematics, runs the planted faults and holds each figure to the locked
-limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit cf8e2ec, was
+limits. Only a run whose last line is SIGNOFF PASS is signed off. The last verdict, on commit 59db6ad, was
 SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pewband.toml: everything that failed stands
 on signoff/pending, with its reason.
 

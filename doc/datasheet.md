@@ -85,13 +85,14 @@ VDD, and a supply step moves it three to four times as far as the same step on V
 | TRIM: two FB counts of 256 REF cycles at VTA and VTB | 10.2 us |
 | RELOCK and lock detection: two 64-cycle counts within +-1 | 2.6 us or more |
 
-Lock time from the release of rst_n, on the loop model fitted at each corner (bench loop, CI of 8d7ae60):
+Lock time from the release of rst_n, on the loop model fitted at each corner (bench loop, `.ci/run` of commit
+59db6ad):
 
-| case | tt | ss | ff |
-|---|---|---|---|
-| N = 20 from the default start band 8 (us) | 24.6 | 26.9 | 21.3 |
-| N = 12 from band 8 (us) | 21.7 | 22.0 | 26.0 |
-| worst of every N and every start band (us; limit 40) | 32.3 | 34.5 | 32.9 |
+| case | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| N = 20 from the default start band 8 (us) | 24.53 | 26.77 | 23.31 | 30.23 |
+| N = 12 from band 8 (us) | 21.89 | 22.03 | 26.57 | 23.05 |
+| worst of every N and every start band (us; limit 40) | 31.87 | 34.35 | 33.93 | 39.75 |
 
 A target that no band holds, or one beside a band that cannot reach it, ends in FAIL with SEARCH_FAIL set and
 CLKOUT low. Every band step from PRESET counts, the trim's included, so this happens within 32 steps (162 to
@@ -157,12 +158,12 @@ loop.
 
 ## Output clock
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%; limit 45 to 55) | 50.58 | 50.98 | 50.46 | clkout, CI of 8d7ae60; extracted |
-| duty over 30 mismatch samples at tt (%) | 50.28 to 50.89 | | | clkout, same run |
-| narrowest pulse while OUT_EN opens, closes and the band steps (% of the period; limit 40) | 49.13 | 48.86 | 49.27 | gate, same run |
-| residual phase error in lock (ps; limit 100) | 24.9 | 64.3 | 21.6 | loop_tr run A, same run; extracted ring and dividers fitted |
+| figure | tt | ss | ff | ss_cold | run |
+|---|---|---|---|---|---|
+| duty at 1 GHz, VL to VH in every band holding 1 GHz, farthest from 50% (%; limit 45 to 55) | 50.67 | 50.94 | 50.47 | 50.96 | clkout, `.ci/run` of commit 59db6ad; extracted |
+| duty over 30 mismatch samples at tt (%) | 50.26 to 50.89 | | | | clkout, same run |
+| narrowest pulse while OUT_EN opens, closes and the band steps (% of the period; limit 40) | 49.11 | 48.84 | 49.32 | 48.9 | gate, same run |
+| residual phase error in lock (ps; limit 100) | 42.95 | 50.48 | 30.25 | 27.54 | loop_tr run A, same run; extracted ring and dividers fitted |
 
 ## Phase noise and jitter
 
@@ -172,28 +173,29 @@ cycle, and a Python budget carries each source through the loop to the output (n
 reference is taken as noiseless: its own phase noise reaches CLKOUT through N times the loop's low-pass, and
 you must add it in the ADC's clock budget. The PFD, dividers, output driver and supply are not in the budget.
 
-Phase noise at 1 GHz by source at tt, in dBc/Hz (bench noise, `signoff sim` of commit e4ab6fc; extracted
+Phase noise at 1 GHz by source at tt, in dBc/Hz (bench noise, `.ci/run` of commit 59db6ad; extracted
 ring, other cells as schematics; estimate):
 
 | source | 100 kHz | 1 MHz | 10 MHz | jitter, 10 kHz to 25 MHz (ps rms) |
 |---|---|---|---|---|
-| ring | -110.8 | -105.2 | -120.8 | 2.19 |
-| pump | -114.2 | -114.4 | -137.0 | 0.70 |
-| loop filter | -115.7 | -110.4 | -133.4 | 1.07 |
-| bias | -157.4 | -143.6 | -154.9 | 0.04 |
-| total | -108.3 | -103.7 | -120.4 | 2.54 |
+| ring | -109.9 | -104.5 | -120.8 | 2.28 |
+| pump | -113.4 | -113.9 | -137.3 | 0.73 |
+| loop filter | -114.9 | -109.8 | -133.5 | 1.12 |
+| bias | -156.6 | -143 | -154.8 | 0.04 |
+| total | -107.4 | -103 | -120.5 | 2.65 |
 
 The ring sets the noise from about 50 kHz up and the pump's flicker below it. The plot phase_noise_tt.png
 in doc/plots shows the spectra.
 
 | figure (estimate) | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
-| integrated jitter, 10 kHz to 25 MHz (ps rms; limit 10 at tt) | 2.54 | 3.22 | 2.33 | 3.01 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms; limit 10 at tt) | 2.65 | 3.22 | 2.33 | 3.01 |
 | free-running ring, L(1 MHz) (dBc/Hz) | -101.5 | -100.1 | -102.1 | -102.0 |
-| loop bandwidth of the budget's loop (MHz) | 2.31 | 2.80 | 1.76 | 1.74 |
+| loop bandwidth of the budget's loop (MHz) | 2.09 | 2.80 | 1.76 | 1.74 |
 
-The tt column is the bench as CI ran it. The ss, ff and ss_cold columns come from `signoff sim` of bench noise
-at commit 1c29504, one corner a run (ss 3.217 ps, ff 2.330 ps, ss_cold 3.005 ps).
+The tt column is bench noise as the `.ci/run` of commit 59db6ad ran it. The ss, ff and ss_cold columns come
+from `signoff sim` of bench noise at commit 26675d4, one corner a run (ss 3.218 ps, ff 2.333 ps, ss_cold
+3.010 ps).
 
 
 ## Reference spur
@@ -203,26 +205,27 @@ sets, and takes VCTRL's ripple at 50 MHz through the ring's Kvco measured in the
 (pump: the reference spur at 1 GHz). The ring is represented on VCTRL by its measured load, so its own kicks and any supply
 coupling are not in this figure.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| reference spur at 1 GHz (dBc; limit -35) | -86.3 | -85.4 | -86.2 |
-| VCTRL ripple at 50 MHz (uV) | 12.7 | 10.5 | 18.1 |
-| Kvco at 1 GHz (MHz/V) | -379.5 | -511.5 | -271.6 |
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| reference spur at 1 GHz (dBc; limit -35) | -86.31 | -85.39 | -90.42 | -84.22 |
+| VCTRL ripple at 50 MHz (uV) | 12.7 | 10.5 | 11.2 | 12.1 |
+| Kvco at 1 GHz (MHz/V) | -380.2 | -511.2 | -269 | -507.4 |
 
-The figures come from `signoff sim` of bench pump as committed in e36b09b, on the extracted ring and the
+The figures come from bench pump in the `.ci/run` of commit 59db6ad, on the extracted ring and the
 other cells' schematics.
 
 
 ## Power and area
 
 Supply power locked at 1 GHz, with the output driver into its load (bench loop_tr run B, all nine cells with
-the extracted ring, CI of 8d7ae60): 3.32 mW at tt, 2.80 mW at ss and 4.07 mW at ff, against a limit of 20 mW.
+the extracted ring, `.ci/run` of commit 59db6ad): 3.32 mW at tt, 2.80 mW at ss, 4.07 mW at ff and 2.54 mW at ss_cold,
+against a limit of 20 mW.
 The share of each block comes from its own bench at tt, each at its own operating point, so the parts add up
 only roughly to the locked total:
 
 | block | power at tt (uW) | run |
 |---|---|---|
-| ring, 1 GHz, with its tap loads | 1989 | bench ring, CI of 8d7ae60; extracted |
+| ring, 1 GHz, with its tap loads | 1992 | bench ring, `.ci/run` of commit 59db6ad; extracted |
 | outdrv with four clkbuf_4 and 60 fF | 974 | bench outdrv; schematic |
 | div2 and divc, 1 GHz in | 156 | bench dividers, .ci/run of commit cf8e2ec; schematic |
 | bias, with the ladder | 126 | bench bias; schematic |

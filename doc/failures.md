@@ -217,3 +217,4 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | the sign-off run with the drawn ring at about 430 core-minutes by the benches' own CPU figures | bench clkout took 4.7 to 11 CPU minutes a run and ran 33 times with its 30 mismatch samples, because outdrv's corrector needed 170 to 550 ns of simulated time to settle at each stop; gate took 6 to 7.5 a corner, mostly the dividers through the reference-loss case; loop_tr grew to 14 to 17 with run A by gear and 200 cycles of hold | first attempt of this round, every bench at the same figures: clkout one stop at 1 GHz a mismatch sample, KLU, and outdrv's corrector made 3.2 times faster (0.6 to 0.95 CPU minutes a sample); the ring bench in one ngspice session, each band's run planned from the one before, four periods a point (7.8 to 8.8 down to 1.2 to 1.8); dividers' toggle limit walked from the ring's own figure (8.5 to 9.0 down to 4.1 to 4.5); gate with KLU and REF back 2 ns after CP_EN falls (down to 4.9 to 5.5); loop_tr with KLU (down to 10.8 to 12.6); the fit's force run and pump start shortened and KLU in its decks (loop 10.4 to 10.8 down to 7.1 to 7.7). The whole .ci/run of commit 12d1fac took 30 min 49 s and about 148 core-minutes on eight cores, with the pump fault's run at ff stopped early in its fit; that of commit 8d7ae60, with every fault run whole and the machine shared with one more loop bench for its first 15 minutes, took 50 min 16 s and about 190 core-minutes, still over 120 (pending ci_core_minutes). What remains sets a floor at the house's 50 steps a cycle: run B's 226 ns of the nine cells, run A's 39,000 time points, the loop bench's ring sweep of 17 bands and its 85 cold starts, twice with the pump fault |
 | the sign-off run still about 190 core-minutes, with three benches to add (pump, noise, flow) | what remains is simulation at the house's floor: run A's 33,000 points and run B's 11,340 at the 20 ps floor, the loop bench's ring sweep bound by its maximum step and its 85 cold starts, whose time is simulation (about 30% thread switching between ngspice and Icarus, 0.05 s fixed cost a run), and clkout's main run, in which outdrv's corrector settles from its clear | third attempt, every figure the same where measured: clkout's mismatch sample searches only the codes up to the last that can reach 1 GHz (0.62 to 0.52 CPU minutes a sample back to back); the fit's pump-start spans in whole multiples of 80 ns from 320 ns; loop_tr fits the pump at the code every run forces (pump start 25 to 8 CPU s at tt). Tried and kept out: the ring sweep two bands a run (no saving), the ring gates at 28 ps (9% error), a shorter hold after LOCKED in run A (the phase error still falls: 25 to 37 ps at tt with 1 us less), outdrv's VS preset in a sample (the stop still first held at 145 ns), one clkbuf_4 with m=4 for four (ngspice's m on the kit's subcircuit drew 93 uA, not 150). The new benches add pump about 3, noise about 10 and flow 37 core-minutes (pending ci_core_minutes) |
 | the .ci/run at 147 core-minutes against 120, measured from a fresh clone on eight idle cores (commit cf8e2ec: 35 min 37 s, 8,592 CPU seconds of user time and 201 of system time) | ss_cold became a fourth corner: the dividers, clkout and the outdrv fault run there whole, and the ring, loop, loop_tr, gate and pump up to where they stop; the pump fault still reruns the loop bench at every corner (18.3 CPU minutes) although signoff can't count its catch while bandwidth_low fails at ss_cold | none this round. A second idle .ci/run, of commit 85e39a4, took 7,062 CPU seconds (about 118 core-minutes), with the eight bench runs compared 14 to 28% faster, so the host's speed moves the figure by about a fifth; ci_core_minutes stays on pending with both figures |
+| the .ci/run at 121 core-minutes against 120 with every bench whole at ss_cold (commit 59db6ad from a fresh clone on eight idle cores: 28 min 22 s, 6,867 CPU seconds of user time and 378 of system time) | the fourth corner's loop, loop_tr, gate and pump runs now finish, and run A costs about 35 s more a corner at trtol 3 | none this round: the ring bench's new pushing and step runs cost about 0.1 CPU minutes a corner, the gate bench takes about 1.7 a corner with its band-step plan; ci_core_minutes stays on pending |
