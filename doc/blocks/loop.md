@@ -194,34 +194,33 @@ so the comparison takes its peak and its settling time. The measurement procedur
 
 ## Results
 
-Each figure names its run. The runs are bench loop_tr through `signoff sim signoff/pewband.toml`, on the tree
-of commit 3597b6d with this revision's loop_tr bench and the fit and model of the same working tree, on the
-extracted ring and the other cells' schematics. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high),
-ff (1.89 V, -40 C, R and C low).
+Each figure names its run. The runs are bench loop_tr in the `.ci/run` of commit 59db6ad, on the extracted
+ring and the other cells' schematics. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high), ff (1.89 V,
+-40 C, R and C low) and ss_cold (1.71 V, -40 C, R and C high).
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| band | 3 | 1 | 6 | fit |
-| pump code | 11 | 9 | 14 | fit |
-| phase_error_ps | 24.9 | 64.3 | 21.7 | A |
-| freq_error_ppm | 0.420 | 19.0 | 0.132 | A |
-| init_error_ps | -3486 | -6301 | 3387 | A |
-| settle_us | 3.48 | 4.80 | 2.42 | A |
-| lock_us_tr | 5.27 | 5.27 | 5.27 | A |
-| model_error_pct | 4.03 | 2.50 | 0.832 | model against A |
-| preset_shift_mv | -8.03 | -14.5 | -1.71 | probe |
-| count_errors | 0 | 0 | 0 | B |
-| correction_sign | 1 | 1 | 1 | B |
-| phase_change_ps | 229.4 | 316.9 | 205.3 | B |
-| vint_change_mv | 0.487 | 0.369 | 0.827 | B |
-| vctrl_change_mv | 19.3 | 18.8 | 16.0 | B |
-| min_pulse_pct | 49.3 | 48.9 | 49.4 | B |
-| closed_pin_edges | 0 | 0 | 0 | B |
-| power_mw | 3.32 | 2.80 | 4.07 | B |
-| cpu_min | 9.29 | 10.0 | 9.94 | all |
+| figure | tt | ss | ff | ss_cold | run |
+|---|---|---|---|---|---|
+| band | 3 | 1 | 6 | 1 | fit |
+| pump code | 10 | 9 | 13 | 8 | fit |
+| phase_error_ps | 42.95 | 50.48 | 30.25 | 27.54 | A |
+| freq_error_ppm | 4.653 | 2.756 | 0.01893 | 8.849 | A |
+| init_error_ps | -3569 | -7384 | -3628 | 3468 | A |
+| settle_us | 3.536 | 4.336 | 2.636 | 4.096 | A |
+| lock_us_tr | 5.27 | 5.268 | 5.271 | 5.267 | A |
+| model_error_pct | 6.361 | 6.723 | 5.772 | 6.206 | model against A |
+| preset_shift_mv | -2.867 | -7.642 | -0.3792 | -2.276 | probe |
+| count_errors | 0 | 0 | 0 | 0 | B |
+| correction_sign | 1 | 1 | 1 | 1 | B |
+| phase_change_ps | 204.7 | 314.9 | 185.1 | 197 | B |
+| vint_change_mv | 0.4148 | 0.3614 | 0.7231 | 0.1735 | B |
+| vctrl_change_mv | 20.94 | 20.28 | 18.29 | 14.44 | B |
+| min_pulse_pct | 49.3 | 48.93 | 49.38 | 40.03 | B |
+| closed_pin_edges | 0 | 0 | 0 | 0 | B |
+| power_mw | 3.318 | 2.797 | 4.067 | 2.542 | B |
+| cpu_min | 6.227 | 5.549 | 6.854 | 6.136 | all |
 
-The ring probe found the extracted ring at 997.0, 992.7 and 999.5 MHz at the ring fit's 1 GHz voltage at tt,
-ss and ff. From the measured preset, FB's error moves from -282 to -338 ps at the first edge towards zero in
+On the tree of commit 3597b6d, the ring probe found the extracted ring at 997.0, 992.7 and 999.5 MHz at the
+ring fit's 1 GHz voltage at tt, ss and ff. From the measured preset, FB's error moves from -282 to -338 ps at the first edge towards zero in
 every corner, after the start's push of 30 to 130 ps, and ends between -21 and -77 ps.
 
 The residual phase and frequency errors resolve to about 4 ps and 5 ppm, and the step at the close to about a
