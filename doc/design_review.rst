@@ -304,7 +304,8 @@ corner of both locked limits with U3.
      - README, CPU time: the .ci/run of commit cf8e2ec from a fresh clone on eight idle cores took 35 min 37 s
        and 8,793 CPU seconds (147 core-minutes), with ss_cold as a fourth corner; that of commit 85e39a4,
        on the same idle machine, 30 min 8 s and 7,062 CPU seconds (118), the eight bench runs compared 14 to 28% faster
-     - shown; two of three idle runs (the third, of commit d8dcbb4, 7,769 CPU seconds) over 120 core-minutes, so ci_core_minutes stays on pending
+     - shown; the idle run of commit 59db6ad, with every bench whole at ss_cold, took 28 min 22 s and 7,245 CPU
+       seconds (121 core-minutes), so ci_core_minutes stays on pending
    * - U6
      - the spur and jitter rows count VCTRL alone, while the ring runs from the shared 1.8 V, whose pushing is
        2.5 to 3.8 times its Kvco
