@@ -23,7 +23,7 @@ does for every bench, works in build/gate_ramps/CORNER and prints one table row 
 
 The ring is found at run time, since its bands move as it is resized and drawn. Two short runs on the ring
 alone, with the ring bench's tap estimates, measure bands 0, 8 and 16 at VM and then the two bands around the
-quadratic estimate of 1 GHz at VL, VM and VH. VL, VM and VH are taken as 0.45, 0.57 and 0.72 of VDD, the bias
+quadratic estimate of 1 GHz at VL, VM and VH. VL, VM and VH are taken as 0.45, 0.60 and 0.75 of VDD, the bias
 ladder's ratios, because the bench has no bias cell. The band kept is the one whose 1 GHz point lies nearest VM,
 and its VCTRL comes from the quadratic through the three points. A third run with div2 and outdrv on CKA
 measures that point's period, on which the gate events are planned, and the step band's period at the same
