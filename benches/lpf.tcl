@@ -4,7 +4,7 @@
 #   c1_pf         C1 as the cell shows it on VINT: imaginary part of VINT's admittance at 1 MHz, VCTRL held
 #   c2_pf         C2 the same way on VCTRL, VINT held (each includes the resistor's share of parasitics)
 #   settle_ns     worst of six: VFORCE rises with VSEL = 00, 01, 10 (VM, VTA, VTB) and VINT starting at
-#                 0.3 V and at 1.5 V; time from VFORCE's mid-swing to VINT's last entry into +-5% of the step
+#                 0.3 V and at 1.65 V; time from VFORCE's mid-swing to VINT's last entry into +-5% of the step
 #                 around its final value (mean of 380 to 400 ns), by measure::crossings on the wrdata
 #   settle_sel_ns the same for VSEL stepping VTA to VTB and VTB to VTA while VFORCE = 1 (as in the trim),
 #                 from the VSEL edge, the step taken from VINT at that edge
@@ -91,15 +91,17 @@ echo PEWBAND_DONE
 }
 
 # The forcing runs, all in one transient. VFORCE rises at 20 ns in every case. Cases 0 to 5 hold VSEL and
-# start VINT and VCTRL at 0.3 V or 1.5 V; cases 6 and 7 start at the first tap and step VSEL at 200 ns, as the
+# start VINT and VCTRL at 0.3 V or 1.65 V; cases 6 and 7 start at the first tap and step VSEL at 200 ns, as the
 # trim does between VTA and VTB. Each case: VSEL1 and VSEL0 before and after 200 ns, the tap forced at the
 # end, the start voltage.
 set ::cases {
-    {0 0 0 0 vm  0.3} {0 0 0 0 vm  1.5}
-    {0 1 0 1 vta 0.3} {0 1 0 1 vta 1.5}
-    {1 0 1 0 vtb 0.3} {1 0 1 0 vtb 1.5}
+    {0 0 0 0 vm  0.3} {0 0 0 0 vm  1.65}
+    {0 1 0 1 vta 0.3} {0 1 0 1 vta 1.65}
+    {1 0 1 0 vtb 0.3} {1 0 1 0 vtb 1.65}
     {0 1 1 0 vtb 0.85} {1 0 0 1 vta 1.2}
 }
+# The upper start is 1.65 V, above VH (0.75 VDD) at every corner. From 1.5 V the step to VTB at ff was
+# 0.19 V, under the 0.2 V that the 5% band needs.
 set ::tsel 200e-9
 set ::tstop 400e-9
 
@@ -142,7 +144,7 @@ proc run_force {vdd} {
         incr k
     }
     set wr [file join [spice::dir] lpf_force.txt]
-    set deck "* lpf: forcing VINT to VM, VTA, VTB from 0.3 V and 1.5 V; VSEL steps while forcing
+    set deck "* lpf: forcing VINT to VM, VTA, VTB from 0.3 V and 1.65 V; VSEL steps while forcing
 [spice::preamble]
 $lines
 .ic$ics
