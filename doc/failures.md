@@ -37,6 +37,7 @@ named; "scratch" means a sizing deck outside the committed benches. Longer notes
 | force error -31 to -146 mV at VTB, settling 108 ns (scratch, tt) | five-transistor OTA with a 1 mA tail: the ~1 V pfet threshold pushed the input pair into triode | symmetric OTA with a 0.22 mA tail and x5 output mirrors |
 | 150 to 190 mV kick on the selected ladder tap at turn-on (bench lpf, tt) | the input pair's channel charge is drawn from the tap | 0.52 pF on the buffer's input: 36 mV, VSEL-step settling 44 ns |
 | force settling 134.5 and 170.8 ns against 100 ns and force error 33.8 mV (bench lpf at ss_cold) | the tap gates, not the buffer. At ss and -40 C both halves of the VM gate are below threshold (0.2 MOhm) and the VTA gate is 39 kOhm, so VP took about 180 ns to recover from the turn-on kick and from a VSEL step | the gates' PMOS halves are pfet_01v8_lvt 1.5 / 0.35 (2 to 21 kOhm at every corner): 73.2 and 70.7 ns and 5.2 mV at ss_cold. tt, ss and ff are unchanged or better, apart from 0.07 ns more settle_ns at ss and 1.1 mV more tap kick at ff (bench lpf, commit 91ca823) |
+| bench lpf stopped at ff once the ladder moved up: "case 5: VINT moved only 0.186 V" (commit 0f6238c) | the upper start, 1.5 V, lay only 0.19 V above VTB (1.32 V at ff), under the 0.2 V step that the 5% band's 10 mV floor needs | the upper start at 1.65 V, above VH at every corner: settle_ns 37.3 to 68.4 ns at the four corners (bench lpf, commit b09f290) |
 
 ## wcmp
 | what failed | cause | fix |

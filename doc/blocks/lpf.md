@@ -47,22 +47,24 @@ About 26,000 um2 of MIM in all (C1, C2, CVP).
 
 ## Measured (bench lpf, netlist build/lpf.spice with build/bias.spice for the taps)
 
-Every figure below comes from `signoff sim signoff/pewband.toml lpf --corner CORNER` at commit 91ca823, one run a corner. Each run took 0.5 to 0.6 CPU minutes (ss_cold 0.51, tt 0.56, ss 0.56, ff 0.60).
+Every figure below comes from `signoff sim signoff/pewband.toml lpf --corner CORNER` at commit b09f290, one run a
+corner, with the ladder at 0.45 to 0.75 VDD and the upper start at 1.65 V. On the first ladder (commit 91ca823)
+the force at ss_cold settled in 73.2 and 70.7 ns with a 5.2 mV error.
 
 | figure | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
 | r_kohm | 20.00 | 23.88 | 16.76 | 21.89 |
 | c1_pf | 50.08 | 56.21 | 44.27 | 56.21 |
 | c2_pf | 1.603 | 1.799 | 1.417 | 1.799 |
-| settle_ns (VFORCE rises; worst of VM, VTA, VTB from 0.3 V and 1.5 V) | 47.4 | 62.6 | 35.7 | 73.2 |
-| settle_sel_ns (VSEL steps VTA to VTB and back while forcing) | 39.6 | 59.1 | 26.0 | 70.7 |
-| force_err_mv | 6.8 | 6.8 | 7.1 | 5.2 |
-| i_force_ua | 1327 | 1079 | 1654 | 1013 |
+| settle_ns (VFORCE rises; worst of VM, VTA, VTB from 0.3 V and 1.65 V) | 49.6 | 65.1 | 37.3 | 68.4 |
+| settle_sel_ns (VSEL steps VTA to VTB and back while forcing) | 40.1 | 59.1 | 26.6 | 64.3 |
+| force_err_mv | 7.9 | 7.9 | 8.3 | 6.4 |
+| i_force_ua | 1332 | 1083 | 1661 | 1018 |
 | leak_na (VFORCE = 0, VINT 0.5 and 1.3 V) | 0.0018 | 0.23 | 0.0010 | 0.00089 |
-| i_off_na | 1.75 | 38.5 | 0.39 | 0.073 |
-| tap_kick_mv | 35.7 | 30.1 | 43.1 | 27.2 |
+| i_off_na | 1.75 | 38.5 | 0.39 | 0.072 |
+| tap_kick_mv | 36.4 | 30.3 | 44.6 | 28.0 |
 
-The crossing cases were run the same way with `signoff sim benches/crossings.toml lpf --corner CORNER`. At ff_hot settle_ns is 37.8 and settle_sel_ns 34.1 (33.2 with the standard tap gates), and at ss_rc_low they are 40.6 and 39.8.
+The crossing cases were run the same way, on the first ladder, with `signoff sim benches/crossings.toml lpf --corner CORNER`. At ff_hot settle_ns is 37.8 and settle_sel_ns 34.1 (33.2 with the standard tap gates), and at ss_rc_low they are 40.6 and 39.8.
 
 - **Settling**. It is the time from VFORCE's mid-swing until VINT stays within 5% of the step around its final value. The logic's 4-cycle force (80 ns) covers 73.2 ns at ss_cold, with 7 ns to spare, and 62.6 ns at ss, with 17 ns. Any comparator delay that must fit inside the force comes out of that margin. The worst case at ss_cold is the force to VTA from 0.3 V. There the tail's Vds falls to 0.06 V and MT gives only 0.13 mA (0.17 mA at VM), so the buffer slews more slowly. VINT crosses VL or VH much earlier than it settles. In the tt run's waveform (lpf_force.txt), VINT entered the VL..VH window between 14 and 35 ns after VFORCE.
 - **Force error**. It is the systematic offset of the class-A mirrors, which have unequal Vds: -1 mV at VTA, -3.5 mV at VM and -7 mV at VTB. Across VTA to VTB it adds about 6 mV to the 0.36 V difference the trim divides by: 1.7%.
