@@ -323,3 +323,9 @@ corner of both locked limits with U3.
      - rerun on the present tree, and one pump run at tighter tolerances recorded
      - README and block notes naming the runs
      - open (pending fresh_figures)
+   * - U8
+     - the datasheet promised no short pulse under rst_n, and read settled-loop figures as holding from LOCKED
+     - low
+     - rst_n's cut and the filter's settling after LOCKED stated where read
+     - datasheet: Using the block, Output clock, Reference spur
+     - applied

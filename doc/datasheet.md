@@ -14,10 +14,12 @@ tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89
 ## Using the block
 
 After the supply is up, hold rst_n low and release it. With the register defaults (CTRL.ENABLE set, NDIV 10,
-START_BAND 8) the logic starts the loop by itself and sets LOCKED when the output is ready, so you need no
-register access for 1 GHz. To run at another rate, write NDIV (N = 2 x NDIV) and wait for LOCKED again.
-CLKOUT stays low until LOCKED, and is closed again before any band step, restart or disable, so the ADC never
-sees a runt pulse.
+START_BAND 8) the logic starts the loop by itself and sets LOCKED, and opens CLKOUT, once the loop has locked
+in frequency, so you need no register access for 1 GHz. To run at another rate, write NDIV (N = 2 x NDIV) and
+wait for LOCKED again. CLKOUT stays low until LOCKED, and is closed again before any band step, restart or
+disable, so the ADC never sees a runt pulse. Asserting rst_n stops CLKOUT at once and can cut the pulse in
+progress short. To stop the clock cleanly, clear CTRL.ENABLE and wait until STATE reads OFF before you assert
+rst_n.
 
 ## Ports
 
@@ -165,6 +167,9 @@ loop.
 | narrowest pulse while OUT_EN opens, closes and the band steps (% of the period; limit 40) | 49.11 | 48.84 | 49.32 | 48.9 | gate, same run |
 | residual phase error in lock (ps; limit 100) | 42.95 | 50.48 | 30.25 | 27.54 | loop_tr run A, same run; extracted ring and dividers fitted |
 
+The residual phase error is read over the last 1 us of 200 reference cycles held in LOCKED. LOCKED marks
+frequency lock, and the phase error is larger for some microseconds after it sets, while the filter settles.
+
 ## Phase noise and jitter
 
 The jitter is an estimate. ngspice has no periodic noise analysis, so bench noise takes the ring's impulse
@@ -203,7 +208,8 @@ from `signoff sim` of bench noise at commit 26675d4, one corner a run (ss 3.218 
 Bench pump holds the pfd, cp, lpf, wcmp and bias cells in lock at 1 GHz with the pump code that the trim
 sets, and takes VCTRL's ripple at 50 MHz through the ring's Kvco measured in the same run
 (pump: the reference spur at 1 GHz). The ring is represented on VCTRL by its measured load, so its own kicks and any supply
-coupling are not in this figure.
+coupling are not in this figure. The figure is for the settled loop. Just after LOCKED sets, while the phase
+error settles, the spur is higher.
 
 | figure | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
